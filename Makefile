@@ -1,0 +1,94 @@
+# HimQuadCycler build and test
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+SIGNOFF ?= signoff
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+CELLS := power_stage nocg gate_driver level_shifter sense_divider comparator
+CELL_FILES := $(CELLS:%=cells/%.spice)
+CONTROLLER_NETLIST := build/synth/controller.spice
+
+# Operating point of make tran and make psr
+CORNER ?= tt
+VDD ?= $(if $(filter ss,$(CORNER)),3.0,$(if $(filter ff,$(CORNER)),3.6,3.3))
+VDDL ?= $(if $(filter ss,$(CORNER)),1.6,$(if $(filter ff,$(CORNER)),1.95,1.8))
+TEMP ?= $(if $(filter ss,$(CORNER)),-40,$(if $(filter ff,$(CORNER)),85,27))
+VOUT ?= -2.0
+IOUT ?= -50u
+RIPPLE ?= 100m
+FREQ ?= 100k
+BENCH ?=
+
+.PHONY: all synth controller-test block tran psr test pytest signoff clean
+
+all: synth
+
+# Synthesis of the controller into kit cells
+synth: $(CONTROLLER_NETLIST)
+
+$(CONTROLLER_NETLIST): rtl/controller.sv synth/controller.ys synth/spice_netlist.py
+	mkdir -p build/synth
+	cd build/synth && TMPDIR=/tmp yosys -q -l yosys.log -s ../../synth/controller.ys
+	$(PYTHON) synth/spice_netlist.py build/synth/controller.json $(HD_SPICE) controller > $@.tmp
+	mv $@.tmp $@
+	@grep -c '^X' $@ | sed 's/^/controller cells: /'
+
+build/synth/controller_synth.v: $(CONTROLLER_NETLIST)
+
+# Controller testbench on the RTL and on the synthesised cells
+HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+controller-test: build/synth/controller_synth.v
+	mkdir -p build/synth
+	iverilog -g2012 -o build/synth/rtl.vvp tests/controller/tb_controller.sv rtl/controller.sv
+	cd build/synth && vvp -n rtl.vvp | tee rtl.log | tail -1 && tail -1 rtl.log | grep -q ' 0 failed'
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/synth/netlist.vvp tests/controller/tb_controller.sv \
+	    build/synth/controller_synth.v $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+	cd build/synth && vvp -n netlist.vvp | tee netlist.log | tail -1 && tail -1 netlist.log | grep -q ' 0 failed'
+
+# One block bench at one corner, outside sign-off: make block BENCH=comparator CORNER=tt
+block:
+	@test -n "$(BENCH)" || { echo "give BENCH=name of a deck in benches/blocks"; exit 1; }
+	mkdir -p build/block/$(BENCH)-$(CORNER)
+	$(PYTHON) scripts/wrap_deck.py --corner $(CORNER) --vdd $(VDD) --vddl $(VDDL) --temp $(TEMP) \
+	    --deck benches/blocks/$(BENCH).sp --out build/block/$(BENCH)-$(CORNER)/run.sp $(wildcard $(CELL_FILES) $(CONTROLLER_NETLIST))
+	cd build/block/$(BENCH)-$(CORNER) && ngspice -b run.sp > run.log 2>&1; status=$$?; \
+	    grep -E '^[a-z_0-9]+ *= ' run.log; exit $$status
+
+# Whole channel at one point, outside sign-off
+TRAN_DIR = build/tran/$(CORNER)_$(VDD)V_$(TEMP)C_$(VOUT)V_$(IOUT)A
+tran: $(CONTROLLER_NETLIST)
+	mkdir -p $(TRAN_DIR)
+	$(PYTHON) scripts/wrap_deck.py --corner $(CORNER) --vdd $(VDD) --vddl $(VDDL) --temp $(TEMP) \
+	    --param vout=$(VOUT) --param iout=$(IOUT) \
+	    --deck benches/tran.sp --out $(TRAN_DIR)/run.sp $(CELL_FILES) $(CONTROLLER_NETLIST)
+	cd $(TRAN_DIR) && ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) scripts/channel_figures.py tran q3 --dir $(TRAN_DIR) | \
+	    grep -E '^(efficiency_pct|ripple_mv|error_mv|q3_error_mv|fires|wrong_way_fires|direction_flips) '
+
+PSR_DIR = build/psr/$(CORNER)_$(RIPPLE)_$(FREQ)
+psr: $(CONTROLLER_NETLIST)
+	mkdir -p $(PSR_DIR)
+	$(PYTHON) scripts/wrap_deck.py --corner $(CORNER) --vdd $(VDD) --vddl $(VDDL) --temp $(TEMP) \
+	    --param ripple_pp=$(RIPPLE) --param freq=$(FREQ) \
+	    --deck benches/psr.sp --out $(PSR_DIR)/run.sp $(CELL_FILES) $(CONTROLLER_NETLIST)
+	cd $(PSR_DIR) && ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) scripts/channel_figures.py psr pos_clean pos_ripple neg_clean neg_ripple --dir $(PSR_DIR) | \
+	    grep -E '^(deviation_mv|[a-z_]+_error_mv) '
+
+# Everything from source, then sign-off on every configuration
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: synth
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "signoff run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: synth pytest controller-test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+* Channel testbench fixture
+
+.include ../cells/himquadcycler.spice
+
+* Operating point: each bench gives vout and iout before this file
+.param pol={vout < 0 ? 1 : 0}
+.param ripple_on=0 ripple_pp=100m freq=100k
+.param trelease=1.1u tkick=3u
+.param kick={iout < 0 ? -400u : 0}
+.param ret0={pol*vdd}
+.param emf={vout - iout*600}
+.param emfkick={vout - (iout + kick)*600}
+
+* Supplies through board and package impedance
+VVDD vdd_src 0 dc {vdd} sin({vdd} {ripple_on*ripple_pp/2} {freq})
+RVDD_BOARD vdd_src vdd_board 0.5
+CVDD_BOARD vdd_board 0 100n
+RVDD_PKG vdd_board vdd_pkg 0.2
+VIDD vdd_pkg VDD 0
+VVDDL vddl_src 0 dc {vddl}
+RVDDL_BOARD vddl_src vddl_board 0.5
+CVDDL_BOARD vddl_board 0 100n
+RVDDL_PKG vddl_board vddl_pkg 0.2
+VIDDL vddl_pkg VDDL 0
+
+* Clock, reset and polarity from 1.8 V drivers
+VCLK clk_src 0 pulse(0 {vddl} 0 2n 2n 248n 500n)
+RCLK clk_src CLK 100
+VRST rst_src 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vddl})
+RRST rst_src RST_N 1k
+VPOL pol_src 0 dc {pol*vddl}
+RPOL pol_src POL 1k
+
+* Reference referred to RET through a bench buffer
+EREF ref_ret 0 RET 0 1
+VREFO ref_src ref_ret dc {vout}
+RREF ref_src ref_pin 1k
+VIREF ref_pin REF 0
+
+* Cell: EMF behind R_AE and R_WE, kicked past the band at negative current
+VIAE OUT cell_ae 0
+RAE cell_ae cell_p 100
+VEMF cell_p cell_n pwl(0 {emfkick} {tkick} {emfkick} {tkick + 100n} {emf})
+RWE cell_n RET 500
+
+* Output capacitor with ESR
+COUT OUT cout_esr 100n
+RESR cout_esr RET 20m
+
+* Channel with its status outputs loaded
+XDUT VDD 0 VDDL CLK RST_N POL OUT RET REF RATIO_0 RATIO_1 RATIO_2 DIR himquadcycler
+CR0 RATIO_0 0 10f
+CR1 RATIO_1 0 10f
+CR2 RATIO_2 0 10f
+CDIR DIR 0 10f
+
+* Sparse solver, several times faster on this size
+.option klu
+
+* Output preset to target, flying capacitors discharged
+.ic v(OUT)={ret0 + vout} v(cout_esr)={ret0} v(RET)={ret0} v(REF)={ret0 + vout}

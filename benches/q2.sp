@@ -1,0 +1,14 @@
+* q2: quadrant II at +2.0 V and -50 uA
+
+.param vout=2.0 iout=-50u
+.include channel.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2n 40u 0 1n uic
+set label = q2
+source $ROOT/benches/save_point.ctl
+.endc
+.end

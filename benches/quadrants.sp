@@ -1,0 +1,32 @@
+* quadrants: +/-2.0 V at +/-50 uA
+
+.param vout=2.0 iout=50u
+.include channel.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2n 40u 0 1n uic
+set label = q1
+source $ROOT/benches/save_point.ctl
+
+alterparam iout=-50u
+reset
+tran 2n 40u 0 1n uic
+set label = q2
+source $ROOT/benches/save_point.ctl
+
+alterparam vout=-2.0
+reset
+tran 2n 40u 0 1n uic
+set label = q3
+source $ROOT/benches/save_point.ctl
+
+alterparam iout=50u
+reset
+tran 2n 40u 0 1n uic
+set label = q4
+source $ROOT/benches/save_point.ctl
+.endc
+.end

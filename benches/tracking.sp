@@ -1,0 +1,21 @@
+* tracking: +1.5 V at +20 uA and -1.5 V at -20 uA
+
+.param vout=1.5 iout=20u
+.include channel.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2n 40u 0 1n uic
+set label = pos
+source $ROOT/benches/save_point.ctl
+
+alterparam vout=-1.5
+alterparam iout=-20u
+reset
+tran 2n 40u 0 1n uic
+set label = neg
+source $ROOT/benches/save_point.ctl
+.endc
+.end

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who saw only the
+requirements and the plan. They worked concrete cases by hand and reported only faults they could show.
+A second review of the plan added the cases C1 to C5. Each finding below holds the failing case, its
+severity, the fix taken, and the test or run that covers it. Where the covering part is not built yet,
+it is named in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Tracking with mismatch at +/-1.5 V and 20 uA. Input devices of 20 um2 give 34 mV at 3 sigma at the
+       output, over the 30 mV limit, and a narrow res_xhigh_po string adds 0.5% ratio sigma.
+     - serious
+     - Input devices of at least 165 um2 each, divider strings at least 2 um wide with about 8,600 um2
+       of body, tap time constant rebudgeted to 0.23 us.
+     - Row ``tracking_mismatch`` (10 seeds). The comparator offset bench of many seeds is pending.
+   * - R2
+     - q2 at ss on 1/2 with all three capacitors in parallel moves 600 pC a fire, a 6 mV step.
+     - serious
+     - Charge per fire is headroom / (R_SSL f), at most 300 pC where a ratio can be chosen. 1/2 runs on
+       C1 alone.
+     - Rows ``ripple_q2`` and ``ripple_headroom``, and the one-fire block bench ``fire``.
+   * - R3
+     - q1 at ff settled on 2/3 probes 1/2, which fires the wrong way three times (10 mV peak to peak).
+     - serious
+     - A weak shift is a probe that returns at its first firing-side fire and blocks weak shifts for
+       256 cycles.
+     - Rows ``ripple_q1``, ``ripple_q3`` and ``q1_wrong_way_fires``. The long logged run is pending.
+   * - R4
+     - noload at tt hunts: a count-based direction flip fires both ways, 30 to 40 uW.
+     - serious
+     - Direction flips on level, from a direction sample with a 3 mV bleed offset every fourth cycle.
+     - Rows ``noload_power``, ``noload_direction_flips`` and ``noload_wrong_way_fires``.
+   * - R5
+     - At 50 uA a sample taken before a retimed fire asks again, so fires come in pairs.
+     - serious
+     - A sample taken with a fire in flight is ignored, so fires come at most every other cycle.
+     - Rows ``*_back_to_back_fires`` and the controller testbench.
+   * - R6
+     - Without nesting, an OUT switch closing before its rail switch lifts a plate 1 V above VDD.
+     - moderate
+     - Nested phases: rail switches close first and open last.
+     - Rows ``*_plates`` on every channel bench.
+   * - R7
+     - tran at ff probes the wrong way with about 8 mV of ripple, but ripple was judged only at +2.0 V.
+     - moderate
+     - Rows ``ripple_q3`` and ``ripple_headroom`` added.
+     - Those rows at every corner.
+   * - R8
+     - A power stage with an LVS or DRC error passes every locked row on schematics.
+     - moderate
+     - The drawn power stage gets its layout key in the models configuration and an analog
+       configuration of its own.
+     - Pending with the layout.
+   * - R9
+     - About 60 channel transients at 3 CPU-minutes each, and a controller with shift histories over 200
+       cells.
+     - moderate
+     - Windowed counters, and the CPU time of one transient and of CI measured.
+     - The closing note of the first delivery.
+   * - C1
+     - A negative-current run at 20 uA ends before the channel leaves UP. OUT rises slowly, nothing fires,
+       and the error still reads inside the limit.
+     - serious
+     - Benches at negative current draw an extra 400 uA for the first 3 us, so OUT crosses the band and
+       the channel flips to DOWN before the window. Every channel run must fire in its window.
+     - Rows ``*_fires`` on every channel bench.
+   * - C2
+     - ``skipped_pct`` reads 50% in full saturation, because fires come at most every other cycle, so a
+       saturated channel passes compliance.
+     - serious
+     - Skipped cycles are counted only over free samples (no fire in flight, no direction sample), so
+       saturation reads 0%. The quadrants bench uses the same count.
+     - Row ``compliance_regulating`` and ``function_typical``, and the unit tests of the figures script.
+   * - C3
+     - A legal POL change with 2 V still on the output capacitor drives OUT towards VDD + 2 V.
+     - serious
+     - The controller holds a POL change until direction samples on both sides show OUT within the band
+       around REF.
+     - The controller testbench. The mode-change bench on transistors is pending.
+   * - C4
+     - No ripple point exercises ratios 0 and 1, where only switch resistance limits the charge.
+     - moderate
+     - Ratios 0 and 1 conduct only in the nested phase 2, and their series switches are sized for 300 pC.
+       The ripple bench adds +0.24 VDD at -50 uA and -0.24 VDD at +50 uA and reports the largest ripple.
+     - Row ``ripple_headroom``.
+   * - C5
+     - When the rail switch and the OUT switch of a plate conduct in series, the plate is pulled beyond a
+       rail by the share of the difference across the rail switch.
+     - moderate
+     - Rail switches S1 to S6 have a small fraction of the OUT and link switches' resistance.
+     - Rows ``*_plates`` on every channel bench.

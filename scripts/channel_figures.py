@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+"""Channel bench figures"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ["time", "e_vdd", "e_vddl", "e_ref", "e_cell", "vcell", "vtarget", "vout_abs", "vdd_pin", "vddl_pin",
+           "clk", "ph1", "fire", "band_up", "band_dn", "dir", "ratio_0", "ratio_1", "ratio_2"]
+RATIOS = [0.0, 1 / 4, 1 / 3, 1 / 2, 2 / 3, 3 / 4, 1.0]
+PERIOD = 500e-9
+WINDOW = (15e-6, 40e-6)
+COUT = 100e-9
+REGULATION_BAND_MV = 30.0
+PLATE_LIMIT = 0.3
+
+
+class FigureError(Exception):
+    pass
+
+
+@dataclass
+class Point:
+    label: str
+    error_mv: float
+    ripple_mv: float
+    efficiency_pct: float
+    loss_uw: float
+    skipped_pct: float
+    fires: int
+    wrong_way_fires: int
+    back_to_back_fires: int
+    direction_flips: int
+    plate_margin_mv: float
+    peak_error_mv: float
+    cell_power_uw: float
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such table")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise FigureError(f"{path}: empty table")
+    names = lines[0].split()
+    if names != COLUMNS:
+        raise FigureError(f"{path}: columns {names} are not {COLUMNS}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise FigureError(f"{path}: unparsed row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or len(data) < 10:
+        raise FigureError(f"{path}: {len(data)} rows of the wrong width")
+    if not np.all(np.isfinite(data)):
+        raise FigureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise FigureError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def read_extremes(path):
+    """The 'name = value' lines that the deck printed for the plate extremes."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no plate extremes")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise FigureError(f"{path}: unparsed line {line!r}")
+        values[match[1]] = float(match[2])
+    wanted = [f"{kind}_{plate}" for kind in ("over", "under") for plate in ("t1", "t2", "t3", "b1", "b2", "b3")]
+    if missing := [name for name in wanted if name not in values]:
+        raise FigureError(f"{path}: missing {missing}")
+    return values
+
+
+def at(table, name, times):
+    return np.interp(times, table["time"], table[name])
+
+
+def rising_edges(time, signal, threshold):
+    high = signal > threshold
+    index = np.nonzero(~high[:-1] & high[1:])[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def point_figures(label, table, extremes, window=WINDOW):
+    start, stop = window
+    time = table["time"]
+    if time[0] > start or time[-1] < stop * (1 - 1e-6):
+        raise FigureError(f"{label}: the run ({time[0]:g} to {time[-1]:g} s) does not cover the window")
+    inside = (time >= start) & (time <= stop)
+
+    # output error and ripple
+    error = (table["vcell"] - table["vtarget"])[inside]
+    error_mv = 1e3 * float(np.mean(error))
+    peak_error_mv = 1e3 * float(np.max(np.abs(error)))
+    ripple_mv = 1e3 * float(np.ptp(table["vcell"][inside]))
+
+    # energies in the window
+    def delta(name):
+        begin, end = at(table, name, [start, stop])
+        return end - begin
+
+    energy_in = delta("e_vdd") + delta("e_vddl") + delta("e_ref")
+    vcell_begin, vcell_end = at(table, "vcell", [start, stop])
+    energy_pins = delta("e_cell") + 0.5 * COUT * (vcell_end ** 2 - vcell_begin ** 2)
+    if energy_pins > 0:
+        efficiency_pct = 100 * energy_pins / energy_in
+    elif energy_pins < 0:
+        efficiency_pct = 100 * energy_in / energy_pins
+    else:
+        efficiency_pct = math.nan
+    loss_uw = 1e6 * (energy_in - energy_pins) / (stop - start)
+    cell_power_uw = 1e6 * delta("e_cell") / (stop - start)
+
+    # cycles: fired, direction samples, free samples
+    vddl = float(np.median(table["vddl_pin"]))
+    vdd = float(np.median(table["vdd_pin"]))
+    edges = rising_edges(time, table["clk"], vddl / 2)
+    if len(edges) < 4:
+        raise FigureError(f"{label}: the clock has {len(edges)} rising edges")
+    fired = at(table, "ph1", edges + PERIOD / 4) > vdd / 2
+    band = (at(table, "band_up", edges + PERIOD / 8) > vddl / 2) | (at(table, "band_dn", edges + PERIOD / 8) > vddl / 2)
+    direction = at(table, "dir", edges + PERIOD / 4) > vddl / 2
+    code = sum((at(table, f"ratio_{bit}", edges + PERIOD / 4) > vddl / 2).astype(int) << bit for bit in range(3))
+    counted = (edges >= start) & (edges + PERIOD <= stop)
+    following = np.append(fired[1:], False)
+    previous = np.insert(fired[:-1], 0, False)
+    free = ~fired & ~band
+    skipped = free & ~following
+    free_count = int(np.sum(free & counted))
+    skipped_pct = 100.0 * int(np.sum(skipped & counted)) / free_count if free_count else 0.0
+    fires = int(np.sum(fired & counted))
+    back_to_back = int(np.sum(fired & previous & counted))
+    flips = int(np.sum((direction[1:] != direction[:-1]) & counted[1:]))
+
+    # wrong-way fires: the ratio's open-circuit voltage lies on the wrong side of OUT
+    # A fire while the status shows no valid ratio counts as wrong too.
+    wrong = 0
+    for index in np.nonzero(fired & counted)[0]:
+        if code[index] >= len(RATIOS):
+            wrong += 1
+            continue
+        open_circuit = RATIOS[code[index]] * at(table, "vdd_pin", edges[index])
+        out = at(table, "vout_abs", edges[index])
+        wrong += bool(open_circuit < out if direction[index] else open_circuit > out)
+
+    # plates against the rails
+    over = max(extremes[f"over_{plate}"] for plate in ("t1", "t2", "t3", "b1", "b2", "b3"))
+    under = min(extremes[f"under_{plate}"] for plate in ("t1", "t2", "t3", "b1", "b2", "b3"))
+    plate_margin_mv = 1e3 * min(PLATE_LIMIT - over, under + PLATE_LIMIT)
+
+    return Point(label, error_mv, ripple_mv, efficiency_pct, loss_uw, skipped_pct, fires, wrong, back_to_back, flips,
+                 plate_margin_mv, peak_error_mv, cell_power_uw)
+
+
+def common(points):
+    return {
+        "fires": min(point.fires for point in points),
+        "wrong_way_fires": sum(point.wrong_way_fires for point in points),
+        "back_to_back_fires": sum(point.back_to_back_fires for point in points),
+        "direction_flips": sum(point.direction_flips for point in points),
+        "plate_margin_mv": min(point.plate_margin_mv for point in points),
+    }
+
+
+def worst_abs(values):
+    return max(values, key=abs)
+
+
+def bench_figures(bench, points):
+    """The bench's figures, from its points in the order the deck ran them."""
+    by_label = {point.label: point for point in points}
+    figures = {}
+    for point in points:
+        figures |= {f"{point.label}_error_mv": point.error_mv, f"{point.label}_ripple_mv": point.ripple_mv,
+                    f"{point.label}_skipped_pct": point.skipped_pct,
+                    f"{point.label}_efficiency_pct": point.efficiency_pct, f"{point.label}_fires": point.fires}
+
+    if bench in ("q1", "q2", "tran"):
+        (point,) = points
+        figures |= {"efficiency_pct": point.efficiency_pct, "ripple_mv": point.ripple_mv,
+                    "error_mv": abs(point.error_mv), "skipped_pct": point.skipped_pct}
+    elif bench == "tracking":
+        figures["error_mv"] = abs(worst_abs([point.error_mv for point in points]))
+    elif bench == "compliance":
+        figures["error_mv"] = abs(worst_abs([point.error_mv for point in points]))
+        figures["skipped_pct"] = min(point.skipped_pct for point in points)
+    elif bench == "noload":
+        (point,) = points
+        figures["power_uw"] = point.loss_uw
+        figures["error_mv"] = abs(point.error_mv)
+    elif bench == "ripple":
+        figures["ripple_mv"] = max(point.ripple_mv for point in points)
+    elif bench == "quadrants":
+        regulated = [abs(point.error_mv) <= REGULATION_BAND_MV and point.skipped_pct > 0 and point.fires > 0
+                     for point in points]
+        figures["regulated"] = sum(regulated)
+    elif bench == "psr":
+        deviations = []
+        for label, point in by_label.items():
+            if not label.endswith("_ripple"):
+                continue
+            clean = by_label.get(label[: -len("_ripple")] + "_clean")
+            if clean is None:
+                raise FigureError(f"psr: {label} has no clean partner")
+            deviations.append(abs(point.peak_error_mv - clean.peak_error_mv))
+        if not deviations:
+            raise FigureError("psr: no point with ripple")
+        figures["deviation_mv"] = max(deviations)
+    else:
+        raise FigureError(f"unknown bench {bench}")
+    return figures | common(points)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the figures of a channel bench from its stored points.")
+    parser.add_argument("bench")
+    parser.add_argument("labels", nargs="+")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        points = []
+        for label in args.labels:
+            print(f"reading point {label}", file=sys.stderr)
+            table = read_table(Path(args.dir, f"{label}.txt"))
+            extremes = read_extremes(Path(args.dir, f"{label}.ext"))
+            points.append(point_figures(label, table, extremes))
+        figures = bench_figures(args.bench, points)
+    except FigureError as error:
+        print(f"channel_figures: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+# Channel figures script
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import channel_figures as figures  # noqa: E402
+
+PERIOD = figures.PERIOD
+STEP = 2e-9
+VDD = 3.3
+VDDL = 1.8
+
+
+def make_table(fired_cycles=(), band_cycles=(), code=3, up=True, vcell=None, vout_abs=2.0,
+               p_vdd=0.0, p_cell=0.0, stop=41e-6):
+    time = np.arange(0, stop, STEP)
+    cycle = np.floor(time / PERIOD).astype(int)
+    phase = time - cycle * PERIOD
+    high_half = phase < PERIOD / 2
+    fired = np.isin(cycle, list(fired_cycles))
+    band = np.isin(cycle, list(band_cycles))
+    ones = np.ones_like(time)
+    table = {
+        "time": time,
+        "e_vdd": p_vdd * time,
+        "e_vddl": 0 * time,
+        "e_ref": 0 * time,
+        "e_cell": p_cell * time,
+        "vcell": 2.0 * ones if vcell is None else vcell(time),
+        "vtarget": 2.0 * ones,
+        "vout_abs": vout_abs * ones,
+        "vdd_pin": VDD * ones,
+        "vddl_pin": VDDL * ones,
+        "clk": np.where(high_half, VDDL, 0.0),
+        "ph1": np.where(fired & high_half, VDD, 0.0),
+        "fire": 0 * time,
+        "band_up": np.where(band, VDDL, 0.0),
+        "band_dn": 0 * time,
+        "dir": (VDDL if up else 0.0) * ones,
+        "ratio_0": (VDDL if code & 1 else 0.0) * ones,
+        "ratio_1": (VDDL if code & 2 else 0.0) * ones,
+        "ratio_2": (VDDL if code & 4 else 0.0) * ones,
+    }
+    return table
+
+
+EXTREMES = {f"{kind}_{plate}": value for kind, value in (("over", -0.2), ("under", 0.0))
+            for plate in ("t1", "t2", "t3", "b1", "b2", "b3")}
+
+
+def write_table(path, table):
+    rows = np.column_stack([table[name] for name in figures.COLUMNS])
+    lines = [" ".join(figures.COLUMNS)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_error_and_ripple_known():
+    print("checking error and ripple on a known sine")
+    table = make_table(vcell=lambda t: 2.004 + 0.001 * np.sin(2 * np.pi * 1e6 * t))
+    point = figures.point_figures("p", table, EXTREMES)
+    assert point.error_mv == pytest.approx(4.0, abs=0.02)
+    assert point.ripple_mv == pytest.approx(2.0, abs=0.02)
+
+
+def test_negative_error_keeps_sign():
+    table = make_table(vcell=lambda t: 1.99 + 0 * t)
+    assert figures.point_figures("p", table, EXTREMES).error_mv == pytest.approx(-10.0, abs=1e-6)
+
+
+def test_efficiency_feeding_and_returning():
+    print("checking efficiency in both directions of energy")
+    feeding = figures.point_figures("p", make_table(p_vdd=100e-6, p_cell=60e-6), EXTREMES)
+    assert feeding.efficiency_pct == pytest.approx(60.0, rel=1e-6)
+    assert feeding.loss_uw == pytest.approx(40.0, rel=1e-6)
+    returning = figures.point_figures("p", make_table(p_vdd=-40e-6, p_cell=-100e-6), EXTREMES)
+    assert returning.efficiency_pct == pytest.approx(40.0, rel=1e-6)
+
+
+def test_efficiency_counts_output_capacitor():
+    # the output capacitor rises by 10 mV over the window: 0.5 C (2.01^2 - 2.0^2) = 2.005 nJ
+    start, stop = figures.WINDOW
+    ramp = lambda t: 2.0 + 0.01 * np.clip((t - start) / (stop - start), 0, 1)
+    point = figures.point_figures("p", make_table(p_vdd=100e-6, p_cell=0.0, vcell=ramp), EXTREMES)
+    stored = 0.5 * figures.COUT * (2.01 ** 2 - 2.0 ** 2)
+    assert point.efficiency_pct == pytest.approx(100 * stored / (100e-6 * (stop - start)), rel=1e-3)
+
+
+def test_skipped_only_over_free_cycles():
+    print("checking skipped cycles against saturation and every fourth fire")
+    saturated = make_table(fired_cycles=range(0, 90, 2))
+    assert figures.point_figures("p", saturated, EXTREMES).skipped_pct == pytest.approx(0.0)
+    sparse = make_table(fired_cycles=range(0, 90, 4))
+    point = figures.point_figures("p", sparse, EXTREMES)
+    assert point.skipped_pct == pytest.approx(100 * 2 / 3, abs=3)
+    banded = make_table(fired_cycles=range(0, 90, 4), band_cycles=range(1, 90, 4))
+    assert figures.point_figures("p", banded, EXTREMES).skipped_pct == pytest.approx(50.0, abs=3)
+
+
+def test_fires_back_to_back_and_wrong_way():
+    print("checking fire counts")
+    cycles = [40, 41, 50]
+    point = figures.point_figures("p", make_table(fired_cycles=cycles, code=3, up=True, vout_abs=2.0), EXTREMES)
+    assert point.fires == 3
+    assert point.back_to_back_fires == 1
+    # UP at 1/2 of 3.3 V below OUT at 2.0 V fires the wrong way, at 3/4 it does not
+    assert point.wrong_way_fires == 3
+    right = figures.point_figures("p", make_table(fired_cycles=cycles, code=5, up=True, vout_abs=2.0), EXTREMES)
+    assert right.wrong_way_fires == 0
+    down = figures.point_figures("p", make_table(fired_cycles=cycles, code=5, up=False, vout_abs=2.0), EXTREMES)
+    assert down.wrong_way_fires == 3
+
+
+def test_fire_without_valid_ratio_is_wrong():
+    point = figures.point_figures("p", make_table(fired_cycles=[40, 50], code=7), EXTREMES)
+    assert point.wrong_way_fires == 2
+
+
+def test_fires_before_window_not_counted():
+    point = figures.point_figures("p", make_table(fired_cycles=[2, 4, 6]), EXTREMES)
+    assert point.fires == 0
+
+
+def test_plate_margin():
+    extremes = dict(EXTREMES, over_t2=0.1, under_b3=-0.35)
+    assert figures.point_figures("p", make_table(), extremes).plate_margin_mv == pytest.approx(-50.0)
+    extremes = dict(EXTREMES, over_t2=0.1)
+    assert figures.point_figures("p", make_table(), extremes).plate_margin_mv == pytest.approx(200.0)
+
+
+def point_with(error_mv, skipped_pct, label="p"):
+    return figures.Point(label, error_mv, 1.0, 50.0, 10.0, skipped_pct, 5, 0, 0, 0, 100.0, abs(error_mv), 1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(order):
+    points = [point_with(3.0, 20.0, "pos"), point_with(-12.0, 7.0, "neg")][::order]
+    assert figures.bench_figures("tracking", points)["error_mv"] == pytest.approx(12.0)
+    compliance = figures.bench_figures("compliance", points)
+    assert compliance["error_mv"] == pytest.approx(12.0)
+    assert compliance["skipped_pct"] == pytest.approx(7.0)
+
+
+def test_quadrants_need_skipping_and_band():
+    points = [point_with(5.0, 10.0, "q1"), point_with(31.0, 10.0, "q2"), point_with(-5.0, 0.0, "q3"),
+              point_with(-29.0, 3.0, "q4")]
+    assert figures.bench_figures("quadrants", points)["regulated"] == 2
+
+
+def test_psr_pairs_points():
+    clean = figures.Point("pos_clean", 1.0, 2.0, 50.0, 10.0, 5.0, 5, 0, 0, 0, 100.0, 2.0, 1.0)
+    ripple = figures.Point("pos_ripple", 1.0, 5.0, 50.0, 10.0, 5.0, 5, 0, 0, 0, 100.0, 5.5, 1.0)
+    assert figures.bench_figures("psr", [clean, ripple])["deviation_mv"] == pytest.approx(3.5)
+    with pytest.raises(figures.FigureError):
+        figures.bench_figures("psr", [ripple])
+
+
+def test_table_round_trip_and_garbled_input(tmp_path):
+    print("checking the file readers")
+    table = make_table(fired_cycles=range(31, 80, 2))
+    write_table(tmp_path / "q1.txt", table)
+    (tmp_path / "q1.ext").write_text("\n".join(f"{name} = {value}" for name, value in EXTREMES.items()) + "\n")
+    assert figures.main(["q1", "q1", "--dir", str(tmp_path)]) == 0
+    (tmp_path / "bad.txt").write_text("time e_vdd\n0 1\n")
+    (tmp_path / "bad.ext").write_text((tmp_path / "q1.ext").read_text())
+    assert figures.main(["q1", "bad", "--dir", str(tmp_path)]) == 1
+    assert figures.main(["q1", "missing", "--dir", str(tmp_path)]) == 1
+    text = (tmp_path / "q1.txt").read_text().replace("e-07", "e-0x", 1)
+    (tmp_path / "garbled.txt").write_text(text)
+    (tmp_path / "garbled.ext").write_text((tmp_path / "q1.ext").read_text())
+    assert figures.main(["q1", "garbled", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "short.txt").write_text((tmp_path / "q1.txt").read_text())
+    (tmp_path / "short.ext").write_text("over_t1 = 0.1\n")
+    assert figures.main(["q1", "short", "--dir", str(tmp_path)]) == 1
+
+
+def test_window_not_covered():
+    with pytest.raises(figures.FigureError):
+        figures.point_figures("p", make_table(stop=30e-6), EXTREMES)

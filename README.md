@@ -1,0 +1,99 @@
+# HimQuadCycler
+
+HimQuadCycler is a four-quadrant switched-capacitor cell-cycling channel in SKY130. It charges or
+discharges a micro-battery or electrochemical cell at up to 50 uA either way, from a 3.0 to 3.6 V supply,
+and returns the energy that the cell delivers to VDD. A gearbox converter with three flying capacitors
+gives seven ratios (0, 1/4, 1/3, 1/2, 2/3, 3/4 and 1 of VDD). The cell's return terminal RET is switched
+to VSS for positive cell voltages and to VDD for negative ones, so the same ratios reach all four
+quadrants from a single rail. A clocked comparator compares OUT/3 with REF/3, where REF is the host's
+reference referred to RET, and a small controller in 1.8 V standard cells decides once per 2 MHz cycle
+whether to fire a charge-transfer cycle and at which ratio.
+
+```
+           VDD ─┬───────────────────────────────┐
+                │                               │
+ CLK ──┬─[LS]─[NOCG]── PH1,PH2 ─┐        ┌──────┴──────┐ OUT ──R_AE── EMF ──R_WE──┐
+       │                        ├─[DRV]──┤ power_stage ├────┬─────────────────────┐ │
+       │   E1,E2 x14,FIRE ─[LS]─┘  x16   │ C1 C2 C3    │    = 100 nF + 20 mohm   │ │
+       │                                 │ S1..S14     │ RET┴─────────────────────┴─┘
+       │                                 │ RET switch  ├──── RET
+       │                                 └─────────────┘
+       │  ┌────────────┐ DEC  ┌────────────────┐ OUT/3 ┌───────────────┐
+       └──┤ controller ├──────┤ comparator     ├───────┤ sense_divider ├── OUT, REF
+ RST_N ───┤ (sky130 hd)│      │ (double tail)  ├───────┤ 2 x 1/3       │
+ POL   ───┤ 1.8 V      │      └────────────────┘ REF/3 └───────────────┘
+          └────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys (with `read_slang`), Icarus Verilog,
+Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command (see below).
+
+| Command | What it does |
+|---|---|
+| `make tran` | Runs the whole channel on transistors at one point and prints efficiency, ripple and tracking error. The defaults are quadrant III at -2.0 V and -50 uA, typical corner. Set `CORNER VDD TEMP VOUT IOUT`, for example `make tran CORNER=ss VDD=3.0 TEMP=-40 VOUT=-2.2 IOUT=20u`. |
+| `make psr RIPPLE=100m FREQ=100k` | Prints the added output deviation for that ripple on VDD, at +1.5 V and -1.5 V. |
+| `make test` | Builds everything from source (the controller is synthesised into kit cells), runs the project's own tests, and runs `signoff run` whole on every configuration in `signoff/`. |
+| `make synth` | Synthesises `rtl/controller.sv` into `build/synth/controller.spice`, a netlist of sky130_fd_sc_hd cells. |
+| `make block BENCH=name` | Runs one block testbench of `benches/blocks/` at one corner. |
+
+`signoff` is a tool that this project needs. It judges the benches against the specification's rows at
+every corner and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`, which CI prints.
+
+## Channel testbenches
+
+Each channel testbench in `benches/` drives the whole channel, with every analog block as transistors and
+the controller as the kit's transistor cells. The cell is an EMF behind R_AE (100 ohm) and R_WE (500 ohm),
+set so that the cell draws the chosen current at the target voltage. A 100 nF capacitor with 20 mohm ESR
+sits across OUT and RET. Supplies, clock and reset come through board and package impedance with 2 ns
+edges. OUT starts at its target and the flying capacitors start discharged. Reset is released at 1.1 us.
+The figures are taken over a 25 us window after 15 us of settling.
+
+At negative cell current the channel leaves reset in UP, and the cell current alone would take longer
+than the run to lift OUT past the direction band. These runs therefore draw an extra 400 uA for the
+first 3 us, so the channel flips to DOWN before the window opens. Every run must fire in its window.
+
+| Figure | Definition |
+|---|---|
+| `error_mv` | mean of V(OUT) - V(RET) - Vref over the window |
+| `ripple_mv` | peak-to-peak of V(OUT) - V(RET) over the window |
+| `efficiency_pct` | P_cell / P_in when the cell takes energy, -P_in / P_cell when it gives energy. P_in counts everything drawn from VDD, VDDL and REF. The output capacitor's energy change is counted with the cell. |
+| `skipped_pct` | samples that did not fire, as a share of the samples that were free to fire (no fire in flight and not a direction sample) |
+| `fires`, `back_to_back_fires`, `wrong_way_fires`, `direction_flips` | fired cycles in the window, those in consecutive cycles, those whose ratio pulls OUT away from the target, and direction changes |
+| `plate_margin_mv` | the smallest margin of any flying-capacitor plate to -0.3 V and to VDD + 0.3 V over the run |
+| `deviation_mv` | change of the largest output error when 100 mV peak to peak at 100 kHz is added on VDD |
+| `power_uw` | power drawn from VDD, VDDL and REF less the power delivered at OUT, with no cell current |
+
+## Changes from the 0.35 um original
+
+The channel follows the gearbox converter of "A Four-Quadrant Switched Capacitor DC-DC Convertor for Use
+in Lab-Grade Potentiostats" (M. Swiggers), which was designed for 1 mA in a 0.35 um process.
+
+- **Smaller MIM arrays.** The flying capacitors are about 100 pF each (0.15 mm2 in all) against 2.9 mm2
+  in the original, since the load is 50 uA rather than 1 mA. The ratio 1/2 uses C1 alone, because all
+  three in parallel would move over twice the ripple budget in one fire.
+- **1.8 V logic with level shifters.** The controller is synthesised into sky130_fd_sc_hd cells at 1.8 V,
+  and every enable, the clock and the fire request are level-shifted to VDD for the drivers.
+- **Divided sensing into a PMOS-input comparator.** OUT and REF are divided by three in matched
+  res_xhigh_po strings, so the comparator's inputs stay between 0 and 1.2 V. A double-tail comparator
+  with a PMOS input pair on VDD serves that range without the original's negative rail, and its latch
+  runs on 1.8 V so that the decision feeds the controller directly.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/` | one block a file, hand-written SPICE on g5v0d10v5 devices, and the top `himquadcycler` |
+| `rtl/controller.sv` | the controller |
+| `synth/` | the Yosys script and the JSON-to-SPICE netlister |
+| `benches/` | channel testbenches, `benches/blocks/` block testbenches |
+| `scripts/` | the figures script for channel benches and the deck wrapper for plain runs |
+| `signoff/` | the locked limits, the project's configuration and `pending` |
+| `doc/` | design review table and design notes |
+| `tests/` | unit tests, the controller testbench; `tests/cases/` holds test inputs written by the project |

@@ -1,0 +1,36 @@
+# Design notes
+
+Each entry is a design failure met while building the channel: what failed, its cause and its fix.
+
+## Power stage, drivers and NOCG
+
+- **Block benches ran at 3.3 V at every corner.** A default `.param vdd=3.3` in the deck overrode the corner's value, because the wrapper placed the corner ahead of the deck body. Block decks now carry no supply defaults.
+- **Expressions in `.control` failed.** `{vdd}` is not expanded there, and `<` and `>` are read as redirection. The decks use `v(vdd)[0]`, `gt` and `lt`.
+- **NOCG phases glitched at power-up.** The NOCG has no reset, so its flip-flop starts in either state. The glitch is harmless because every enable is low until the controller leaves reset, and block measurements start at 1.2 us.
+- **Nesting margin too small.** With L = 1.5 um delay inverters the nested phases led the outer ones by only 0.4 ns on and 1.2 ns off. L = 4 um inverters with a 50 fF MIM load give 3.3 ns and 5.1 ns.
+- **Dead time off target.** L = 8 um with 0.2 pF gave 54 ns, L = 4 um with 72 fF gave 12 ns. L = 4 um with 162 fF gives 21 ns at tt and 15 ns at the ss 3.6 V crossing.
+- **Top plate 0.31 V over VDD at ff.** When 3/4 fires down from near VDD, S1 and S8 share the step. S1 to S3 went from 60 um to 70 um and the PMOS halves of S8, S10 and S12 from 30 um to 25 um, which gives 0.24 V.
+- **1/4 and 3/4 move up to 488 pC a fire at their largest headroom (VDD/4) at ff.** The limit is 300 pC. The slow-switching charge is 5.33 C times the headroom, and switch resistance cannot hold it at ff without losing the 3/4 capacity needed at +2.0 V on 3.0 V at ss, because the switch spread runs the wrong way. Still open: it needs a gear rule that keeps the end ratios away from their largest headroom, or a shorter conduction time for them.
+- **1/4 delivers 30 pC a fire at 0.8 V on 3.0 V (the -2.2 V compliance point).** Twice the 20 uA load would need 40 pC, and ideal switches give only 27 pC at 50 mV of headroom. The load itself is met.
+
+## Controller
+
+- **ABC stopped with "status B".** Excluding every buffer cell left ABC with none to use. `buf_1` is allowed again.
+- **Buffers landed on internal wire aliases.** Aliases of partly used buses survived `opt_clean`. The script runs `hilomap`, `splitnets` and `opt_clean -purge` before `insbuf`.
+- **Falling-edge registers that reset to 1 cost a set flop and a clock inverter each.** The kit has no falling-edge flop with set apart from dfbbn. Every falling-edge register now resets low, and the start state (1/2, UP) is loaded while RET is open.
+- **The POL synchroniser got inverted clocks.** A falling-edge flop without reset maps to dfxtp with an inverter. The synchroniser moved to CLK rising.
+- **`$isunknown` on a 41-bit concatenation read 1 with every bit known in Icarus 13.** The testbench uses `^{...} === 1'bx`.
+- **The RTL flops did not reset at time 0.** RST_N starting low gives no falling edge. The testbench asserts reset at 1 ns.
+- **A POL scenario missed a broken band-pass check.** Its band samples were all stale, so acceptance waited for OUT anyway. The scenario now changes POL while OUT holds the old voltage with no firing, and checks that the first band sample is a BAND_DN pass.
+- **ngspice lost clock edges in the kit flops at a 3 ns and a 10 ns maximum step.** Reset release came one and eight cycles late, followed by wrong gear steps and fires. Every channel bench runs with a 1 ns maximum step, which matches the RTL edge for edge.
+- **A redundant guard flop on the enables.** The gear moves only on an edge with no fire after a cycle without one, so the enables load on every rising edge.
+
+## Comparator, sense divider and level shifter
+
+- **Wrong decisions at 1 mV.** The latch regenerated before DI_P and DI_N rose, because its tail was stronger than the hold PMOS (2/0.5 each). The hold PMOS went to 4/0.5 and the latch tail to 1/1.
+- **DI_P and DI_N pulled to -0.68 V when the tail turned on.** The strong 2/2 tail stepped TAIL, and the 165 um2 pair drew its channel charge from its drains. A 1/4 tail and the pair's well on TAIL bring it to -0.3 V, which remains.
+- **Random decisions and an apparent 2.3 mV offset in the ramp bench.** A 1 ns maximum step is too coarse for decisions at the mV level. The comparator bench runs with a 0.2 ns maximum step.
+- **Band offset of 8 to 12 mV.** The 0.42/2 bleed device was too strong. It is now 0.42/4.5, for 3.0 to 3.5 mV at the typical and outer corners.
+- **Level shifter output not forced low with VDDL absent.** A complement made by a VDDL inverter is 0 V then, so the latch kept its old state. The complement is made in the VDD domain by a diode-limited PMOS stack gated by IN.
+- **Tap time constant 0.62 us against 0.23 us.** The resistor body's own capacitance to substrate (about 0.92 pF a string for 8,700 um2) dominates the 0.35 pF load. The two taps match, so supply ripple stays common mode. Not fixed.
+- **Comparator draws about 12 uW at tt against a few uW.** Likely a crowbar in the latch while DI_P and DI_N ramp through the hold PMOS threshold. Not fixed.
