@@ -41,7 +41,8 @@ build/synth/controller_synth.v: $(CONTROLLER_NETLIST)
 HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 controller-test: build/synth/controller_synth.v
 	mkdir -p build/synth
-	iverilog -g2012 -o build/synth/rtl.vvp tests/controller/tb_controller.sv rtl/controller.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/synth/rtl.vvp tests/controller/tb_controller.sv rtl/controller.sv \
+	    $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
 	cd build/synth && vvp -n rtl.vvp | tee rtl.log | tail -1 && tail -1 rtl.log | grep -q ' 0 failed'
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/synth/netlist.vvp tests/controller/tb_controller.sv \
 	    build/synth/controller_synth.v $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v

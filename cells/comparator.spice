@@ -3,37 +3,50 @@
 .subckt comparator VDD VDDL VSS CLK_HV INP INN BAND_UP BAND_DN DEC
 
 * Buffer the clock
-XMPC1 CLK_B CLK_HV VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNC1 CLK_B CLK_HV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPC2 CLK_LATCH CLK_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNC2 CLK_LATCH CLK_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC1 CLK_B CLK_HV VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNC1 CLK_B CLK_HV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* Input stage on VDD
-* The pair's well rides on TAIL. Its well capacitance slows the tail step, which otherwise pulls
-* channel charge out of DI_P and DI_N and drives them below ground as the tail turns on.
-XMTAIL TAIL CLK_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so the tail node moves little when it turns on
-XMINP DI_P INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=30 l=5.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 165 um2 for 1.3 mV pair sigma
-XMINN DI_N INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=30 l=5.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 165 um2 for 1.3 mV pair sigma
-XMRP DI_P CLK_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRN DI_N CLK_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Tail, on from the clock edge until the latch fires
+* Cutting the tail at the fire keeps DI below TAIL, so the pair never turns hard on and kicks the taps.
+XMTA TAIL_EN CLK_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long pair of switches sets about 2 uA
+XMTB TAIL LCLK TAIL_EN VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long pair of switches sets about 2 uA
 
-* Estimated wire from the input stage to the latch
-CWP DI_P VSS 5f
-CWN DI_N VSS 5f
+* Input pair on VDD, integrating into DI_P and DI_N
+* The wells sit on VDD, not on TAIL, so the tail's rise does not couple through the well into the taps.
+XMINP DI_P INP TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2.8 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 168 um2 for 1.3 mV pair sigma, short for little channel charge
+XMINN DI_N INN TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2.8 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 168 um2 for 1.3 mV pair sigma, short for little channel charge
+XMRP DI_P CLK_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRN DI_N CLK_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Latch on VDDL, held high until its own integrator node rises
-XMEP LAT_P DI_P VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the latch open against its tail
-XMEN LAT_N DI_N VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the latch open against its tail
+* Slow one integrator for the band samples
+* A few fF more on one DI node shifts the threshold by its share of I/gm, which holds better over corners
+* than a bleed in the latch. The plate hangs free when its band is off, so both sides load alike.
+XCBP DI_P BAND_CAP_P sky130_fd_pr__cap_mim_m3_1 w=1 l=0.8 $ sized for 3 mV at the taps
+XCBN DI_N BAND_CAP_N sky130_fd_pr__cap_mim_m3_1 w=1 l=0.8 $ sized for 3 mV at the taps
+XMBU BAND_CAP_P BAND_UP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBD BAND_CAP_N BAND_DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Fire the latch when the integrators reach an NMOS threshold
+* The detector loads DI_P and DI_N alike and never decides, so the latch sees the whole integration.
+XMDP FIRE_B CLK_HV VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDNP FIRE_B DI_P DETECT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDNN FIRE_B DI_N DETECT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDE DETECT CLK_HV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMLP LCLK FIRE_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLN LCLK FIRE_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* Latch on VDDL, precharged high until the fire
+XMPRP LAT_P LCLK VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPRN LAT_N LCLK VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPXP X_P LCLK VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPXN X_N LCLK VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMLPP LAT_P LAT_N VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLPN LAT_N LAT_P VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLNP LAT_P LAT_N LATCH_TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLNN LAT_N LAT_P LATCH_TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTL LATCH_TAIL CLK_LATCH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so the latch cannot decide on its own
-
-* Bleed one latch node for the band samples
-* The bleed only conducts while the latch tail is on, so a held band input draws no current in reset.
-XMBU LAT_N BAND_UP LATCH_TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ length set for 3 mV at the taps at tt
-XMBD LAT_P BAND_DN LATCH_TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ length set for 3 mV at the taps at tt
+XMLNP LAT_P LAT_N X_P VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLNN LAT_N LAT_P X_N VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLIP X_P DI_P LATCH_TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLIN X_N DI_N LATCH_TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTL LATCH_TAIL LCLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Buffer both latch nodes alike
 * The hold latch's gate load depends on the last decision, so it is kept off the latch nodes.

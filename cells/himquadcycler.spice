@@ -46,22 +46,22 @@ xls_retp VDDL VDD VSS RET_P RETP_HV RETP_HV_B level_shifter
 xnocg VDD VSS CLK_HV FIRE_HV PH1 PH1D PH2 PH2D nocg
 
 * rail switch drivers on the outer phases, OUT and link switch drivers on the nested ones
-xdrv1 VDD VSS PH1 PH2 E1H_0 E2H_0 G1 G1B gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=1 wpg=1
-xdrv2 VDD VSS PH1 PH2 E1H_1 E2H_1 G2 G2B gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=1 wpg=1
-xdrv3 VDD VSS PH1 PH2 E1H_2 E2H_2 G3 G3B gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=1 wpg=1
-xdrv4 VDD VSS PH1 PH2 E1H_3 E2H_3 G4 G4B gate_driver wn=2 wp=4 wnb=2 wpb=4 wng=4 wpg=8
-xdrv5 VDD VSS PH1 PH2 E1H_4 E2H_4 G5 G5B gate_driver wn=2 wp=4 wnb=2 wpb=4 wng=4 wpg=8
-xdrv6 VDD VSS PH1 PH2 E1H_5 E2H_5 G6 G6B gate_driver wn=2 wp=4 wnb=2 wpb=4 wng=4 wpg=8
-xdrv7 VDD VSS PH1D PH2D E1H_6 E2H_6 G7 G7B gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv8 VDD VSS PH1D PH2D E1H_7 E2H_7 G8 G8B gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv9 VDD VSS PH1D PH2D E1H_8 E2H_8 G9 G9B gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv10 VDD VSS PH1D PH2D E1H_9 E2H_9 G10 G10B gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv11 VDD VSS PH1D PH2D E1H_10 E2H_10 G11 G11B gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv12 VDD VSS PH1D PH2D E1H_11 E2H_11 G12 G12B gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv13 VDD VSS PH1D PH2D E1H_12 E2H_12 G13 G13B gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv14 VDD VSS PH1D PH2D E1H_13 E2H_13 G14 G14B gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv_retn VDD VSS VDD VDD RETN_HV RETN_HV RETN RETN_B gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=8 wpg=16
-xdrv_retp VDD VSS VDD VDD RETP_HV RETP_HV RETP RETPB gate_driver wn=2 wp=4 wnb=8 wpb=16 wng=1 wpg=1
+xdrv1 VDD VSS PH1 PH2 E1H_0 E2H_0 G1 G1B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=1 wpg=1
+xdrv2 VDD VSS PH1 PH2 E1H_1 E2H_1 G2 G2B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=1 wpg=1
+xdrv3 VDD VSS PH1 PH2 E1H_2 E2H_2 G3 G3B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=1 wpg=1
+xdrv4 VDD VSS PH1 PH2 E1H_3 E2H_3 G4 G4B gate_driver wn=1 wp=2 wnb=2 wpb=4 wng=4 wpg=8
+xdrv5 VDD VSS PH1 PH2 E1H_4 E2H_4 G5 G5B gate_driver wn=1 wp=2 wnb=2 wpb=4 wng=4 wpg=8
+xdrv6 VDD VSS PH1 PH2 E1H_5 E2H_5 G6 G6B gate_driver wn=1 wp=2 wnb=2 wpb=4 wng=4 wpg=8
+xdrv7 VDD VSS PH1D PH2D E1H_6 E2H_6 G7 G7B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv8 VDD VSS PH1D PH2D E1H_7 E2H_7 G8 G8B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv9 VDD VSS PH1D PH2D E1H_8 E2H_8 G9 G9B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv10 VDD VSS PH1D PH2D E1H_9 E2H_9 G10 G10B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv11 VDD VSS PH1D PH2D E1H_10 E2H_10 G11 G11B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv12 VDD VSS PH1D PH2D E1H_11 E2H_11 G12 G12B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv13 VDD VSS PH1D PH2D E1H_12 E2H_12 G13 G13B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv14 VDD VSS PH1D PH2D E1H_13 E2H_13 G14 G14B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv_retn VDD VSS VDD VDD RETN_HV RETN_HV RETN RETN_B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=8 wpg=16
+xdrv_retp VDD VSS VDD VDD RETP_HV RETP_HV RETP RETPB gate_driver wn=1 wp=2 wnb=8 wpb=16 wng=1 wpg=1
 * switches, flying capacitors and return terminal
 xps VDD VSS OUT RET G1B G2B G3B G4 G5 G6 G7 G7B G8 G8B G9 G9B G10 G10B G11 G11B G12 G12B G13 G13B G14 G14B RETN RETPB power_stage
 

@@ -60,7 +60,9 @@ XC1_18 T1 B1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC1_19 T1 B1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC1_20 T1 B1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* Flying capacitor C2, 20 units of 5 pF
+* Flying capacitor C2, 18 units of 5 pF
+* C2 and C3 are smaller than C1 so that 1/4 and 3/4 stay under 300 pC a fire at their
+* largest headroom at ff while 3/4 keeps about 100 pC at +2.0 V on 3.0 V at ss.
 XC2_1 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC2_2 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC2_3 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -79,10 +81,8 @@ XC2_15 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC2_16 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC2_17 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC2_18 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2_19 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2_20 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* Flying capacitor C3, 20 units of 5 pF
+* Flying capacitor C3, 12 units of 5 pF
 XC3_1 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC3_2 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC3_3 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -95,19 +95,11 @@ XC3_9 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC3_10 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC3_11 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC3_12 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC3_13 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC3_14 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC3_15 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC3_16 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC3_17 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC3_18 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC3_19 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC3_20 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * Estimated bottom plate to substrate, 2 % of the MIM array
 CB1 B1 VSS 2p
-CB2 B2 VSS 2p
-CB3 B3 VSS 2p
+CB2 B2 VSS 1.8p
+CB3 B3 VSS 1.2p
 
 * Estimated wire loads
 CWT1 T1 VSS 0.3p

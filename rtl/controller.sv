@@ -21,22 +21,28 @@ module controller (
     localparam logic [2:0] TOP = 3'd6;
     localparam logic [2:0] OFF = 3'd7;
 
+    // Buffer the clock for the register bank
+    // A kit clock buffer is placed by hand: the CLK pin comes through a source resistance with
+    // slow edges, and toggling registers fed directly from it double-toggle at the falling edge.
+    logic clk_buffered;
+    sky130_fd_sc_hd__clkbuf_4 clock_buffer (.A(CLK), .X(clk_buffered));
+
     // Synchronise reset release
     logic [1:0] reset_sync;
-    always_ff @(negedge CLK or negedge RST_N)
+    always_ff @(negedge clk_buffered or negedge RST_N)
         if (!RST_N) reset_sync <= 2'b00;
         else reset_sync <= {reset_sync[0], RST_N};
     wire reset_n = reset_sync[1];
 
     // Gate the comparator clock
     // The enable only moves on CLK falling, so the AND cannot cut a high pulse.
-    assign CMP_CLK = CLK & reset_n;
+    assign CMP_CLK = clk_buffered & reset_n;
 
     // Synchronise POL
     // Left without reset, so that it holds the host's POL by the time reset is released.
     // It runs on CLK rising, half a cycle ahead of the logic that reads it.
     logic [1:0] pol_sync;
-    always_ff @(posedge CLK) pol_sync <= {pol_sync[0], POL};
+    always_ff @(posedge clk_buffered) pol_sync <= {pol_sync[0], POL};
 
     // Declare the decision state
     logic [4:0] cycle;
@@ -76,7 +82,7 @@ module controller (
     wire fire_next = regulate & firing_side & ~shift;
 
     // Register the decisions on CLK falling
-    always_ff @(negedge CLK or negedge reset_n)
+    always_ff @(negedge clk_buffered or negedge reset_n)
         if (!reset_n) begin
             cycle <= '0;
             FIRE <= 1'b0;
@@ -139,7 +145,7 @@ module controller (
         end
 
     // Sequence the return switch
-    always_ff @(negedge CLK or negedge reset_n)
+    always_ff @(negedge clk_buffered or negedge reset_n)
         if (!reset_n) begin
             RET_N <= 1'b0;
             RET_P <= 1'b0;
@@ -159,7 +165,7 @@ module controller (
     // The gear only moves on an edge that decides no fire and follows a cycle without one,
     // so the next rising edge has no phase within 500 ns on either side.
     logic [2:0] applied;
-    always_ff @(posedge CLK or negedge reset_n)
+    always_ff @(posedge clk_buffered or negedge reset_n)
         if (!reset_n) applied <= OFF;
         else applied <= RATIO;
 

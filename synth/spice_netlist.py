@@ -54,6 +54,7 @@ def build(netlist, pin_orders, top):
     module = modules[top]
 
     # Name nets after ports first
+    # SPICE node names ignore case, so every name is kept apart from the others in lower case.
     net_names = {}
     ports = port_names(module)
     for name, bit, direction in ports:
@@ -62,7 +63,9 @@ def build(netlist, pin_orders, top):
         if bit in net_names:
             raise NetlistError(f"ports {net_names[bit]} and {name} share one net; give one a buffer")
         net_names[bit] = name
-    used = set(net_names.values()) | set(SUPPLY_PORTS)
+    used = {name.lower() for name in [*net_names.values(), *SUPPLY_PORTS]}
+    if len(used) != len(net_names) + len(SUPPLY_PORTS):
+        raise NetlistError("two ports differ only in case, which SPICE reads as one node")
 
     # Name the remaining nets after Yosys names where they are clean
     for name, info in sorted(module.get("netnames", {}).items(), key=lambda item: item[1].get("hide_name", 0)):
@@ -71,10 +74,12 @@ def build(netlist, pin_orders, top):
                 continue
             base = name if len(info["bits"]) == 1 else f"{name}_{index}"
             base = re.sub(r"[^A-Za-z0-9_]", "_", base).strip("_") or "n"
-            if info.get("hide_name") or base in used:
+            if info.get("hide_name") or base.lower() in used:
                 base = f"n{bit}"
+            while base.lower() in used:
+                base += "_"
             net_names[bit] = base
-            used.add(base)
+            used.add(base.lower())
 
     lines = [f".subckt {top} " + " ".join(SUPPLY_PORTS + [name for name, _, _ in ports])]
     labels = set()

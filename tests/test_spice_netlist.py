@@ -109,3 +109,24 @@ def test_faulty_netlist_fails(tmp_path, cell_file, fault):
     print(f"{fault}: {result.stderr.strip()}")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_net_named_like_a_port_in_other_case(tmp_path, cell_file):
+    # an internal net "a" would be the port A in SPICE, which ignores case
+    netlist = tiny_netlist(["A", "B", "Y"], ["A", "B", "Y"])
+    netlist["modules"]["tiny"]["netnames"] = {"a": {"hide_name": 0, "bits": [6]}}
+    done = run(tmp_path, cell_file, netlist)
+    assert done.returncode == 0, done.stderr
+    nand = next(line for line in done.stdout.splitlines() if line.endswith("nand2_1"))
+    output = nand.split()[-2]
+    assert output.lower() != "a"
+    assert output.lower() not in ("b", "y_0", "y_1")
+
+
+def test_ports_differing_in_case_fail(tmp_path, cell_file):
+    netlist = tiny_netlist(["A", "B", "Y"], ["A", "B", "Y"])
+    ports = netlist["modules"]["tiny"]["ports"]
+    ports["a"] = {"direction": "input", "bits": [7]}
+    done = run(tmp_path, cell_file, netlist)
+    assert done.returncode != 0
+    assert "case" in done.stderr

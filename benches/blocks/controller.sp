@@ -1,5 +1,4 @@
 * controller block bench: synthesised cells over 10 us
-.param vdd=3.3 vddl=1.8
 
 * Supplies
 vvddl VDDL 0 {vddl}
@@ -96,7 +95,7 @@ end
 if dir_flipped > 0.3 or ratio_0_flipped > 0.3 or ratio_1_flipped < 1.5
   let failures = failures + 1
 end
-if ratio_0_end < 1.5 or ratio_1_end < 1.5 or ratio_2_end > 0.3 or dir_end < 1.5
+if ratio_0_end > 0.3 or ratio_1_end < 1.5 or ratio_2_end > 0.3 or dir_end > 0.3
   let failures = failures + 1
 end
 print failures

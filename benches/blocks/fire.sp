@@ -40,9 +40,10 @@
 .param b2 = {code == 5 ? vc : 0}
 .param t3 = {code == 1 ? vout : code == 5 ? vc : 0}
 
-* Supplies, the power stage apart from drivers and NOCG
+* Supplies: power stage, drivers, NOCG
 vps vdd_ps 0 {vdd}
 vdrv vdd 0 {vdd}
+vnocg vdd_nocg 0 {vdd}
 
 * Clock from its level shifter, 2 MHz, through 2 kohm with 2 ns edges
 vclk clk_src 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
@@ -116,25 +117,25 @@ rretn retn_src retn_hv 2k
 vretp retp_src 0 0
 rretp retp_src retp_hv 2k
 
-xnocg vdd 0 clk_hv fire_hv ph1 ph1d ph2 ph2d nocg
+xnocg vdd_nocg 0 clk_hv fire_hv ph1 ph1d ph2 ph2d nocg
 
 * Drivers as in the channel
-xdrv1 vdd 0 ph1 ph2 e1h_1 e2h_1 g1 g1b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=1 wpg=1
-xdrv2 vdd 0 ph1 ph2 e1h_2 e2h_2 g2 g2b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=1 wpg=1
-xdrv3 vdd 0 ph1 ph2 e1h_3 e2h_3 g3 g3b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=1 wpg=1
-xdrv4 vdd 0 ph1 ph2 e1h_4 e2h_4 g4 g4b gate_driver wn=2 wp=4 wnb=2 wpb=4 wng=4 wpg=8
-xdrv5 vdd 0 ph1 ph2 e1h_5 e2h_5 g5 g5b gate_driver wn=2 wp=4 wnb=2 wpb=4 wng=4 wpg=8
-xdrv6 vdd 0 ph1 ph2 e1h_6 e2h_6 g6 g6b gate_driver wn=2 wp=4 wnb=2 wpb=4 wng=4 wpg=8
-xdrv7 vdd 0 ph1d ph2d e1h_7 e2h_7 g7 g7b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv8 vdd 0 ph1d ph2d e1h_8 e2h_8 g8 g8b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv9 vdd 0 ph1d ph2d e1h_9 e2h_9 g9 g9b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv10 vdd 0 ph1d ph2d e1h_10 e2h_10 g10 g10b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv11 vdd 0 ph1d ph2d e1h_11 e2h_11 g11 g11b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv12 vdd 0 ph1d ph2d e1h_12 e2h_12 g12 g12b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv13 vdd 0 ph1d ph2d e1h_13 e2h_13 g13 g13b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv14 vdd 0 ph1d ph2d e1h_14 e2h_14 g14 g14b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv_retn vdd 0 vdd vdd retn_hv retn_hv retn retn_b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=8 wpg=16
-xdrv_retp vdd 0 vdd vdd retp_hv retp_hv retp retpb gate_driver wn=2 wp=4 wnb=8 wpb=16 wng=1 wpg=1
+xdrv1 vdd 0 ph1 ph2 e1h_1 e2h_1 g1 g1b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=1 wpg=1
+xdrv2 vdd 0 ph1 ph2 e1h_2 e2h_2 g2 g2b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=1 wpg=1
+xdrv3 vdd 0 ph1 ph2 e1h_3 e2h_3 g3 g3b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=1 wpg=1
+xdrv4 vdd 0 ph1 ph2 e1h_4 e2h_4 g4 g4b gate_driver wn=1 wp=2 wnb=2 wpb=4 wng=4 wpg=8
+xdrv5 vdd 0 ph1 ph2 e1h_5 e2h_5 g5 g5b gate_driver wn=1 wp=2 wnb=2 wpb=4 wng=4 wpg=8
+xdrv6 vdd 0 ph1 ph2 e1h_6 e2h_6 g6 g6b gate_driver wn=1 wp=2 wnb=2 wpb=4 wng=4 wpg=8
+xdrv7 vdd 0 ph1d ph2d e1h_7 e2h_7 g7 g7b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv8 vdd 0 ph1d ph2d e1h_8 e2h_8 g8 g8b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv9 vdd 0 ph1d ph2d e1h_9 e2h_9 g9 g9b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv10 vdd 0 ph1d ph2d e1h_10 e2h_10 g10 g10b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv11 vdd 0 ph1d ph2d e1h_11 e2h_11 g11 g11b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv12 vdd 0 ph1d ph2d e1h_12 e2h_12 g12 g12b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv13 vdd 0 ph1d ph2d e1h_13 e2h_13 g13 g13b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv14 vdd 0 ph1d ph2d e1h_14 e2h_14 g14 g14b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv_retn vdd 0 vdd vdd retn_hv retn_hv retn retn_b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=8 wpg=16
+xdrv_retp vdd 0 vdd vdd retp_hv retp_hv retp retpb gate_driver wn=1 wp=2 wnb=8 wpb=16 wng=1 wpg=1
 
 xps vdd_ps 0 out ret g1b g2b g3b g4 g5 g6 g7 g7b g8 g8b g9 g9b g10 g10b g11 g11b g12 g12b g13 g13b g14 g14b retn retpb power_stage
 
@@ -159,7 +160,7 @@ alterparam code=0
 alterparam vfrac=0.24
 alterparam vabs=0
 reset
-save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vdd
+save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vnocg#branch vdd
 tran 0.5n 5.7u uic
 let vsup = v(vdd)[0]
 meas tran q0 integ vsense#branch from=1.7u to=2.7u
@@ -169,6 +170,8 @@ meas tran q3 integ vsense#branch from=4.7u to=5.7u
 meas tran q_ps integ vps#branch from=4.7u to=5.7u
 meas tran q_drv integ vdrv#branch from=4.7u to=5.7u
 meas tran q_idle integ vdrv#branch from=0.7u to=1.7u
+meas tran q_nocg integ vnocg#branch from=4.7u to=5.7u
+meas tran q_nocg_idle integ vnocg#branch from=0.7u to=1.7u
 meas tran max_t1 max v(xps.t1) from=1.7u to=5.7u
 meas tran min_t1 min v(xps.t1) from=1.7u to=5.7u
 meas tran max_b1 max v(xps.b1) from=1.7u to=5.7u
@@ -188,6 +191,7 @@ let last = abs(q3)*1e12
 let largest = max(max(abs(q0), abs(q1)), max(abs(q2), abs(q3)))*1e12
 let supply = -q_ps*1e12
 let gate = -(q_drv - q_idle)*1e12
+let nocg = -(q_nocg - q_nocg_idle)*1e12
 let ratio_0_charge_first_pc = first
 let ratio_0_charge_last_pc = last
 let ratio_0_charge_max_pc = largest
@@ -196,7 +200,8 @@ let ratio_0_plate_min_v = bottom
 let ratio_0_plate_above_vdd_v = top - vsup
 let ratio_0_stage_supply_pc = supply
 let ratio_0_driver_charge_pc = gate
-print ratio_0_charge_first_pc ratio_0_charge_last_pc ratio_0_charge_max_pc ratio_0_plate_max_v ratio_0_plate_above_vdd_v ratio_0_plate_min_v ratio_0_stage_supply_pc ratio_0_driver_charge_pc
+let ratio_0_nocg_charge_pc = nocg
+print ratio_0_charge_first_pc ratio_0_charge_last_pc ratio_0_charge_max_pc ratio_0_plate_max_v ratio_0_plate_above_vdd_v ratio_0_plate_min_v ratio_0_stage_supply_pc ratio_0_driver_charge_pc ratio_0_nocg_charge_pc
 * A fire must move charge, else a measure failed or no phase ran
 if last lt 1
   echo "fire: no charge moved for ratio_0"
@@ -212,7 +217,7 @@ alterparam code=1
 alterparam vfrac=0
 alterparam vabs=0
 reset
-save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vdd
+save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vnocg#branch vdd
 tran 0.5n 5.7u uic
 let vsup = v(vdd)[0]
 meas tran q0 integ vsense#branch from=1.7u to=2.7u
@@ -222,6 +227,8 @@ meas tran q3 integ vsense#branch from=4.7u to=5.7u
 meas tran q_ps integ vps#branch from=4.7u to=5.7u
 meas tran q_drv integ vdrv#branch from=4.7u to=5.7u
 meas tran q_idle integ vdrv#branch from=0.7u to=1.7u
+meas tran q_nocg integ vnocg#branch from=4.7u to=5.7u
+meas tran q_nocg_idle integ vnocg#branch from=0.7u to=1.7u
 meas tran max_t1 max v(xps.t1) from=1.7u to=5.7u
 meas tran min_t1 min v(xps.t1) from=1.7u to=5.7u
 meas tran max_b1 max v(xps.b1) from=1.7u to=5.7u
@@ -241,6 +248,7 @@ let last = abs(q3)*1e12
 let largest = max(max(abs(q0), abs(q1)), max(abs(q2), abs(q3)))*1e12
 let supply = -q_ps*1e12
 let gate = -(q_drv - q_idle)*1e12
+let nocg = -(q_nocg - q_nocg_idle)*1e12
 let ratio_1_4_charge_first_pc = first
 let ratio_1_4_charge_last_pc = last
 let ratio_1_4_charge_max_pc = largest
@@ -249,7 +257,8 @@ let ratio_1_4_plate_min_v = bottom
 let ratio_1_4_plate_above_vdd_v = top - vsup
 let ratio_1_4_stage_supply_pc = supply
 let ratio_1_4_driver_charge_pc = gate
-print ratio_1_4_charge_first_pc ratio_1_4_charge_last_pc ratio_1_4_charge_max_pc ratio_1_4_plate_max_v ratio_1_4_plate_above_vdd_v ratio_1_4_plate_min_v ratio_1_4_stage_supply_pc ratio_1_4_driver_charge_pc
+let ratio_1_4_nocg_charge_pc = nocg
+print ratio_1_4_charge_first_pc ratio_1_4_charge_last_pc ratio_1_4_charge_max_pc ratio_1_4_plate_max_v ratio_1_4_plate_above_vdd_v ratio_1_4_plate_min_v ratio_1_4_stage_supply_pc ratio_1_4_driver_charge_pc ratio_1_4_nocg_charge_pc
 * A fire must move charge, else a measure failed or no phase ran
 if last lt 1
   echo "fire: no charge moved for ratio_1_4"
@@ -265,7 +274,7 @@ alterparam code=2
 alterparam vfrac=0.5
 alterparam vabs=0
 reset
-save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vdd
+save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vnocg#branch vdd
 tran 0.5n 5.7u uic
 let vsup = v(vdd)[0]
 meas tran q0 integ vsense#branch from=1.7u to=2.7u
@@ -275,6 +284,8 @@ meas tran q3 integ vsense#branch from=4.7u to=5.7u
 meas tran q_ps integ vps#branch from=4.7u to=5.7u
 meas tran q_drv integ vdrv#branch from=4.7u to=5.7u
 meas tran q_idle integ vdrv#branch from=0.7u to=1.7u
+meas tran q_nocg integ vnocg#branch from=4.7u to=5.7u
+meas tran q_nocg_idle integ vnocg#branch from=0.7u to=1.7u
 meas tran max_t1 max v(xps.t1) from=1.7u to=5.7u
 meas tran min_t1 min v(xps.t1) from=1.7u to=5.7u
 meas tran max_b1 max v(xps.b1) from=1.7u to=5.7u
@@ -294,6 +305,7 @@ let last = abs(q3)*1e12
 let largest = max(max(abs(q0), abs(q1)), max(abs(q2), abs(q3)))*1e12
 let supply = -q_ps*1e12
 let gate = -(q_drv - q_idle)*1e12
+let nocg = -(q_nocg - q_nocg_idle)*1e12
 let ratio_1_3_charge_first_pc = first
 let ratio_1_3_charge_last_pc = last
 let ratio_1_3_charge_max_pc = largest
@@ -302,7 +314,8 @@ let ratio_1_3_plate_min_v = bottom
 let ratio_1_3_plate_above_vdd_v = top - vsup
 let ratio_1_3_stage_supply_pc = supply
 let ratio_1_3_driver_charge_pc = gate
-print ratio_1_3_charge_first_pc ratio_1_3_charge_last_pc ratio_1_3_charge_max_pc ratio_1_3_plate_max_v ratio_1_3_plate_above_vdd_v ratio_1_3_plate_min_v ratio_1_3_stage_supply_pc ratio_1_3_driver_charge_pc
+let ratio_1_3_nocg_charge_pc = nocg
+print ratio_1_3_charge_first_pc ratio_1_3_charge_last_pc ratio_1_3_charge_max_pc ratio_1_3_plate_max_v ratio_1_3_plate_above_vdd_v ratio_1_3_plate_min_v ratio_1_3_stage_supply_pc ratio_1_3_driver_charge_pc ratio_1_3_nocg_charge_pc
 * A fire must move charge, else a measure failed or no phase ran
 if last lt 1
   echo "fire: no charge moved for ratio_1_3"
@@ -318,7 +331,7 @@ alterparam code=3
 alterparam vfrac=0.3333333
 alterparam vabs=0
 reset
-save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vdd
+save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vnocg#branch vdd
 tran 0.5n 5.7u uic
 let vsup = v(vdd)[0]
 meas tran q0 integ vsense#branch from=1.7u to=2.7u
@@ -328,6 +341,8 @@ meas tran q3 integ vsense#branch from=4.7u to=5.7u
 meas tran q_ps integ vps#branch from=4.7u to=5.7u
 meas tran q_drv integ vdrv#branch from=4.7u to=5.7u
 meas tran q_idle integ vdrv#branch from=0.7u to=1.7u
+meas tran q_nocg integ vnocg#branch from=4.7u to=5.7u
+meas tran q_nocg_idle integ vnocg#branch from=0.7u to=1.7u
 meas tran max_t1 max v(xps.t1) from=1.7u to=5.7u
 meas tran min_t1 min v(xps.t1) from=1.7u to=5.7u
 meas tran max_b1 max v(xps.b1) from=1.7u to=5.7u
@@ -347,6 +362,7 @@ let last = abs(q3)*1e12
 let largest = max(max(abs(q0), abs(q1)), max(abs(q2), abs(q3)))*1e12
 let supply = -q_ps*1e12
 let gate = -(q_drv - q_idle)*1e12
+let nocg = -(q_nocg - q_nocg_idle)*1e12
 let ratio_1_2_charge_first_pc = first
 let ratio_1_2_charge_last_pc = last
 let ratio_1_2_charge_max_pc = largest
@@ -355,7 +371,8 @@ let ratio_1_2_plate_min_v = bottom
 let ratio_1_2_plate_above_vdd_v = top - vsup
 let ratio_1_2_stage_supply_pc = supply
 let ratio_1_2_driver_charge_pc = gate
-print ratio_1_2_charge_first_pc ratio_1_2_charge_last_pc ratio_1_2_charge_max_pc ratio_1_2_plate_max_v ratio_1_2_plate_above_vdd_v ratio_1_2_plate_min_v ratio_1_2_stage_supply_pc ratio_1_2_driver_charge_pc
+let ratio_1_2_nocg_charge_pc = nocg
+print ratio_1_2_charge_first_pc ratio_1_2_charge_last_pc ratio_1_2_charge_max_pc ratio_1_2_plate_max_v ratio_1_2_plate_above_vdd_v ratio_1_2_plate_min_v ratio_1_2_stage_supply_pc ratio_1_2_driver_charge_pc ratio_1_2_nocg_charge_pc
 * A fire must move charge, else a measure failed or no phase ran
 if last lt 1
   echo "fire: no charge moved for ratio_1_2"
@@ -371,7 +388,7 @@ alterparam code=3
 alterparam vfrac=0
 alterparam vabs=1.25
 reset
-save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vdd
+save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vnocg#branch vdd
 tran 0.5n 5.7u uic
 let vsup = v(vdd)[0]
 meas tran q0 integ vsense#branch from=1.7u to=2.7u
@@ -381,6 +398,8 @@ meas tran q3 integ vsense#branch from=4.7u to=5.7u
 meas tran q_ps integ vps#branch from=4.7u to=5.7u
 meas tran q_drv integ vdrv#branch from=4.7u to=5.7u
 meas tran q_idle integ vdrv#branch from=0.7u to=1.7u
+meas tran q_nocg integ vnocg#branch from=4.7u to=5.7u
+meas tran q_nocg_idle integ vnocg#branch from=0.7u to=1.7u
 meas tran max_t1 max v(xps.t1) from=1.7u to=5.7u
 meas tran min_t1 min v(xps.t1) from=1.7u to=5.7u
 meas tran max_b1 max v(xps.b1) from=1.7u to=5.7u
@@ -400,6 +419,7 @@ let last = abs(q3)*1e12
 let largest = max(max(abs(q0), abs(q1)), max(abs(q2), abs(q3)))*1e12
 let supply = -q_ps*1e12
 let gate = -(q_drv - q_idle)*1e12
+let nocg = -(q_nocg - q_nocg_idle)*1e12
 let ratio_1_2_at_1v25_charge_first_pc = first
 let ratio_1_2_at_1v25_charge_last_pc = last
 let ratio_1_2_at_1v25_charge_max_pc = largest
@@ -408,7 +428,8 @@ let ratio_1_2_at_1v25_plate_min_v = bottom
 let ratio_1_2_at_1v25_plate_above_vdd_v = top - vsup
 let ratio_1_2_at_1v25_stage_supply_pc = supply
 let ratio_1_2_at_1v25_driver_charge_pc = gate
-print ratio_1_2_at_1v25_charge_first_pc ratio_1_2_at_1v25_charge_last_pc ratio_1_2_at_1v25_charge_max_pc ratio_1_2_at_1v25_plate_max_v ratio_1_2_at_1v25_plate_above_vdd_v ratio_1_2_at_1v25_plate_min_v ratio_1_2_at_1v25_stage_supply_pc ratio_1_2_at_1v25_driver_charge_pc
+let ratio_1_2_at_1v25_nocg_charge_pc = nocg
+print ratio_1_2_at_1v25_charge_first_pc ratio_1_2_at_1v25_charge_last_pc ratio_1_2_at_1v25_charge_max_pc ratio_1_2_at_1v25_plate_max_v ratio_1_2_at_1v25_plate_above_vdd_v ratio_1_2_at_1v25_plate_min_v ratio_1_2_at_1v25_stage_supply_pc ratio_1_2_at_1v25_driver_charge_pc ratio_1_2_at_1v25_nocg_charge_pc
 * A fire must move charge, else a measure failed or no phase ran
 if last lt 1
   echo "fire: no charge moved for ratio_1_2_at_1v25"
@@ -424,7 +445,7 @@ alterparam code=4
 alterparam vfrac=0.5
 alterparam vabs=0
 reset
-save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vdd
+save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vnocg#branch vdd
 tran 0.5n 5.7u uic
 let vsup = v(vdd)[0]
 meas tran q0 integ vsense#branch from=1.7u to=2.7u
@@ -434,6 +455,8 @@ meas tran q3 integ vsense#branch from=4.7u to=5.7u
 meas tran q_ps integ vps#branch from=4.7u to=5.7u
 meas tran q_drv integ vdrv#branch from=4.7u to=5.7u
 meas tran q_idle integ vdrv#branch from=0.7u to=1.7u
+meas tran q_nocg integ vnocg#branch from=4.7u to=5.7u
+meas tran q_nocg_idle integ vnocg#branch from=0.7u to=1.7u
 meas tran max_t1 max v(xps.t1) from=1.7u to=5.7u
 meas tran min_t1 min v(xps.t1) from=1.7u to=5.7u
 meas tran max_b1 max v(xps.b1) from=1.7u to=5.7u
@@ -453,6 +476,7 @@ let last = abs(q3)*1e12
 let largest = max(max(abs(q0), abs(q1)), max(abs(q2), abs(q3)))*1e12
 let supply = -q_ps*1e12
 let gate = -(q_drv - q_idle)*1e12
+let nocg = -(q_nocg - q_nocg_idle)*1e12
 let ratio_2_3_charge_first_pc = first
 let ratio_2_3_charge_last_pc = last
 let ratio_2_3_charge_max_pc = largest
@@ -461,7 +485,8 @@ let ratio_2_3_plate_min_v = bottom
 let ratio_2_3_plate_above_vdd_v = top - vsup
 let ratio_2_3_stage_supply_pc = supply
 let ratio_2_3_driver_charge_pc = gate
-print ratio_2_3_charge_first_pc ratio_2_3_charge_last_pc ratio_2_3_charge_max_pc ratio_2_3_plate_max_v ratio_2_3_plate_above_vdd_v ratio_2_3_plate_min_v ratio_2_3_stage_supply_pc ratio_2_3_driver_charge_pc
+let ratio_2_3_nocg_charge_pc = nocg
+print ratio_2_3_charge_first_pc ratio_2_3_charge_last_pc ratio_2_3_charge_max_pc ratio_2_3_plate_max_v ratio_2_3_plate_above_vdd_v ratio_2_3_plate_min_v ratio_2_3_stage_supply_pc ratio_2_3_driver_charge_pc ratio_2_3_nocg_charge_pc
 * A fire must move charge, else a measure failed or no phase ran
 if last lt 1
   echo "fire: no charge moved for ratio_2_3"
@@ -477,7 +502,7 @@ alterparam code=5
 alterparam vfrac=1
 alterparam vabs=0
 reset
-save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vdd
+save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vnocg#branch vdd
 tran 0.5n 5.7u uic
 let vsup = v(vdd)[0]
 meas tran q0 integ vsense#branch from=1.7u to=2.7u
@@ -487,6 +512,8 @@ meas tran q3 integ vsense#branch from=4.7u to=5.7u
 meas tran q_ps integ vps#branch from=4.7u to=5.7u
 meas tran q_drv integ vdrv#branch from=4.7u to=5.7u
 meas tran q_idle integ vdrv#branch from=0.7u to=1.7u
+meas tran q_nocg integ vnocg#branch from=4.7u to=5.7u
+meas tran q_nocg_idle integ vnocg#branch from=0.7u to=1.7u
 meas tran max_t1 max v(xps.t1) from=1.7u to=5.7u
 meas tran min_t1 min v(xps.t1) from=1.7u to=5.7u
 meas tran max_b1 max v(xps.b1) from=1.7u to=5.7u
@@ -506,6 +533,7 @@ let last = abs(q3)*1e12
 let largest = max(max(abs(q0), abs(q1)), max(abs(q2), abs(q3)))*1e12
 let supply = -q_ps*1e12
 let gate = -(q_drv - q_idle)*1e12
+let nocg = -(q_nocg - q_nocg_idle)*1e12
 let ratio_3_4_charge_first_pc = first
 let ratio_3_4_charge_last_pc = last
 let ratio_3_4_charge_max_pc = largest
@@ -514,7 +542,8 @@ let ratio_3_4_plate_min_v = bottom
 let ratio_3_4_plate_above_vdd_v = top - vsup
 let ratio_3_4_stage_supply_pc = supply
 let ratio_3_4_driver_charge_pc = gate
-print ratio_3_4_charge_first_pc ratio_3_4_charge_last_pc ratio_3_4_charge_max_pc ratio_3_4_plate_max_v ratio_3_4_plate_above_vdd_v ratio_3_4_plate_min_v ratio_3_4_stage_supply_pc ratio_3_4_driver_charge_pc
+let ratio_3_4_nocg_charge_pc = nocg
+print ratio_3_4_charge_first_pc ratio_3_4_charge_last_pc ratio_3_4_charge_max_pc ratio_3_4_plate_max_v ratio_3_4_plate_above_vdd_v ratio_3_4_plate_min_v ratio_3_4_stage_supply_pc ratio_3_4_driver_charge_pc ratio_3_4_nocg_charge_pc
 * A fire must move charge, else a measure failed or no phase ran
 if last lt 1
   echo "fire: no charge moved for ratio_3_4"
@@ -530,7 +559,7 @@ alterparam code=6
 alterparam vfrac=0.76
 alterparam vabs=0
 reset
-save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vdd
+save out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vnocg#branch vdd
 tran 0.5n 5.7u uic
 let vsup = v(vdd)[0]
 meas tran q0 integ vsense#branch from=1.7u to=2.7u
@@ -540,6 +569,8 @@ meas tran q3 integ vsense#branch from=4.7u to=5.7u
 meas tran q_ps integ vps#branch from=4.7u to=5.7u
 meas tran q_drv integ vdrv#branch from=4.7u to=5.7u
 meas tran q_idle integ vdrv#branch from=0.7u to=1.7u
+meas tran q_nocg integ vnocg#branch from=4.7u to=5.7u
+meas tran q_nocg_idle integ vnocg#branch from=0.7u to=1.7u
 meas tran max_t1 max v(xps.t1) from=1.7u to=5.7u
 meas tran min_t1 min v(xps.t1) from=1.7u to=5.7u
 meas tran max_b1 max v(xps.b1) from=1.7u to=5.7u
@@ -559,6 +590,7 @@ let last = abs(q3)*1e12
 let largest = max(max(abs(q0), abs(q1)), max(abs(q2), abs(q3)))*1e12
 let supply = -q_ps*1e12
 let gate = -(q_drv - q_idle)*1e12
+let nocg = -(q_nocg - q_nocg_idle)*1e12
 let ratio_1_charge_first_pc = first
 let ratio_1_charge_last_pc = last
 let ratio_1_charge_max_pc = largest
@@ -567,7 +599,8 @@ let ratio_1_plate_min_v = bottom
 let ratio_1_plate_above_vdd_v = top - vsup
 let ratio_1_stage_supply_pc = supply
 let ratio_1_driver_charge_pc = gate
-print ratio_1_charge_first_pc ratio_1_charge_last_pc ratio_1_charge_max_pc ratio_1_plate_max_v ratio_1_plate_above_vdd_v ratio_1_plate_min_v ratio_1_stage_supply_pc ratio_1_driver_charge_pc
+let ratio_1_nocg_charge_pc = nocg
+print ratio_1_charge_first_pc ratio_1_charge_last_pc ratio_1_charge_max_pc ratio_1_plate_max_v ratio_1_plate_above_vdd_v ratio_1_plate_min_v ratio_1_stage_supply_pc ratio_1_driver_charge_pc ratio_1_nocg_charge_pc
 * A fire must move charge, else a measure failed or no phase ran
 if last lt 1
   echo "fire: no charge moved for ratio_1"

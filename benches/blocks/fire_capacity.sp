@@ -40,9 +40,10 @@
 .param b2 = {code == 5 ? vc : 0}
 .param t3 = {code == 1 ? vout : code == 5 ? vc : 0}
 
-* Supplies, the power stage apart from drivers and NOCG
+* Supplies: power stage, drivers, NOCG
 vps vdd_ps 0 {vdd}
 vdrv vdd 0 {vdd}
+vnocg vdd_nocg 0 {vdd}
 
 * Clock from its level shifter, 2 MHz, through 2 kohm with 2 ns edges
 vclk clk_src 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
@@ -116,25 +117,25 @@ rretn retn_src retn_hv 2k
 vretp retp_src 0 0
 rretp retp_src retp_hv 2k
 
-xnocg vdd 0 clk_hv fire_hv ph1 ph1d ph2 ph2d nocg
+xnocg vdd_nocg 0 clk_hv fire_hv ph1 ph1d ph2 ph2d nocg
 
 * Drivers as in the channel
-xdrv1 vdd 0 ph1 ph2 e1h_1 e2h_1 g1 g1b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=1 wpg=1
-xdrv2 vdd 0 ph1 ph2 e1h_2 e2h_2 g2 g2b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=1 wpg=1
-xdrv3 vdd 0 ph1 ph2 e1h_3 e2h_3 g3 g3b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=1 wpg=1
-xdrv4 vdd 0 ph1 ph2 e1h_4 e2h_4 g4 g4b gate_driver wn=2 wp=4 wnb=2 wpb=4 wng=4 wpg=8
-xdrv5 vdd 0 ph1 ph2 e1h_5 e2h_5 g5 g5b gate_driver wn=2 wp=4 wnb=2 wpb=4 wng=4 wpg=8
-xdrv6 vdd 0 ph1 ph2 e1h_6 e2h_6 g6 g6b gate_driver wn=2 wp=4 wnb=2 wpb=4 wng=4 wpg=8
-xdrv7 vdd 0 ph1d ph2d e1h_7 e2h_7 g7 g7b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv8 vdd 0 ph1d ph2d e1h_8 e2h_8 g8 g8b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv9 vdd 0 ph1d ph2d e1h_9 e2h_9 g9 g9b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv10 vdd 0 ph1d ph2d e1h_10 e2h_10 g10 g10b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv11 vdd 0 ph1d ph2d e1h_11 e2h_11 g11 g11b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv12 vdd 0 ph1d ph2d e1h_12 e2h_12 g12 g12b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv13 vdd 0 ph1d ph2d e1h_13 e2h_13 g13 g13b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv14 vdd 0 ph1d ph2d e1h_14 e2h_14 g14 g14b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=2 wpg=4
-xdrv_retn vdd 0 vdd vdd retn_hv retn_hv retn retn_b gate_driver wn=2 wp=4 wnb=4 wpb=8 wng=8 wpg=16
-xdrv_retp vdd 0 vdd vdd retp_hv retp_hv retp retpb gate_driver wn=2 wp=4 wnb=8 wpb=16 wng=1 wpg=1
+xdrv1 vdd 0 ph1 ph2 e1h_1 e2h_1 g1 g1b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=1 wpg=1
+xdrv2 vdd 0 ph1 ph2 e1h_2 e2h_2 g2 g2b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=1 wpg=1
+xdrv3 vdd 0 ph1 ph2 e1h_3 e2h_3 g3 g3b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=1 wpg=1
+xdrv4 vdd 0 ph1 ph2 e1h_4 e2h_4 g4 g4b gate_driver wn=1 wp=2 wnb=2 wpb=4 wng=4 wpg=8
+xdrv5 vdd 0 ph1 ph2 e1h_5 e2h_5 g5 g5b gate_driver wn=1 wp=2 wnb=2 wpb=4 wng=4 wpg=8
+xdrv6 vdd 0 ph1 ph2 e1h_6 e2h_6 g6 g6b gate_driver wn=1 wp=2 wnb=2 wpb=4 wng=4 wpg=8
+xdrv7 vdd 0 ph1d ph2d e1h_7 e2h_7 g7 g7b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv8 vdd 0 ph1d ph2d e1h_8 e2h_8 g8 g8b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv9 vdd 0 ph1d ph2d e1h_9 e2h_9 g9 g9b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv10 vdd 0 ph1d ph2d e1h_10 e2h_10 g10 g10b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv11 vdd 0 ph1d ph2d e1h_11 e2h_11 g11 g11b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv12 vdd 0 ph1d ph2d e1h_12 e2h_12 g12 g12b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv13 vdd 0 ph1d ph2d e1h_13 e2h_13 g13 g13b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv14 vdd 0 ph1d ph2d e1h_14 e2h_14 g14 g14b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
+xdrv_retn vdd 0 vdd vdd retn_hv retn_hv retn retn_b gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=8 wpg=16
+xdrv_retp vdd 0 vdd vdd retp_hv retp_hv retp retpb gate_driver wn=1 wp=2 wnb=8 wpb=16 wng=1 wpg=1
 
 xps vdd_ps 0 out ret g1b g2b g3b g4 g5 g6 g7 g7b g8 g8b g9 g9b g10 g10b g11 g11b g12 g12b g13 g13b g14 g14b retn retpb power_stage
 
@@ -159,7 +160,7 @@ alterparam code=5
 alterparam vfrac=0
 alterparam vabs=2.0
 reset
-save ph1 ph2d g1b g7 g7b out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vdd
+save ph1 ph2d g1b g7 g7b out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vnocg#branch vdd
 tran 0.5n 5.7u uic
 let vsup = v(vdd)[0]
 meas tran q0 integ vsense#branch from=1.7u to=2.7u
@@ -169,6 +170,8 @@ meas tran q3 integ vsense#branch from=4.7u to=5.7u
 meas tran q_ps integ vps#branch from=4.7u to=5.7u
 meas tran q_drv integ vdrv#branch from=4.7u to=5.7u
 meas tran q_idle integ vdrv#branch from=0.7u to=1.7u
+meas tran q_nocg integ vnocg#branch from=4.7u to=5.7u
+meas tran q_nocg_idle integ vnocg#branch from=0.7u to=1.7u
 meas tran max_t1 max v(xps.t1) from=1.7u to=5.7u
 meas tran min_t1 min v(xps.t1) from=1.7u to=5.7u
 meas tran max_b1 max v(xps.b1) from=1.7u to=5.7u
@@ -188,6 +191,7 @@ let last = abs(q3)*1e12
 let largest = max(max(abs(q0), abs(q1)), max(abs(q2), abs(q3)))*1e12
 let supply = -q_ps*1e12
 let gate = -(q_drv - q_idle)*1e12
+let nocg = -(q_nocg - q_nocg_idle)*1e12
 * Driver delay with the real switch load, rail PMOS S1 and OUT switch S7
 let half = vsup/2
 meas tran t_ph1 when v(ph1)=$&half rise=1 td=1.7u
@@ -209,7 +213,8 @@ let capacity_3_4_at_2v0_plate_min_v = bottom
 let capacity_3_4_at_2v0_plate_above_vdd_v = top - vsup
 let capacity_3_4_at_2v0_stage_supply_pc = supply
 let capacity_3_4_at_2v0_driver_charge_pc = gate
-print capacity_3_4_at_2v0_charge_first_pc capacity_3_4_at_2v0_charge_last_pc capacity_3_4_at_2v0_charge_max_pc capacity_3_4_at_2v0_plate_max_v capacity_3_4_at_2v0_plate_above_vdd_v capacity_3_4_at_2v0_plate_min_v capacity_3_4_at_2v0_stage_supply_pc capacity_3_4_at_2v0_driver_charge_pc
+let capacity_3_4_at_2v0_nocg_charge_pc = nocg
+print capacity_3_4_at_2v0_charge_first_pc capacity_3_4_at_2v0_charge_last_pc capacity_3_4_at_2v0_charge_max_pc capacity_3_4_at_2v0_plate_max_v capacity_3_4_at_2v0_plate_above_vdd_v capacity_3_4_at_2v0_plate_min_v capacity_3_4_at_2v0_stage_supply_pc capacity_3_4_at_2v0_driver_charge_pc capacity_3_4_at_2v0_nocg_charge_pc
 * A fire must move charge, else a measure failed or no phase ran
 if last lt 1
   echo "fire: no charge moved for capacity_3_4_at_2v0"
@@ -225,7 +230,7 @@ alterparam code=1
 alterparam vfrac=0
 alterparam vabs=0.8
 reset
-save ph1 ph2d g1b g7 g7b out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vdd
+save ph1 ph2d g1b g7 g7b out ret xps.t1 xps.b1 xps.t2 xps.b2 xps.t3 xps.b3 vsense#branch vps#branch vdrv#branch vnocg#branch vdd
 tran 0.5n 5.7u uic
 let vsup = v(vdd)[0]
 meas tran q0 integ vsense#branch from=1.7u to=2.7u
@@ -235,6 +240,8 @@ meas tran q3 integ vsense#branch from=4.7u to=5.7u
 meas tran q_ps integ vps#branch from=4.7u to=5.7u
 meas tran q_drv integ vdrv#branch from=4.7u to=5.7u
 meas tran q_idle integ vdrv#branch from=0.7u to=1.7u
+meas tran q_nocg integ vnocg#branch from=4.7u to=5.7u
+meas tran q_nocg_idle integ vnocg#branch from=0.7u to=1.7u
 meas tran max_t1 max v(xps.t1) from=1.7u to=5.7u
 meas tran min_t1 min v(xps.t1) from=1.7u to=5.7u
 meas tran max_b1 max v(xps.b1) from=1.7u to=5.7u
@@ -254,6 +261,7 @@ let last = abs(q3)*1e12
 let largest = max(max(abs(q0), abs(q1)), max(abs(q2), abs(q3)))*1e12
 let supply = -q_ps*1e12
 let gate = -(q_drv - q_idle)*1e12
+let nocg = -(q_nocg - q_nocg_idle)*1e12
 let capacity_1_4_at_0v8_charge_first_pc = first
 let capacity_1_4_at_0v8_charge_last_pc = last
 let capacity_1_4_at_0v8_charge_max_pc = largest
@@ -262,7 +270,8 @@ let capacity_1_4_at_0v8_plate_min_v = bottom
 let capacity_1_4_at_0v8_plate_above_vdd_v = top - vsup
 let capacity_1_4_at_0v8_stage_supply_pc = supply
 let capacity_1_4_at_0v8_driver_charge_pc = gate
-print capacity_1_4_at_0v8_charge_first_pc capacity_1_4_at_0v8_charge_last_pc capacity_1_4_at_0v8_charge_max_pc capacity_1_4_at_0v8_plate_max_v capacity_1_4_at_0v8_plate_above_vdd_v capacity_1_4_at_0v8_plate_min_v capacity_1_4_at_0v8_stage_supply_pc capacity_1_4_at_0v8_driver_charge_pc
+let capacity_1_4_at_0v8_nocg_charge_pc = nocg
+print capacity_1_4_at_0v8_charge_first_pc capacity_1_4_at_0v8_charge_last_pc capacity_1_4_at_0v8_charge_max_pc capacity_1_4_at_0v8_plate_max_v capacity_1_4_at_0v8_plate_above_vdd_v capacity_1_4_at_0v8_plate_min_v capacity_1_4_at_0v8_stage_supply_pc capacity_1_4_at_0v8_driver_charge_pc capacity_1_4_at_0v8_nocg_charge_pc
 * A fire must move charge, else a measure failed or no phase ran
 if last lt 1
   echo "fire: no charge moved for capacity_1_4_at_0v8"

@@ -29,14 +29,15 @@ xl12 vdd 0 ph1d ph2d vdd vdd g12 g12b gate_driver
 xl13 vdd 0 ph1d ph2d vdd vdd g13 g13b gate_driver
 xl14 vdd 0 ph1d ph2d vdd vdd g14 g14b gate_driver
 
-.ic v(ph1)=0 v(ph2)=0 v(ph1d)=0 v(ph2d)=0 v(xdut.fire)=0 v(xdut.master)=0
+* Start every node at 0 V, as at power-up, so the bench checks that no phase follows the first edge
+.ic v(ph1)=0 v(ph2)=0 v(ph1d)=0 v(ph2d)=0
 
 .control
 set num_threads=1
 save ph1 ph1d ph2 ph2d clk_hv fire_hv vdd vnocg#branch
-tran 0.2n 3.6u uic
+tran 0.2n 4.3u uic
 let half = v(vdd)[0]/2
-* Fired periods start at 1.25 us (then 1.75 us back to back) and at 3.25 us; 2.25 and 2.75 us are idle
+* Fired periods start at 1.25 us (then 1.75 us back to back) and at 3.25 us; 0.25, 0.75, 2.25, 2.75 and 3.75 us are idle
 meas tran t_ph1_on when v(ph1)=$&half rise=1 td=1.2u
 meas tran t_ph1_off when v(ph1)=$&half fall=1 td=1.2u
 meas tran t_ph2_on when v(ph2)=$&half rise=1 td=1.2u
@@ -50,8 +51,13 @@ meas tran t_ph1_off2 when v(ph1)=$&half fall=2 td=1.2u
 meas tran t_ph2_on2 when v(ph2)=$&half rise=2 td=1.2u
 meas tran t_ph2_off2 when v(ph2)=$&half fall=2 td=1.2u
 meas tran t_ph1_on3 when v(ph1)=$&half rise=3 td=1.2u
-meas tran q_fired integ vnocg#branch from=3.2u to=3.7u
-meas tran q_idle integ vnocg#branch from=2.2u to=2.7u
+meas tran q_fired integ vnocg#branch from=3.2u to=4.2u
+meas tran q_idle integ vnocg#branch from=2.4u to=2.9u
+meas tran q_after integ vnocg#branch from=2.2u to=2.7u
+meas tran powerup_ph1 max v(ph1) from=0.26u to=1.24u
+meas tran powerup_ph2 max v(ph2) from=0.26u to=1.24u
+meas tran powerup_ph1d max v(ph1d) from=0.26u to=1.24u
+meas tran powerup_ph2d max v(ph2d) from=0.26u to=1.24u
 meas tran idle_ph1 max v(ph1) from=2.3u to=3.24u
 meas tran idle_ph2 max v(ph2) from=2.3u to=3.24u
 meas tran idle_ph1d max v(ph1d) from=2.3u to=3.24u
@@ -67,15 +73,18 @@ let nest_off_2 = (t_ph2_off - t_ph2d_off)*1e9
 let ph1d_width = (t_ph1d_off - t_ph1d_on)*1e9
 let ph2d_width = (t_ph2d_off - t_ph2d_on)*1e9
 let idle_phase_max = max(max(idle_ph1, idle_ph2), max(idle_ph1d, idle_ph2d))
+let powerup_phase_max = max(max(powerup_ph1, powerup_ph2), max(powerup_ph1d, powerup_ph2d))
+* Take the fired cycle from a window of one fired and one idle period
 let nocg_fire_charge_pc = (q_idle - q_fired)*1e12
 let nocg_idle_charge_pc = -q_idle*1e12
+let nocg_after_fire_charge_pc = -q_after*1e12
 let ph1_delay = (t_ph1_on - 1.251u)*1e9
 * Check that every edge was found where it belongs
-let ok = (t_ph1_on gt 1.25u) & (t_ph1_on lt 1.3u) & (t_ph2_on gt 1.5u) & (t_ph2_on lt 1.6u) & (t_ph1_on2 gt 1.75u) & (t_ph1_on2 lt 1.85u) & (t_ph1_on3 gt 3.25u) & (t_ph1_on3 lt 3.3u) & (idle_phase_max lt 0.3)
-print dead_12 dead_21 ph1_width ph2_width ph1d_width ph2d_width nest_on_1 nest_off_1 nest_on_2 nest_off_2 ph1_delay idle_phase_max nocg_fire_charge_pc nocg_idle_charge_pc
+let ok = (t_ph1_on gt 1.25u) & (t_ph1_on lt 1.3u) & (t_ph2_on gt 1.5u) & (t_ph2_on lt 1.6u) & (t_ph1_on2 gt 1.75u) & (t_ph1_on2 lt 1.85u) & (t_ph1_on3 gt 3.25u) & (t_ph1_on3 lt 3.3u) & (idle_phase_max lt 0.3) & (powerup_phase_max lt 0.3)
+print dead_12 dead_21 ph1_width ph2_width ph1d_width ph2d_width nest_on_1 nest_off_1 nest_on_2 nest_off_2 ph1_delay idle_phase_max powerup_phase_max nocg_fire_charge_pc nocg_idle_charge_pc nocg_after_fire_charge_pc
 echo "phase_checks_ok = $&ok"
 if ok = 0
-  echo "nocg: an edge is missing or a phase appeared in an idle cycle"
+  echo "nocg: an edge is missing or a phase appeared in an idle cycle or after power-up"
   quit 1
 end
 .endc

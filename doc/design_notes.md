@@ -6,11 +6,12 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 - **Block benches ran at 3.3 V at every corner.** A default `.param vdd=3.3` in the deck overrode the corner's value, because the wrapper placed the corner ahead of the deck body. Block decks now carry no supply defaults.
 - **Expressions in `.control` failed.** `{vdd}` is not expanded there, and `<` and `>` are read as redirection. The decks use `v(vdd)[0]`, `gt` and `lt`.
-- **NOCG phases glitched at power-up.** The NOCG has no reset, so its flip-flop starts in either state. The glitch is harmless because every enable is low until the controller leaves reset, and block measurements start at 1.2 us.
+- **NOCG phases glitched at power-up.** The NOCG has no reset, so its flip-flop starts in either state. The glitch is harmless because every enable is low until the controller leaves reset, and no phase follows the first clock edge with FIRE_HV low.
+- **NOCG idle charge misread as 1.8 pC a cycle.** The idle window of the NOCG bench still held the end of the fired cycle before it. With the window moved, the first NOCG drew 0.30 pC an idle cycle. Letting only the capture flip-flop see the clock, and gating the delay and hold chains with the captured FIRE, brings it to 0.15 pC at tt (0.3 uW at 2 MHz).
 - **Nesting margin too small.** With L = 1.5 um delay inverters the nested phases led the outer ones by only 0.4 ns on and 1.2 ns off. L = 4 um inverters with a 50 fF MIM load give 3.3 ns and 5.1 ns.
 - **Dead time off target.** L = 8 um with 0.2 pF gave 54 ns, L = 4 um with 72 fF gave 12 ns. L = 4 um with 162 fF gives 21 ns at tt and 15 ns at the ss 3.6 V crossing.
 - **Top plate 0.31 V over VDD at ff.** When 3/4 fires down from near VDD, S1 and S8 share the step. S1 to S3 went from 60 um to 70 um and the PMOS halves of S8, S10 and S12 from 30 um to 25 um, which gives 0.24 V.
-- **1/4 and 3/4 move up to 488 pC a fire at their largest headroom (VDD/4) at ff.** The limit is 300 pC. The slow-switching charge is 5.33 C times the headroom, and switch resistance cannot hold it at ff without losing the 3/4 capacity needed at +2.0 V on 3.0 V at ss, because the switch spread runs the wrong way. Still open: it needs a gear rule that keeps the end ratios away from their largest headroom, or a shorter conduction time for them.
+- **1/4 and 3/4 move up to 488 pC a fire at their largest headroom (VDD/4) at ff.** The limit is 300 pC. The slow-switching charge is 5.33 Ceff times the headroom, with Ceff = 3 / (1/C1 + 1/C2 + 1/C3), and switch resistance cannot hold it at ff without losing the 3/4 capacity needed at +2.0 V on 3.0 V at ss, because the switch spread runs the wrong way. C2 and C3 went from 100 pF to 90 pF and 60 pF (Ceff 79 pF), which 1/2 does not use. 1/4 at +0.2 V on 3.6 V at ff then moves 299 pC, and 3/4 at +2.0 V on 3.0 V at ss moves 100 pC on its last fire of four. The full VDD/4 headroom (3/4 in DOWN near VDD, 1/4 in UP at 0 V) is still over 300 pC and stays open.
 - **1/4 delivers 30 pC a fire at 0.8 V on 3.0 V (the -2.2 V compliance point).** Twice the 20 uA load would need 40 pC, and ideal switches give only 27 pC at 50 mV of headroom. The load itself is met.
 
 ## Controller
@@ -23,6 +24,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **The RTL flops did not reset at time 0.** RST_N starting low gives no falling edge. The testbench asserts reset at 1 ns.
 - **A POL scenario missed a broken band-pass check.** Its band samples were all stale, so acceptance waited for OUT anyway. The scenario now changes POL while OUT holds the old voltage with no firing, and checks that the first band sample is a BAND_DN pass.
 - **ngspice lost clock edges in the kit flops at a 3 ns and a 10 ns maximum step.** Reset release came one and eight cycles late, followed by wrong gear steps and fires. Every channel bench runs with a 1 ns maximum step, which matches the RTL edge for edge.
+- **Toggling registers double-toggled in the channel.** The cycle counter went from 1 to 3 at one falling edge. The CLK pin comes through 100 ohm with 2 ns edges and drove about 35 flip-flops directly, and the slow edge let a toggling register's new value race through. A kit clock buffer (clkbuf_4) is placed by hand in the RTL between CLK and the register bank.
 - **A redundant guard flop on the enables.** The gear moves only on an edge with no fire after a cycle without one, so the enables load on every rising edge.
 
 ## Comparator, sense divider and level shifter
