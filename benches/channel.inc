@@ -55,7 +55,9 @@ CR2 RATIO_2 0 10f
 CDIR DIR 0 10f
 
 * Sparse solver, several times faster on this size
-.option klu
+* Keep the truncation error tolerance tight: with the default, the kit flip-flops' fast internal
+* nodes are stepped over and registers toggle twice or on the wrong edge.
+.option klu trtol=1
 
 * Output preset to target, flying capacitors discharged
 .ic v(OUT)={ret0 + vout} v(cout_esr)={ret0} v(RET)={ret0} v(REF)={ret0 + vout}

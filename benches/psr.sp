@@ -7,13 +7,13 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 40u 0 1n uic
+tran 2n 25u 0 2n uic
 set label = pos_clean
 source $ROOT/benches/save_point.ctl
 
 alterparam ripple_on=1
 reset
-tran 2n 40u 0 1n uic
+tran 2n 25u 0 2n uic
 set label = pos_ripple
 source $ROOT/benches/save_point.ctl
 
@@ -21,13 +21,13 @@ alterparam vout=-1.5
 alterparam iout=-20u
 alterparam ripple_on=0
 reset
-tran 2n 40u 0 1n uic
+tran 2n 25u 0 2n uic
 set label = neg_clean
 source $ROOT/benches/save_point.ctl
 
 alterparam ripple_on=1
 reset
-tran 2n 40u 0 1n uic
+tran 2n 25u 0 2n uic
 set label = neg_ripple
 source $ROOT/benches/save_point.ctl
 .endc

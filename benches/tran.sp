@@ -7,7 +7,7 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 40u 0 1n uic
+tran 2n 25u 0 2n uic
 set label = q3
 source $ROOT/benches/save_point.ctl
 .endc

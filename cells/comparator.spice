@@ -36,6 +36,7 @@ XMLP LCLK FIRE_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 XMLN LCLK FIRE_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * Latch on VDDL, precharged high until the fire
+* A fast latch resolved the wrong way at ff with the 1 ns step and right at 0.2 ns, so its tail is starved.
 XMPRP LAT_P LCLK VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPRN LAT_N LCLK VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPXP X_P LCLK VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -46,14 +47,15 @@ XMLNP LAT_P LAT_N X_P VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29
 XMLNN LAT_N LAT_P X_N VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLIP X_P DI_P LATCH_TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLIN X_N DI_N LATCH_TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTL LATCH_TAIL LCLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTL LATCH_TAIL LCLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so regeneration spans several 1 ns steps
 
 * Buffer both latch nodes alike
 * The hold latch's gate load depends on the last decision, so it is kept off the latch nodes.
-XMBP1 SET LAT_N VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBN1 SET LAT_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMBP2 RESET LAT_P VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBN2 RESET LAT_P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Both latch nodes dip together before the slow latch splits, so the buffers trip low to avoid setting both.
+XMBP1 SET LAT_N VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, for a low trip point
+XMBN1 SET LAT_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, for a low trip point
+XMBP2 RESET LAT_P VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, for a low trip point
+XMBN2 RESET LAT_P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, for a low trip point
 
 * Hold the decision in a NOR latch through reset
 XMSP1 SR1 RESET VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

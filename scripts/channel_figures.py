@@ -15,7 +15,7 @@ COLUMNS = ["time", "e_vdd", "e_vddl", "e_ref", "e_cell", "vcell", "vtarget", "vo
            "clk", "ph1", "fire", "band_up", "band_dn", "dir", "ratio_0", "ratio_1", "ratio_2"]
 RATIOS = [0.0, 1 / 4, 1 / 3, 1 / 2, 2 / 3, 3 / 4, 1.0]
 PERIOD = 500e-9
-WINDOW = (15e-6, 40e-6)
+WINDOW = (10e-6, 25e-6)
 COUT = 100e-9
 REGULATION_BAND_MV = 30.0
 PLATE_LIMIT = 0.3

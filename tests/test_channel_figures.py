@@ -16,7 +16,7 @@ VDDL = 1.8
 
 
 def make_table(fired_cycles=(), band_cycles=(), code=3, up=True, vcell=None, vout_abs=2.0,
-               p_vdd=0.0, p_cell=0.0, stop=41e-6):
+               p_vdd=0.0, p_cell=0.0, stop=26e-6):
     time = np.arange(0, stop, STEP)
     cycle = np.floor(time / PERIOD).astype(int)
     phase = time - cycle * PERIOD
@@ -102,7 +102,7 @@ def test_skipped_only_over_free_cycles():
 
 def test_fires_back_to_back_and_wrong_way():
     print("checking fire counts")
-    cycles = [40, 41, 50]
+    cycles = [30, 31, 40]
     point = figures.point_figures("p", make_table(fired_cycles=cycles, code=3, up=True, vout_abs=2.0), EXTREMES)
     assert point.fires == 3
     assert point.back_to_back_fires == 1
@@ -115,7 +115,7 @@ def test_fires_back_to_back_and_wrong_way():
 
 
 def test_fire_without_valid_ratio_is_wrong():
-    point = figures.point_figures("p", make_table(fired_cycles=[40, 50], code=7), EXTREMES)
+    point = figures.point_figures("p", make_table(fired_cycles=[30, 40], code=7), EXTREMES)
     assert point.wrong_way_fires == 2
 
 
@@ -179,4 +179,4 @@ def test_table_round_trip_and_garbled_input(tmp_path):
 
 def test_window_not_covered():
     with pytest.raises(figures.FigureError):
-        figures.point_figures("p", make_table(stop=30e-6), EXTREMES)
+        figures.point_figures("p", make_table(stop=20e-6), EXTREMES)

@@ -2,7 +2,7 @@
 
 .param cm_low=0.1 cm_high=1.2 r_string=2.85meg
 
-* Supplies, the comparators on ammeter sources
+* Feed the supplies, each comparator through its own ammeters
 Vvss vss 0 0
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
@@ -11,21 +11,21 @@ Vddl_meter_low vddl vddl_low 0
 Vdd_meter_high vdd vdd_high 0
 Vddl_meter_high vddl vddl_high 0
 
-* Comparator clock through the level shifter's output impedance, 2 ns edges
+* Drive the comparator clock through the level shifter's output impedance, 2 ns edges
 Vclk clk_src 0 pulse(0 {vdd} 249n 2n 2n 248n 500n)
 Rclk clk_src clk_hv 100
 Cclk clk_hv vss 10f
 
-* Controller clock on VDDL, registering DEC on its falling edge
+* Clock the register on VDDL, taking DEC on the falling edge
 Vclk_reg clk_reg 0 pulse(0 {vddl} 249n 2n 2n 248n 500n)
 
-* Band controls, changed on clock falling like the controller's
+* Switch the band controls on clock falling, as the controller does
 Vband_up band_up_src 0 pwl(0 0 37010.0n 0 37011.0n {vddl} 43510.0n {vddl} 43511.0n 0)
 Vband_dn band_dn_src 0 pwl(0 0 43510.0n 0 43511.0n {vddl})
 Rband_up band_up_src band_up 1k
 Rband_dn band_dn_src band_dn 1k
 
-* Tap difference in mV, added to REF as three times its value
+* Step the tap difference in mV, added to REF as three times its value
 * REF is raised by its source resistor's drop at the string's nominal current.
 Vdiff diff_mv 0 pwl(0 -0.5 2760.0n -0.5 2761.0n 0.5 12760.0n 0.5 12761.0n -0.5 22760.0n -0.5 22761.0n 1 23260.0n 1 23261.0n -1
 + 23760.0n -1 23761.0n 1 24260.0n 1 24261.0n -1 24760.0n -1 24761.0n 1 25260.0n 1 25261.0n -1
@@ -41,7 +41,7 @@ Vdiff diff_mv 0 pwl(0 -0.5 2760.0n -0.5 2761.0n 0.5 12760.0n 0.5 12761.0n -0.5 2
 + 45760.0n 2.5 45761.0n 2.75 46260.0n 2.75 46261.0n 3 46760.0n 3 46761.0n 3.25 47260.0n 3.25 47261.0n 3.5
 + 47760.0n 3.5 47761.0n 3.75 48260.0n 3.75 48261.0n 4 48760.0n 4 48761.0n 4.25 49260.0n 4.25 49261.0n 4.5)
 
-* Sense loop at the low common mode: OUT stiff, REF through 1 kohm
+* Build the sense loop at the low common mode, OUT stiff and REF through 1 kohm
 Vout_low out_low 0 {3*cm_low}
 Vref_low ref_cm_low 0 {3*cm_low*(1 + 1k/r_string)}
 Eref_low ref_src_low ref_cm_low diff_mv 0 3m
@@ -50,7 +50,7 @@ Xdiv_low out_low ref_low out_div_low ref_div_low vss sense_divider
 Xcmp_low vdd_low vddl_low vss clk_hv ref_div_low out_div_low band_up band_dn dec_low comparator
 Xreg_low clk_reg dec_low vddl vss vss vddl vddl q_low sky130_fd_sc_hd__dfrtn_1
 
-* Sense loop at the high common mode: OUT stiff, REF through 1 kohm
+* Build the sense loop at the high common mode, OUT stiff and REF through 1 kohm
 Vout_high out_high 0 {3*cm_high}
 Vref_high ref_cm_high 0 {3*cm_high*(1 + 1k/r_string)}
 Eref_high ref_src_high ref_cm_high diff_mv 0 3m
@@ -75,7 +75,7 @@ set num_threads=1
 save v(clk_hv) v(diff_mv) v(dec_low) v(dec_high) v(q_low) v(q_high) v(out_div_low) v(ref_div_low) v(out_div_high) v(ref_div_high)
 + v(xcmp_low.lclk) v(xcmp_high.lclk) i(vdd_meter_low) i(vddl_meter_low) i(vdd_meter_high) i(vddl_meter_high) v(vdd) v(vddl)
 
-* Expected decisions, one entry a clock
+* List the expected decisions, one entry a clock
 compose counted values 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose expected values 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1
 compose band_up_on values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -122,7 +122,7 @@ foreach maxstep $steps
       let q_bit = v(q_$tag)[floor(at + 300n/tstep)] gt vddl_level/2
       let tap = (v(ref_div_$tag)[floor(at) - 2] - v(out_div_$tag)[floor(at) - 2])*1e3
 
-      * Count wrong decisions, late ones included
+      * Count wrong or late decisions
       if counted[k] gt 0.5
         if dec_bit ne expected[k] or q_bit ne expected[k]
           let wrong = wrong + 1
@@ -130,7 +130,7 @@ foreach maxstep $steps
         end
       end
 
-      * Find each band threshold between two samples
+      * Place each band threshold between two samples
       if band_up_on[k] gt 0.5 and band_up_prev[k] gt 0.5 and dec_bit ne last_bit
         let up_flips = up_flips + 1
         let band_up_$tag = -(tap + last_tap)/2
@@ -207,21 +207,21 @@ foreach maxstep $steps
   echo "band_dn_cm0p1_mv_$suffix = $&band_dn_low"
   echo "band_dn_cm1p2_mv_$suffix = $&band_dn_high"
   if run eq 0
-    let kick_1ns = kick
-    let kick_diff_1ns = kick_diff
-    let decision_1ns = decision
-    let power_1ns = power
+    set kick_head = "$&kick"
+    set kick_diff_head = "$&kick_diff"
+    set decision_head = "$&decision"
+    set power_head = "$&power"
   end
   let total_wrong = total_wrong + wrong
   let run = run + 1
 end
 
-* Headline figures: decisions from both runs, the rest from the 1 ns run
+* Print the headline figures, decisions from both runs and the rest from the 1 ns run
 echo "wrong_decisions = $&total_wrong"
-echo "kick_mv = $&kick_1ns"
-echo "kick_diff_mv = $&kick_diff_1ns"
-echo "decision_ns = $&decision_1ns"
-echo "power_uw = $&power_1ns"
+echo "kick_mv = $kick_head"
+echo "kick_diff_mv = $kick_diff_head"
+echo "decision_ns = $decision_head"
+echo "power_uw = $power_head"
 echo "failed_measures = $&failed"
 if failed > 0 or total_wrong > 0
   quit 1

@@ -53,7 +53,7 @@ the controller as the kit's transistor cells. The cell is an EMF behind R_AE (10
 set so that the cell draws the chosen current at the target voltage. A 100 nF capacitor with 20 mohm ESR
 sits across OUT and RET. Supplies, clock and reset come through board and package impedance with 2 ns
 edges. OUT starts at its target and the flying capacitors start discharged. Reset is released at 1.1 us.
-The figures are taken over a 25 us window after 15 us of settling.
+The figures are taken over a 15 us window after 10 us of settling.
 
 At negative cell current the channel leaves reset in UP, and the cell current alone would take longer
 than the run to lift OUT past the direction band. These runs therefore draw an extra 400 uA for the

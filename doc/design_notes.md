@@ -34,5 +34,17 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **Random decisions and an apparent 2.3 mV offset in the ramp bench.** A 1 ns maximum step is too coarse for decisions at the mV level. The comparator bench runs with a 0.2 ns maximum step.
 - **Band offset of 8 to 12 mV.** The 0.42/2 bleed device was too strong. It is now 0.42/4.5, for 3.0 to 3.5 mV at the typical and outer corners.
 - **Level shifter output not forced low with VDDL absent.** A complement made by a VDDL inverter is 0 V then, so the latch kept its old state. The complement is made in the VDD domain by a diode-limited PMOS stack gated by IN.
+- **Wrong decisions in the channel for 0.5 to 1.5 mV at the taps.** When CLK_HV rose, the first comparator kicked both taps up by 0.95 V: the pair's well sat on TAIL, and DI climbed to TAIL and turned the pair fully on. The latch also started regenerating while DI_P - DI_N was only about 2 mV, so its own imbalance and the simulator's step decided. The reworked comparator has the wells on VDD, a short pair (60/2.8), a starved tail that is cut when the latch fires, and a detector that fires the latch only once DI reaches an NMOS threshold. The common-mode kick is now 90 to 125 mV and the decisions are right at 0.5 mV at tt, ss and ff with both a 1 ns and a 0.2 ns step.
+- **ff decisions inverted at a 1 ns step but right at 0.2 ns.** The latch regenerated within one time step. Its tail is starved (0.42/2).
+- **Both hold-latch inputs set after the latch was slowed.** Both latch nodes dip together before they split. The SET and RESET buffers are skewed to trip low.
+- **Band offset of 4.8 mV with a 1 x 1 um cap.** The band offset now comes from a small MIM cap switched onto one integrator node. At 1 x 0.8 um it gives 2.3 to 4.2 mV over the corners, which is +39% at ff for BAND_DN against the 30% aim.
 - **Tap time constant 0.62 us against 0.23 us.** The resistor body's own capacitance to substrate (about 0.92 pF a string for 8,700 um2) dominates the 0.35 pF load. The two taps match, so supply ripple stays common mode. Not fixed.
-- **Comparator draws about 12 uW at tt against a few uW.** Likely a crowbar in the latch while DI_P and DI_N ramp through the hold PMOS threshold. Not fixed.
+- **Comparator drew about 12 uW at tt against a few uW.** The reworked comparator draws 1.8 uW at tt, because its tail is cut at the decision.
+
+## Channel simulation
+
+- **Registers in the controller toggled twice, or on the wrong clock edge, in channel runs.** The cycle counter skipped values and FIRE changed on a rising edge. With ngspice's default truncation error tolerance (trtol = 7), the solver stepped over the kit flip-flops' internal transitions, which last about 100 ps, even with a 1 ns maximum step. With `trtol=1` the registers follow the RTL edge for edge in an 8 us run even with a 10 ns maximum step, while trtol = 2 and 3 still failed. A whole channel run with a 10 ns maximum step still flipped DIR once, 48 ns after a rising edge, when DEC switched. Every channel bench therefore sets `trtol=1` and a 2 ns maximum step, which costs about 15 CPU-seconds a microsecond of channel time.
+- **The hand-placed clock buffer shorted CLK to itself.** The RTL named the buffered clock `clk`, and SPICE node names ignore case, so the buffer's output was the CLK pin. The net is now `clk_buffered`, and the netlister refuses two names that differ only in case.
+- **Channel runs were cut from 40 us to 25 us** (10 us to settle, 15 us window), to keep the whole CI run of about 70 channel transients well inside its time limit.
+- **The gear overshoots after start-up and stays too strong through the window.** In q1 at tt the channel leaves reset at 1/2 in UP with OUT at +2.0 V, so its first fires pull OUT down about 5 mV before the gear reaches 3/4. The catch-up fires at 3/4 then leave DEC on the firing side three times in a row, and the gear steps on to 1, which moves about 3 mV a fire. In q2 the same happens in DOWN after the start-up kick (1/3, then 1/4). The weak-shift probe that would step back needs a 32-cycle window with at most 6 fires, which the start-up fires fill, so the gear returns only after the measuring window. Not fixed in this cut: ripple and efficiency at those points are read with the gear one or two steps too strong.
+- **A plate swings up to 0.77 V beyond a rail in q2.** The excursion follows a ratio change: a capacitor that the previous ratio left floating carries a charge that does not suit the new topology, so the first phase of the new ratio drives one of its plates past a rail. The switch order inside a phase cannot prevent it. Not fixed.
