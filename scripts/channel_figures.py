@@ -103,9 +103,12 @@ def point_figures(label, table, extremes, window=WINDOW):
     inside = (time >= start) & (time <= stop)
 
     # output error and ripple
+    # The peak is taken against the mean target, because the REF pin lags RET by its source
+    # resistance and shows nanosecond spikes whenever a fire moves the supply.
     error = (table["vcell"] - table["vtarget"])[inside]
     error_mv = 1e3 * float(np.mean(error))
-    peak_error_mv = 1e3 * float(np.max(np.abs(error)))
+    target = float(np.mean(table["vtarget"][inside]))
+    peak_error_mv = 1e3 * float(np.max(np.abs(table["vcell"][inside] - target)))
     ripple_mv = 1e3 * float(np.ptp(table["vcell"][inside]))
 
     # energies in the window

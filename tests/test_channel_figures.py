@@ -66,6 +66,14 @@ def test_error_and_ripple_known():
     assert point.ripple_mv == pytest.approx(2.0, abs=0.02)
 
 
+def test_peak_error_ignores_target_spikes():
+    table = make_table(vcell=lambda t: 2.003 + 0 * t)
+    table["vtarget"] = table["vtarget"].copy()
+    table["vtarget"][len(table["time"]) // 2] += 0.04
+    point = figures.point_figures("p", table, EXTREMES)
+    assert point.peak_error_mv == pytest.approx(3.0, abs=0.01)
+
+
 def test_negative_error_keeps_sign():
     table = make_table(vcell=lambda t: 1.99 + 0 * t)
     assert figures.point_figures("p", table, EXTREMES).error_mv == pytest.approx(-10.0, abs=1e-6)

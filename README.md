@@ -27,7 +27,39 @@ whether to fire a charge-transfer cycle and at which ratio.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are simulated on schematic netlists: every analog block as transistors and the controller
+as the kit's transistor cells, with no layout extracted. They come from one run of `make test` (that is,
+`signoff run signoff/himquadcycler.toml`) on 2026-12-21. The added deviation under supply ripple was then
+read again from the same run's stored waveforms after the figures script stopped taking its peak against
+the REF pin's nanosecond spikes. Rows that are not met stand in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Quadrant I efficiency, +2.0 V, +50 uA | at least 55 % | 61.3 % | 64.8 % | 63.2 % | met |
+| Quadrant II efficiency, +2.0 V, -50 uA | at least 35 % | 32.5 % | 21.7 % | 34.9 % | pending |
+| Tracking error, +1.5 V and -1.5 V, 20 uA | at most 30 mV | 2.4 mV | 1.1 mV | 4.3 mV | met |
+| Tracking error with mismatch, 10 samples | at most 30 mV | 14.2 mV (worst sample) | | | met |
+| Compliance error, +2.2 V and -2.2 V, 20 uA, VDD 3.0 V | at most 30 mV | 8.4 mV | 7.2 mV | 10.1 mV | met |
+| Skipped free cycles at compliance | at least 5 % | 20 % | 31 % | 6.7 % | met |
+| Ripple, +2.0 V, +50 uA | at most 5 mV | 10.4 mV | 12.1 mV | 4.8 mV | pending |
+| Ripple, +2.0 V, -50 uA | at most 5 mV | 7.0 mV | 8.2 mV | 4.0 mV | pending |
+| Ripple, -2.0 V, -50 uA | at most 5 mV | 17.6 mV | 21.3 mV | 15.8 mV | pending |
+| Ripple at the largest headroom, 50 uA | at most 5 mV | 23.7 mV | 23.9 mV | 25.0 mV | pending |
+| Added deviation, 100 mV at 100 kHz on VDD | at most 4 mV | 0.2 mV | 2.5 mV | 0.2 mV | met |
+| No-load control power | at most 30 uW | 34.9 uW | | | pending |
+| Error, -2.0 V, -50 uA (quadrant III) | at most 30 mV | 2.5 mV | 5.6 mV | 0.8 mV | met |
+| Quadrants regulating within 30 mV while skipping | 4 | 4 | | | met |
+
+The model, its agreement with the transistors, the controller's sign-off bench and its OpenROAD flow, the
+drawn power stage and the planted faults are not built yet, and are listed in `signoff/pending`.
+
+Two faults of this first cut dominate the misses. After the start-up transient the gear steps past the
+best ratio (to 1 in quadrant I, to 1/4 in quadrant II), and the weak-shift probe that steps it back comes
+only after the 15 us measuring window, so ripple and quadrant II efficiency are read at the wrong ratio.
+A flying capacitor that one ratio leaves floating also carries a charge that does not fit the next ratio,
+and drives a plate up to 0.84 V beyond a rail in the first phase after a ratio change.
+
+The controller synthesises to 164 sky130_fd_sc_hd cells.
 
 ## Using it
 
@@ -75,9 +107,10 @@ first 3 us, so the channel flips to DOWN before the window opens. Every run must
 The channel follows the gearbox converter of "A Four-Quadrant Switched Capacitor DC-DC Convertor for Use
 in Lab-Grade Potentiostats" (M. Swiggers), which was designed for 1 mA in a 0.35 um process.
 
-- **Smaller MIM arrays.** The flying capacitors are about 100 pF each (0.15 mm2 in all) against 2.9 mm2
-  in the original, since the load is 50 uA rather than 1 mA. The ratio 1/2 uses C1 alone, because all
-  three in parallel would move over twice the ripple budget in one fire.
+- **Smaller MIM arrays.** The flying capacitors are 100 pF, 90 pF and 60 pF (about 0.13 mm2 in all)
+  against 2.9 mm2 in the original, since the load is 50 uA rather than 1 mA. The ratio 1/2 uses C1 alone,
+  because all three in parallel would move over twice the ripple budget in one fire, and C2 and C3 are
+  smaller so that 1/4 and 3/4 stay near 300 pC a fire at their largest headroom.
 - **1.8 V logic with level shifters.** The controller is synthesised into sky130_fd_sc_hd cells at 1.8 V,
   and every enable, the clock and the fire request are level-shifted to VDD for the drivers.
 - **Divided sensing into a PMOS-input comparator.** OUT and REF are divided by three in matched

@@ -48,3 +48,4 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **Channel runs were cut from 40 us to 25 us** (10 us to settle, 15 us window), to keep the whole CI run of about 70 channel transients well inside its time limit.
 - **The gear overshoots after start-up and stays too strong through the window.** In q1 at tt the channel leaves reset at 1/2 in UP with OUT at +2.0 V, so its first fires pull OUT down about 5 mV before the gear reaches 3/4. The catch-up fires at 3/4 then leave DEC on the firing side three times in a row, and the gear steps on to 1, which moves about 3 mV a fire. In q2 the same happens in DOWN after the start-up kick (1/3, then 1/4). The weak-shift probe that would step back needs a 32-cycle window with at most 6 fires, which the start-up fires fill, so the gear returns only after the measuring window. Not fixed in this cut: ripple and efficiency at those points are read with the gear one or two steps too strong.
 - **A plate swings up to 0.77 V beyond a rail in q2.** The excursion follows a ratio change: a capacitor that the previous ratio left floating carries a charge that does not suit the new topology, so the first phase of the new ratio drives one of its plates past a rail. The switch order inside a phase cannot prevent it. Not fixed.
+- **Supply rejection read 33 mV at ff.** The added deviation was taken from the largest distance between OUT - RET and REF - RET. The bench buffer moves REF with RET at once, while the REF pin follows through its 1 kohm source, so every fire that bounced the supply put a nanosecond spike of up to 36 mV on the target. The peak is now taken against the mean target over the window, which gives 0.2 to 2.5 mV.
