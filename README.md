@@ -93,13 +93,13 @@ first 3 us, so the channel flips to DOWN before the window opens. Every run must
 
 | Figure | Definition |
 |---|---|
-| `error_mv` | mean of V(OUT) - V(RET) - Vref over the window |
+| `error_mv` | mean of V(OUT) - V(REF) over the window, with REF taken at the pin (RET + Vref) |
 | `ripple_mv` | peak-to-peak of V(OUT) - V(RET) over the window |
 | `efficiency_pct` | P_cell / P_in when the cell takes energy, -P_in / P_cell when it gives energy. P_in counts everything drawn from VDD, VDDL and REF. The output capacitor's energy change is counted with the cell. |
 | `skipped_pct` | samples that did not fire, as a share of the samples that were free to fire (no fire in flight and not a direction sample) |
 | `fires`, `back_to_back_fires`, `wrong_way_fires`, `direction_flips` | fired cycles in the window, those in consecutive cycles, those whose ratio pulls OUT away from the target, and direction changes |
 | `plate_margin_mv` | the smallest margin of any flying-capacitor plate to -0.3 V and to VDD + 0.3 V over the run |
-| `deviation_mv` | change of the largest output error when 100 mV peak to peak at 100 kHz is added on VDD |
+| `deviation_mv` | change of the largest distance of V(OUT) - V(RET) from the mean target when 100 mV peak to peak at 100 kHz is added on VDD |
 | `power_uw` | power drawn from VDD, VDDL and REF less the power delivered at OUT, with no cell current |
 
 ## Changes from the 0.35 um original
@@ -128,5 +128,5 @@ in Lab-Grade Potentiostats" (M. Swiggers), which was designed for 1 mA in a 0.35
 | `benches/` | channel testbenches, `benches/blocks/` block testbenches |
 | `scripts/` | the figures script for channel benches and the deck wrapper for plain runs |
 | `signoff/` | the locked limits, the project's configuration and `pending` |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and the crossings run outside CI |
 | `tests/` | unit tests, the controller testbench; `tests/cases/` holds test inputs written by the project |
