@@ -28,10 +28,10 @@ whether to fire a charge-transfer cycle and at which ratio.
 ## Results
 
 All figures below are simulated on schematic netlists: every analog block as transistors and the controller
-as the kit's transistor cells, with no layout extracted. They come from one run of `make test` (that is,
-`signoff run signoff/himquadcycler.toml`) on 2026-12-21. The added deviation under supply ripple was then
-read again from the same run's stored waveforms after the figures script stopped taking its peak against
-the REF pin's nanosecond spikes. Rows that are not met stand in `signoff/pending` with their reasons.
+as the kit's transistor cells, with no layout extracted. They come from `bash .ci/run` (that is,
+`make test` and `signoff run signoff/himquadcycler.toml`) on a clean clone on 2026-12-21, which ended in
+SIGNOFF OPEN after 43 minutes on 8 cores. Rows that are not met stand in `signoff/pending` with their
+reasons.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
