@@ -51,63 +51,63 @@ XMNA2b early2 hold1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 XMPD1a late1_b early1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the nesting margin
 XMND1a late1_b early1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the nesting margin
 XMPD1b late1 late1_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the nesting margin
-XCD1 late1_b VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCD1 late1_b VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF of nesting delay
 XMND1b late1 late1_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the nesting margin
 
 * Form the outer phase 1 and its nested phase
-XMPO1a o1m early1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPO1b outer1_b late1 o1m VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNO1a outer1_b early1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNO1b outer1_b late1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPO1a o1m early1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series, four times the NMOS
+XMPO1b outer1_b late1 o1m VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series, four times the NMOS
+XMNO1a outer1_b early1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parallel pull-down
+XMNO1b outer1_b late1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parallel pull-down
 XMPO1 PH1 outer1_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives six driver inputs
 XMNO1 PH1 outer1_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives six driver inputs
-XMPI1a inner1_b early1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPI1b inner1_b late1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNI1a inner1_b early1 i1m VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNI1b i1m late1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPI1a inner1_b early1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pull-up, as wide as the series NMOS
+XMPI1b inner1_b late1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pull-up, as wide as the series NMOS
+XMNI1a inner1_b early1 i1m VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series for the nested phase
+XMNI1b i1m late1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series for the nested phase
 XMPI1 PH1D inner1_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives eight driver inputs
 XMNI1 PH1D inner1_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives eight driver inputs
 
 * Hold the other phase off for the dead time after phase 1
 XMPH1a hold1_first outer1_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel sets the dead time
 XMNH1a hold1_first outer1_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel sets the dead time
-XCH1a hold1_first VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XCH1a hold1_first VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 81 um2, part of the 21 ns dead time
 XMPH1b hold1_second hold1_first VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel sets the dead time
 XMNH1b hold1_second hold1_first VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel sets the dead time
-XCH1b hold1_second VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-XMPH1c hold1 hold1_second VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNH1c hold1 hold1_second VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCH1b hold1_second VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 81 um2, part of the 21 ns dead time
+XMPH1c hold1 hold1_second VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the hold edge
+XMNH1c hold1 hold1_second VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS
 
 * Delay phase 2 by the nesting margin
 XMPD2a late2_b early2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the nesting margin
 XMND2a late2_b early2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the nesting margin
 XMPD2b late2 late2_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the nesting margin
-XCD2 late2_b VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCD2 late2_b VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF of nesting delay
 XMND2b late2 late2_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the nesting margin
 
 * Form the outer phase 2 and its nested phase
-XMPO2a o2m early2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPO2b outer2_b late2 o2m VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNO2a outer2_b early2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNO2b outer2_b late2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPO2a o2m early2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series, four times the NMOS
+XMPO2b outer2_b late2 o2m VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series, four times the NMOS
+XMNO2a outer2_b early2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parallel pull-down
+XMNO2b outer2_b late2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parallel pull-down
 XMPO2 PH2 outer2_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives six driver inputs
 XMNO2 PH2 outer2_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives six driver inputs
-XMPI2a inner2_b early2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPI2b inner2_b late2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNI2a inner2_b early2 i2m VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNI2b i2m late2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPI2a inner2_b early2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pull-up, as wide as the series NMOS
+XMPI2b inner2_b late2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pull-up, as wide as the series NMOS
+XMNI2a inner2_b early2 i2m VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series for the nested phase
+XMNI2b i2m late2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series for the nested phase
 XMPI2 PH2D inner2_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives eight driver inputs
 XMNI2 PH2D inner2_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives eight driver inputs
 
 * Hold the other phase off for the dead time after phase 2
 XMPH2a hold2_first outer2_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel sets the dead time
 XMNH2a hold2_first outer2_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel sets the dead time
-XCH2a hold2_first VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XCH2a hold2_first VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 81 um2, part of the 21 ns dead time
 XMPH2b hold2_second hold2_first VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel sets the dead time
 XMNH2b hold2_second hold2_first VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel sets the dead time
-XCH2b hold2_second VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-XMPH2c hold2 hold2_second VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNH2c hold2 hold2_second VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCH2b hold2_second VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 81 um2, part of the 21 ns dead time
+XMPH2c hold2 hold2_second VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the hold edge
+XMNH2c hold2 hold2_second VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS
 
 * Estimated wire loads of the phase lines
 CWPH1 PH1 VSS 0.1p

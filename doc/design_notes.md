@@ -38,6 +38,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **ff decisions inverted at a 1 ns step but right at 0.2 ns.** The latch regenerated within one time step. Its tail is starved (0.42/2).
 - **Both hold-latch inputs set after the latch was slowed.** Both latch nodes dip together before they split. The SET and RESET buffers are skewed to trip low.
 - **Band offset of 4.8 mV with a 1 x 1 um cap.** The band offset now comes from a small MIM cap switched onto one integrator node. At 1 x 0.8 um it gives 2.3 to 4.2 mV over the corners, which is +39% at ff for BAND_DN against the 30% aim.
+- **The sense-loop bench showed 0.08 mV at the taps where 0.5 mV was set.** The 1 kohm in series with REF drops about 1.3 mV at 3.6 V through the REF string. The bench raises its REF source by that drop.
 - **Tap time constant 0.62 us against 0.23 us.** The resistor body's own capacitance to substrate (about 0.92 pF a string for 8,700 um2) dominates the 0.35 pF load. The two taps match, so supply ripple stays common mode. Not fixed.
 - **Comparator drew about 12 uW at tt against a few uW.** The reworked comparator draws 1.8 uW at tt, because its tail is cut at the decision.
 
