@@ -39,13 +39,12 @@ build/synth/controller_synth.v: $(CONTROLLER_NETLIST)
 
 # Controller testbench on the RTL and on the synthesised cells
 HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+HD_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
 controller-test: build/synth/controller_synth.v
 	mkdir -p build/synth
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/synth/rtl.vvp tests/controller/tb_controller.sv rtl/controller.sv \
-	    $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+	iverilog -g2012 -o build/synth/rtl.vvp tests/controller/tb_controller.sv rtl/controller.sv $(HD_MODELS)
 	cd build/synth && vvp -n rtl.vvp | tee rtl.log | tail -1 && tail -1 rtl.log | grep -q ' 0 failed'
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/synth/netlist.vvp tests/controller/tb_controller.sv \
-	    build/synth/controller_synth.v $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+	iverilog -g2012 -o build/synth/netlist.vvp tests/controller/tb_controller.sv build/synth/controller_synth.v $(HD_MODELS)
 	cd build/synth && vvp -n netlist.vvp | tee netlist.log | tail -1 && tail -1 netlist.log | grep -q ' 0 failed'
 
 # One block bench at one corner, outside sign-off: make block BENCH=comparator CORNER=tt
