@@ -64,7 +64,7 @@ tran: $(CONTROLLER_NETLIST)
 	    --param vout=$(VOUT) --param iout=$(IOUT) \
 	    --deck benches/tran.sp --out $(TRAN_DIR)/run.sp $(CELL_FILES) $(CONTROLLER_NETLIST)
 	cd $(TRAN_DIR) && ngspice -b run.sp > run.log 2>&1
-	$(PYTHON) scripts/channel_figures.py tran q3 --dir $(TRAN_DIR) | \
+	$(PYTHON) scripts/channel_figures.py tran q3 --window 9e-6 24e-6 --dir $(TRAN_DIR) | \
 	    grep -E '^(efficiency_pct|ripple_mv|error_mv|q3_error_mv|fires|wrong_way_fires|direction_flips) '
 
 PSR_DIR = build/psr/$(CORNER)_$(RIPPLE)_$(FREQ)
@@ -74,7 +74,7 @@ psr: $(CONTROLLER_NETLIST)
 	    --param ripple_pp=$(RIPPLE) --param freq=$(FREQ) \
 	    --deck benches/psr.sp --out $(PSR_DIR)/run.sp $(CELL_FILES) $(CONTROLLER_NETLIST)
 	cd $(PSR_DIR) && ngspice -b run.sp > run.log 2>&1
-	$(PYTHON) scripts/channel_figures.py psr pos_clean pos_ripple neg_clean neg_ripple --dir $(PSR_DIR) | \
+	$(PYTHON) scripts/channel_figures.py psr pos_ripple neg_ripple --window 3e-6 13e-6 --ripple-frequency $(FREQ) --dir $(PSR_DIR) | \
 	    grep -E '^(deviation_mv|[a-z_]+_error_mv) '
 
 # Everything from source, then sign-off on every configuration

@@ -1,4 +1,6 @@
-* psr: +1.5 V and -1.5 V at 20 uA, with and without supply ripple
+* psr: +1.5 V and -1.5 V at 20 uA with 100 mV peak to peak at 100 kHz on VDD
+* The added deviation is the output's component at the ripple frequency, fitted over the window
+* by the figures script; the fires' own sawtooth lies at other frequencies.
 
 .param vout=1.5 iout=20u
 .include channel.inc
@@ -7,27 +9,16 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 25u 0 2n uic
-set label = pos_clean
-source $ROOT/benches/save_point.ctl
-
 alterparam ripple_on=1
 reset
-tran 2n 25u 0 2n uic
+tran 2n 13u 0 5n uic
 set label = pos_ripple
 source $ROOT/benches/save_point.ctl
 
 alterparam vout=-1.5
 alterparam iout=-20u
-alterparam ripple_on=0
 reset
-tran 2n 25u 0 2n uic
-set label = neg_clean
-source $ROOT/benches/save_point.ctl
-
-alterparam ripple_on=1
-reset
-tran 2n 25u 0 2n uic
+tran 2n 13u 0 5n uic
 set label = neg_ripple
 source $ROOT/benches/save_point.ctl
 .endc

@@ -1,4 +1,6 @@
 * q1: quadrant I at +2.0 V and +50 uA
+* Runs 24 us with the window from 9 us: the gear climbs one step every 4 us from its start at 1/2,
+* so the efficiency and ripple rows read the settled gear, which the 11 us runs of the other benches do not.
 
 .param vout=2.0 iout=50u
 .include channel.inc
@@ -7,7 +9,7 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 25u 0 2n uic
+tran 2n 24u 0 5n uic
 set label = q1
 source $ROOT/benches/save_point.ctl
 .endc

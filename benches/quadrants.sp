@@ -7,25 +7,25 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 25u 0 2n uic
+tran 2n 11u 0 5n uic
 set label = q1
 source $ROOT/benches/save_point.ctl
 
 alterparam iout=-50u
 reset
-tran 2n 25u 0 2n uic
+tran 2n 11u 0 5n uic
 set label = q2
 source $ROOT/benches/save_point.ctl
 
 alterparam vout=-2.0
 reset
-tran 2n 25u 0 2n uic
+tran 2n 11u 0 5n uic
 set label = q3
 source $ROOT/benches/save_point.ctl
 
 alterparam iout=50u
 reset
-tran 2n 25u 0 2n uic
+tran 2n 11u 0 5n uic
 set label = q4
 source $ROOT/benches/save_point.ctl
 .endc

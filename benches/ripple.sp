@@ -9,14 +9,14 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 25u 0 2n uic
+tran 2n 11u 0 5n uic
 set label = half
 source $ROOT/benches/save_point.ctl
 
 alterparam vfrac=0
 alterparam voffset=0.2
 reset
-tran 2n 25u 0 2n uic
+tran 2n 11u 0 5n uic
 set label = quarter
 source $ROOT/benches/save_point.ctl
 
@@ -24,14 +24,14 @@ alterparam vfrac=0.24
 alterparam voffset=0
 alterparam iout=-50u
 reset
-tran 2n 25u 0 2n uic
+tran 2n 11u 0 5n uic
 set label = zero
 source $ROOT/benches/save_point.ctl
 
 alterparam vfrac=-0.24
 alterparam iout=50u
 reset
-tran 2n 25u 0 2n uic
+tran 2n 11u 0 5n uic
 set label = one
 source $ROOT/benches/save_point.ctl
 .endc

@@ -9,7 +9,7 @@ let e_ref = integ(v(ref)*i(viref))
 let e_cell = integ((v(out)-v(ret))*i(viae))
 
 * keep plate extremes after reset release, before resampling loses the spikes
-let after = time gt 1.2e-6
+let after = time gt 0.4e-6
 let before = 1 - after
 let over_t1 = maximum((v(xdut.xps.t1)-v(vdd))*after - before)
 let over_t2 = maximum((v(xdut.xps.t2)-v(vdd))*after - before)

@@ -7,14 +7,14 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 25u 0 2n uic
+tran 2n 11u 0 5n uic
 set label = pos
 source $ROOT/benches/save_point.ctl
 
 alterparam vout=-1.5
 alterparam iout=-20u
 reset
-tran 2n 25u 0 2n uic
+tran 2n 11u 0 5n uic
 set label = neg
 source $ROOT/benches/save_point.ctl
 .endc

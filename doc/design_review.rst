@@ -65,14 +65,16 @@ it is named in ``signoff/pending``.
      - About 60 channel transients at 3 CPU-minutes each, and a controller with shift histories over 200
        cells.
      - moderate
-     - Windowed counters, and the CPU time of one transient and of CI measured.
-     - The closing note of the first delivery.
+     - Windowed counters, and the CPU time of one transient and of CI measured. On the machine CI runs
+       on, a channel microsecond costs about one CPU-minute, so the runs are 11 us (13 us for psr)
+       and psr runs only its ripple points: 64 transients.
+     - The closing note of the first delivery; the design notes (channel simulation).
    * - C1
      - A negative-current run at 20 uA ends before the channel leaves UP. OUT rises slowly, nothing fires,
        and the error still reads inside the limit.
      - serious
-     - Benches at negative current draw an extra 400 uA for the first 3 us, so OUT crosses the band and
-       the channel flips to DOWN before the window. Every channel run must fire in its window.
+     - Benches at negative current draw an extra 500 uA for the first 2.7 us, so OUT crosses the band and
+       the channel flips to DOWN at its first direction sample, before the window. Every channel run must fire in its window.
      - Rows ``*_fires`` on every channel bench.
    * - C2
      - ``skipped_pct`` reads 50% in full saturation, because fires come at most every other cycle, so a

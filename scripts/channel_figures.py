@@ -15,7 +15,7 @@ COLUMNS = ["time", "e_vdd", "e_vddl", "e_ref", "e_cell", "vcell", "vtarget", "vo
            "clk", "ph1", "fire", "band_up", "band_dn", "dir", "ratio_0", "ratio_1", "ratio_2"]
 RATIOS = [0.0, 1 / 4, 1 / 3, 1 / 2, 2 / 3, 3 / 4, 1.0]
 PERIOD = 500e-9
-WINDOW = (10e-6, 25e-6)
+WINDOW = (3.5e-6, 11e-6)
 COUT = 100e-9
 REGULATION_BAND_MV = 30.0
 PLATE_LIMIT = 0.3
@@ -40,6 +40,7 @@ class Point:
     plate_margin_mv: float
     peak_error_mv: float
     cell_power_uw: float
+    supply_tone_mv: float = math.nan
 
 
 def read_table(path):
@@ -95,7 +96,24 @@ def rising_edges(time, signal, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def point_figures(label, table, extremes, window=WINDOW):
+def supply_tone_mv(time, error, frequency):
+    """Amplitude of the output error at the supply-ripple frequency.
+
+    A least-squares fit of offset, slope and the tone's sine and cosine over the window, so that
+    a drift of the output does not leak into the tone. Its amplitude is the added deviation that
+    the supply ripple causes; the fires' own sawtooth, at other frequencies, falls outside it.
+    """
+    if frequency <= 0:
+        raise FigureError("psr: the ripple frequency must be positive")
+    if len(time) < 16 or time[-1] - time[0] < 1 / frequency * (1 - 1e-3):
+        raise FigureError("psr: the window holds less than one period of the supply ripple")
+    phase = 2 * math.pi * frequency * time
+    basis = np.column_stack([np.ones_like(time), time - time[0], np.sin(phase), np.cos(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, error, rcond=None)
+    return 1e3 * float(math.hypot(coefficients[2], coefficients[3]))
+
+
+def point_figures(label, table, extremes, window=WINDOW, ripple_frequency=None):
     start, stop = window
     time = table["time"]
     if time[0] > start or time[-1] < stop * (1 - 1e-6):
@@ -165,8 +183,12 @@ def point_figures(label, table, extremes, window=WINDOW):
     under = min(extremes[f"under_{plate}"] for plate in ("t1", "t2", "t3", "b1", "b2", "b3"))
     plate_margin_mv = 1e3 * min(PLATE_LIMIT - over, under + PLATE_LIMIT)
 
+    tone_mv = math.nan
+    if ripple_frequency is not None:
+        tone_mv = supply_tone_mv(time[inside], table["vcell"][inside], ripple_frequency)
+
     return Point(label, error_mv, ripple_mv, efficiency_pct, loss_uw, skipped_pct, fires, wrong, back_to_back, flips,
-                 plate_margin_mv, peak_error_mv, cell_power_uw)
+                 plate_margin_mv, peak_error_mv, cell_power_uw, tone_mv)
 
 
 def common(points):
@@ -185,7 +207,6 @@ def worst_abs(values):
 
 def bench_figures(bench, points):
     """The bench's figures, from its points in the order the deck ran them."""
-    by_label = {point.label: point for point in points}
     figures = {}
     for point in points:
         figures |= {f"{point.label}_error_mv": point.error_mv, f"{point.label}_ripple_mv": point.ripple_mv,
@@ -212,20 +233,26 @@ def bench_figures(bench, points):
                      for point in points]
         figures["regulated"] = sum(regulated)
     elif bench == "psr":
-        deviations = []
-        for label, point in by_label.items():
-            if not label.endswith("_ripple"):
-                continue
-            clean = by_label.get(label[: -len("_ripple")] + "_clean")
-            if clean is None:
-                raise FigureError(f"psr: {label} has no clean partner")
-            deviations.append(abs(point.peak_error_mv - clean.peak_error_mv))
+        deviations = [point.supply_tone_mv for point in points if point.label.endswith("_ripple")]
         if not deviations:
             raise FigureError("psr: no point with ripple")
+        if any(math.isnan(value) for value in deviations):
+            raise FigureError("psr: a ripple point has no supply tone")
         figures["deviation_mv"] = max(deviations)
     else:
         raise FigureError(f"unknown bench {bench}")
     return figures | common(points)
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A number as a deck writes it: 100k, 2.5meg, 1e5."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}")
+    return float(match[1]) * SUFFIXES.get(match[2] or "", 1.0)
 
 
 def main(argv=None):
@@ -233,14 +260,22 @@ def main(argv=None):
     parser.add_argument("bench")
     parser.add_argument("labels", nargs="+")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--window", nargs=2, type=float, metavar=("START", "STOP"), default=WINDOW,
+                        help="the measuring window in seconds")
+    parser.add_argument("--ripple-frequency", type=spice_number, default=100e3,
+                        help="frequency of the supply ripple on the points whose label ends in _ripple")
     args = parser.parse_args(argv)
+    if not 0 <= args.window[0] < args.window[1]:
+        print(f"channel_figures: error: the window {args.window} is empty", file=sys.stderr)
+        return 1
     try:
         points = []
         for label in args.labels:
             print(f"reading point {label}", file=sys.stderr)
             table = read_table(Path(args.dir, f"{label}.txt"))
             extremes = read_extremes(Path(args.dir, f"{label}.ext"))
-            points.append(point_figures(label, table, extremes))
+            frequency = args.ripple_frequency if label.endswith("_ripple") else None
+            points.append(point_figures(label, table, extremes, tuple(args.window), frequency))
         figures = bench_figures(args.bench, points)
     except FigureError as error:
         print(f"channel_figures: error: {error}", file=sys.stderr)

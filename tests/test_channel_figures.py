@@ -60,7 +60,7 @@ def write_table(path, table):
 
 def test_error_and_ripple_known():
     print("checking error and ripple on a known sine")
-    table = make_table(vcell=lambda t: 2.004 + 0.001 * np.sin(2 * np.pi * 1e6 * t))
+    table = make_table(vcell=lambda t: 2.004 + 0.001 * np.sin(2 * np.pi * 2e6 * t))
     point = figures.point_figures("p", table, EXTREMES)
     assert point.error_mv == pytest.approx(4.0, abs=0.02)
     assert point.ripple_mv == pytest.approx(2.0, abs=0.02)
@@ -103,14 +103,14 @@ def test_skipped_only_over_free_cycles():
     assert figures.point_figures("p", saturated, EXTREMES).skipped_pct == pytest.approx(0.0)
     sparse = make_table(fired_cycles=range(0, 90, 4))
     point = figures.point_figures("p", sparse, EXTREMES)
-    assert point.skipped_pct == pytest.approx(100 * 2 / 3, abs=3)
+    assert point.skipped_pct == pytest.approx(100 * 2 / 3, abs=6)
     banded = make_table(fired_cycles=range(0, 90, 4), band_cycles=range(1, 90, 4))
-    assert figures.point_figures("p", banded, EXTREMES).skipped_pct == pytest.approx(50.0, abs=3)
+    assert figures.point_figures("p", banded, EXTREMES).skipped_pct == pytest.approx(50.0, abs=6)
 
 
 def test_fires_back_to_back_and_wrong_way():
     print("checking fire counts")
-    cycles = [30, 31, 40]
+    cycles = [10, 11, 18]
     point = figures.point_figures("p", make_table(fired_cycles=cycles, code=3, up=True, vout_abs=2.0), EXTREMES)
     assert point.fires == 3
     assert point.back_to_back_fires == 1
@@ -123,7 +123,7 @@ def test_fires_back_to_back_and_wrong_way():
 
 
 def test_fire_without_valid_ratio_is_wrong():
-    point = figures.point_figures("p", make_table(fired_cycles=[30, 40], code=7), EXTREMES)
+    point = figures.point_figures("p", make_table(fired_cycles=[10, 18], code=7), EXTREMES)
     assert point.wrong_way_fires == 2
 
 
@@ -158,12 +158,38 @@ def test_quadrants_need_skipping_and_band():
     assert figures.bench_figures("quadrants", points)["regulated"] == 2
 
 
-def test_psr_pairs_points():
-    clean = figures.Point("pos_clean", 1.0, 2.0, 50.0, 10.0, 5.0, 5, 0, 0, 0, 100.0, 2.0, 1.0)
-    ripple = figures.Point("pos_ripple", 1.0, 5.0, 50.0, 10.0, 5.0, 5, 0, 0, 0, 100.0, 5.5, 1.0)
-    assert figures.bench_figures("psr", [clean, ripple])["deviation_mv"] == pytest.approx(3.5)
+def test_supply_tone_known_answer():
+    print("a 2 mV tone at 100 kHz under a drift and a fire sawtooth")
+    time = np.arange(5e-6, 15e-6 + STEP / 2, STEP)
+    tone = 2e-3 * np.sin(2 * np.pi * 100e3 * time + 0.7)
+    drift = 1.5e-3 * (time - time[0]) / 10e-6
+    sawtooth = 3e-3 * ((time / 2.9e-6) % 1.0)
+    amplitude = figures.supply_tone_mv(time, 1.5 + tone + drift + sawtooth, 100e3)
+    assert amplitude == pytest.approx(2.0, rel=0.15)
+    assert figures.supply_tone_mv(time, 1.5 + drift + sawtooth, 100e3) < 0.3
     with pytest.raises(figures.FigureError):
-        figures.bench_figures("psr", [ripple])
+        figures.supply_tone_mv(time[: len(time) // 2], 1.5 + tone[: len(time) // 2], 100e3)
+
+
+def psr_point(label, tone_mv):
+    return figures.Point(label, 1.0, 5.0, 50.0, 10.0, 5.0, 5, 0, 0, 0, 100.0, 5.5, 1.0, tone_mv)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_psr_takes_the_worse_ripple_point(order):
+    points = [psr_point("pos_ripple", 0.4), psr_point("neg_ripple", 2.5)][::order]
+    assert figures.bench_figures("psr", points)["deviation_mv"] == pytest.approx(2.5)
+    with pytest.raises(figures.FigureError):
+        figures.bench_figures("psr", [psr_point("pos_clean", 0.4)])
+    with pytest.raises(figures.FigureError):
+        figures.bench_figures("psr", [psr_point("pos_ripple", float("nan"))])
+
+
+def test_psr_point_from_a_table():
+    table = make_table(fired_cycles=range(11, 30, 4), vcell=lambda t: 1.5 + 1e-3 * np.sin(2 * np.pi * 100e3 * t))
+    point = figures.point_figures("pos_ripple", table, EXTREMES, (5e-6, 15e-6), 100e3)
+    assert point.supply_tone_mv == pytest.approx(1.0, rel=0.05)
+    assert figures.bench_figures("psr", [point])["deviation_mv"] == pytest.approx(1.0, rel=0.05)
 
 
 def test_table_round_trip_and_garbled_input(tmp_path):
@@ -185,6 +211,23 @@ def test_table_round_trip_and_garbled_input(tmp_path):
     assert figures.main(["q1", "short", "--dir", str(tmp_path)]) == 1
 
 
-def test_window_not_covered():
+def test_window_not_covered(tmp_path):
     with pytest.raises(figures.FigureError):
-        figures.point_figures("p", make_table(stop=20e-6), EXTREMES)
+        figures.point_figures("p", make_table(stop=10e-6), EXTREMES)
+    with pytest.raises(figures.FigureError):
+        figures.point_figures("p", make_table(stop=12e-6), EXTREMES, (2e-6, 14e-6))
+    table = make_table(fired_cycles=range(11, 30, 2), stop=16e-6)
+    write_table(tmp_path / "q1.txt", table)
+    (tmp_path / "q1.ext").write_text("\n".join(f"{name} = {value}" for name, value in EXTREMES.items()) + "\n")
+    assert figures.main(["q1", "q1", "--dir", str(tmp_path), "--window", "4e-6", "14e-6"]) == 0
+    assert figures.main(["q1", "q1", "--dir", str(tmp_path), "--window", "14e-6", "4e-6"]) == 1
+    assert figures.main(["q1", "q1", "--dir", str(tmp_path), "--window", "4e-6", "20e-6"]) == 1
+
+
+def test_spice_numbers():
+    assert figures.spice_number("100k") == pytest.approx(1e5)
+    assert figures.spice_number("2.5meg") == pytest.approx(2.5e6)
+    assert figures.spice_number("1e5") == pytest.approx(1e5)
+    assert figures.spice_number("3m") == pytest.approx(3e-3)
+    with pytest.raises(Exception):
+        figures.spice_number("100 kHz")

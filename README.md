@@ -84,12 +84,19 @@ Each channel testbench in `benches/` drives the whole channel, with every analog
 the controller as the kit's transistor cells. The cell is an EMF behind R_AE (100 ohm) and R_WE (500 ohm),
 set so that the cell draws the chosen current at the target voltage. A 100 nF capacitor with 20 mohm ESR
 sits across OUT and RET. Supplies, clock and reset come through board and package impedance with 2 ns
-edges. OUT starts at its target and the flying capacitors start discharged. Reset is released at 1.1 us.
-The figures are taken over a 15 us window after 10 us of settling.
+edges. OUT starts at its target and the flying capacitors start discharged. Reset is released at 0.3 us.
+The q1, q2, tran and noload runs last 24 us, with the figures taken over the window from 9 us to 24 us, so that
+the efficiency, ripple and power rows read the settled gear. Every other run lasts 11 us, with a window from
+3.5 us to 11 us (the psr runs last 13 us, with a window from 3 us to 13 us that holds a whole period of
+the 100 kHz ripple). The runs are this short so that the whole sign-off, 64 channel transients over three
+corners and ten mismatch samples, fits in CI's time: each microsecond of channel time costs between half
+a CPU-minute and one. The 11 us windows therefore hold part of the start-up. The gear climbs one step
+every 4 us from its start at 1/2, and the recovery from the negative-current kick below takes up to
+15 us, so those figures are read before the channel has settled (see the design notes).
 
 At negative cell current the channel leaves reset in UP, and the cell current alone would take longer
-than the run to lift OUT past the direction band. These runs therefore draw an extra 400 uA for the
-first 3 us, so the channel flips to DOWN before the window opens. Every run must fire in its window.
+than the run to lift OUT past the direction band. These runs therefore draw an extra 500 uA for the
+first 2.7 us, so the channel flips to DOWN at its first direction sample. Every run must fire in its window.
 
 | Figure | Definition |
 |---|---|
@@ -99,7 +106,7 @@ first 3 us, so the channel flips to DOWN before the window opens. Every run must
 | `skipped_pct` | samples that did not fire, as a share of the samples that were free to fire (no fire in flight and not a direction sample) |
 | `fires`, `back_to_back_fires`, `wrong_way_fires`, `direction_flips` | fired cycles in the window, those in consecutive cycles, those whose ratio pulls OUT away from the target, and direction changes |
 | `plate_margin_mv` | the smallest margin of any flying-capacitor plate to -0.3 V and to VDD + 0.3 V over the run |
-| `deviation_mv` | change of the largest distance of V(OUT) - V(RET) from the mean target when 100 mV peak to peak at 100 kHz is added on VDD |
+| `deviation_mv` | amplitude of the component of V(OUT) - V(RET) at the ripple frequency when 100 mV peak to peak at 100 kHz is added on VDD, from a least-squares fit of offset, slope, sine and cosine over the window; the worse of +1.5 V and -1.5 V |
 | `power_uw` | power drawn from VDD, VDDL and REF less the power delivered at OUT, with no cell current |
 
 ## Changes from the 0.35 um original
