@@ -28,38 +28,45 @@ whether to fire a charge-transfer cycle and at which ratio.
 ## Results
 
 All figures below are simulated on schematic netlists: every analog block as transistors and the controller
-as the kit's transistor cells, with no layout extracted. They come from `bash .ci/run` (that is,
-`make test` and `signoff run signoff/himquadcycler.toml`) on a clean clone on 2026-12-21, which ended in
-SIGNOFF OPEN after 43 minutes on 8 cores. Rows that are not met stand in `signoff/pending` with their
-reasons.
+as the kit's transistor cells, with no layout extracted. They come from `signoff run
+signoff/himquadcycler.toml` on 2026-12-22 on the machine CI runs on, with the q1, q2, tran and noload
+benches taken from a run of those four benches alone with the same decks; the whole `bash .ci/run` on a
+clean clone gives the same figures (the runs are deterministic). Rows that are not met stand in
+`signoff/pending` with their reasons. q1, q2, tran and noload read a 15 us window after 9 us; the other
+benches read a 7.5 us window after 3.5 us (psr 10 us after 3 us), which still holds part of the start-up
+(see "Channel testbenches" below).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Quadrant I efficiency, +2.0 V, +50 uA | at least 55 % | 61.3 % | 64.8 % | 63.2 % | met |
-| Quadrant II efficiency, +2.0 V, -50 uA | at least 35 % | 32.5 % | 21.7 % | 34.9 % | pending |
-| Tracking error, +1.5 V and -1.5 V, 20 uA | at most 30 mV | 2.4 mV | 1.1 mV | 4.3 mV | met |
-| Tracking error with mismatch, 10 samples | at most 30 mV | 14.2 mV (worst sample) | | | met |
-| Compliance error, +2.2 V and -2.2 V, 20 uA, VDD 3.0 V | at most 30 mV | 8.4 mV | 7.2 mV | 10.1 mV | met |
-| Skipped free cycles at compliance | at least 5 % | 20 % | 31 % | 6.7 % | met |
-| Ripple, +2.0 V, +50 uA | at most 5 mV | 10.4 mV | 12.1 mV | 4.8 mV | pending |
-| Ripple, +2.0 V, -50 uA | at most 5 mV | 7.0 mV | 8.2 mV | 4.0 mV | pending |
-| Ripple, -2.0 V, -50 uA | at most 5 mV | 17.6 mV | 21.3 mV | 15.8 mV | pending |
-| Ripple at the largest headroom, 50 uA | at most 5 mV | 23.7 mV | 23.9 mV | 25.0 mV | pending |
-| Added deviation, 100 mV at 100 kHz on VDD | at most 4 mV | 0.2 mV | 2.5 mV | 0.2 mV | met |
-| No-load control power | at most 30 uW | 34.9 uW | | | pending |
-| Error, -2.0 V, -50 uA (quadrant III) | at most 30 mV | 2.5 mV | 5.6 mV | 0.8 mV | met |
+| Quadrant I efficiency, +2.0 V, +50 uA | at least 55 % | 62.5 % | 64.3 % | 64.3 % | met |
+| Quadrant II efficiency, +2.0 V, -50 uA | at least 35 % | 33.9 % | 27.9 % | 29.1 % | pending |
+| Tracking error, +1.5 V and -1.5 V, 20 uA | at most 30 mV | 7.6 mV | 9.6 mV | 6.5 mV | met |
+| Tracking error with mismatch, 10 samples | at most 30 mV | 11.9 mV (worst sample) | | | met |
+| Compliance error, +2.2 V and -2.2 V, 20 uA, VDD 3.0 V | at most 30 mV | 21.5 mV | 21.3 mV | 21.4 mV | met |
+| Skipped free cycles at compliance | at least 5 % | 14 % | 14 % | 25 % | met |
+| Ripple, +2.0 V, +50 uA | at most 5 mV | 7.4 mV | 12.0 mV | 5.5 mV | pending |
+| Ripple, +2.0 V, -50 uA | at most 5 mV | 9.0 mV | 9.8 mV | 9.6 mV | pending |
+| Ripple, -2.0 V, -50 uA | at most 5 mV | 22.1 mV | 22.6 mV | 21.5 mV | pending |
+| Ripple at the largest headroom, 50 uA | at most 5 mV | 14.3 mV | 12.8 mV | 14.3 mV | pending |
+| Added deviation, 100 mV at 100 kHz on VDD | at most 4 mV | 1.5 mV | 0.9 mV | 1.6 mV | met |
+| No-load control power | at most 30 uW | 37.3 uW | | | pending |
+| Error, -2.0 V, -50 uA (quadrant III) | at most 30 mV | 3.0 mV | 7.3 mV | 0.5 mV | met |
 | Quadrants regulating within 30 mV while skipping | 4 | 4 | | | met |
 
 The model, its agreement with the transistors, the controller's sign-off bench and its OpenROAD flow, the
 drawn power stage and the planted faults are not built yet, and are listed in `signoff/pending`.
 
-Two faults of this first cut dominate the misses. After the start-up transient the gear steps past the
-best ratio (to 1 in quadrant I, to 1/4 in quadrant II), and the weak-shift probe that steps it back comes
-only after the 15 us measuring window, so ripple and quadrant II efficiency are read at the wrong ratio.
-A flying capacitor that one ratio leaves floating also carries a charge that does not fit the next ratio,
-and drives a plate up to 0.84 V beyond a rail in the first phase after a ratio change.
+Two faults of this first cut dominate the misses. The gear climbs from 1/2 one step every 4 us, OUT
+falls behind on the way, and the catch-up fires then step the gear past the best ratio (to 1 in quadrant
+I, to 1/4 in quadrant II); the weak-shift probe that steps it back comes late or after the window, so
+ripple and quadrant II efficiency are read at the wrong ratio. A flying capacitor that one ratio leaves
+floating also carries a charge that does not fit the next ratio, and drives a plate up to 0.84 V beyond a
+rail in the first phase after a ratio change. The tracking and compliance errors are larger than in the
+25 us runs of the first delivery (2.4 and 8.4 mV at tt) because their 11 us windows now hold the
+recovery from the negative-current kick. One DIR change at ff in q1, 40 ns after a rising clock
+edge, is taken to be a simulator artefact and is listed as pending.
 
-The controller synthesises to 164 sky130_fd_sc_hd cells.
+The controller synthesises to 164 sky130_fd_sc_hd cells (1,788 transistors).
 
 ## Using it
 
