@@ -1,6 +1,6 @@
 * psr: +1.5 V and -1.5 V at 20 uA with 100 mV peak to peak at 100 kHz on VDD
 * The added deviation is the output's component at the ripple frequency, fitted over the window
-* by the figures script; the fires' own sawtooth lies at other frequencies.
+* by the figures script; the fires' own sawtooth falls mostly at other frequencies.
 
 .param vout=1.5 iout=20u
 .include channel.inc

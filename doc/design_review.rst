@@ -74,7 +74,8 @@ it is named in ``signoff/pending``.
        and the error still reads inside the limit.
      - serious
      - Benches at negative current draw an extra 500 uA for the first 2.7 us, so OUT crosses the band and
-       the channel flips to DOWN at its first direction sample, before the window. Every channel run must fire in its window.
+       the channel flips to DOWN at its first direction sample, before the window. Every channel run
+       must fire in its window.
      - Rows ``*_fires`` on every channel bench.
    * - C2
      - ``skipped_pct`` reads 50% in full saturation, because fires come at most every other cycle, so a

@@ -101,7 +101,8 @@ def supply_tone_mv(time, error, frequency):
 
     A least-squares fit of offset, slope and the tone's sine and cosine over the window, so that
     a drift of the output does not leak into the tone. Its amplitude is the added deviation that
-    the supply ripple causes; the fires' own sawtooth, at other frequencies, falls outside it.
+    the supply ripple causes. The fires' own sawtooth lies mostly at other frequencies; what of it
+    falls at the ripple frequency is counted in the figure too.
     """
     if frequency <= 0:
         raise FigureError("psr: the ripple frequency must be positive")
