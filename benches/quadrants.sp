@@ -1,4 +1,6 @@
 * quadrants: +/-2.0 V at +/-50 uA
+* Each point runs 11 us with the window from 3.5 us, to keep the whole sign-off inside CI's time;
+* the window still holds part of the start-up (the gear climb and the recovery from the kick).
 
 .param vout=2.0 iout=50u
 .include channel.inc

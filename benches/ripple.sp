@@ -1,4 +1,6 @@
 * ripple: 50 uA where the chosen ratio has its largest headroom
+* Each point runs 11 us with the window from 3.5 us, to keep the whole sign-off inside CI's time;
+* the window still holds part of the start-up (the gear climb and the recovery from the kick).
 
 * 1/2 at VDD/3 + 50 mV, 1/4 at +0.2 V, 0 at +0.24 VDD, 1 at -0.24 VDD
 .param vfrac=0.333333 voffset=0.05 iout=50u

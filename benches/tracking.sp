@@ -1,4 +1,6 @@
 * tracking: +1.5 V at +20 uA and -1.5 V at -20 uA
+* Each point runs 11 us with the window from 3.5 us, to keep the whole sign-off inside CI's time;
+* the window still holds part of the start-up (the gear climb and the recovery from the kick).
 
 .param vout=1.5 iout=20u
 .include channel.inc

@@ -93,7 +93,7 @@ set so that the cell draws the chosen current at the target voltage. A 100 nF ca
 sits across OUT and RET. Supplies, clock and reset come through board and package impedance with 2 ns
 edges. OUT starts at its target and the flying capacitors start discharged. Reset is released at 0.3 us.
 The q1, q2, tran and noload runs last 24 us, with the figures taken over the window from 9 us to 24 us, so that
-the efficiency, ripple and power rows read the settled gear. Every other run lasts 11 us, with a window from
+the efficiency, ripple and power rows read the gear after its climb. Every other run lasts 11 us, with a window from
 3.5 us to 11 us (the psr runs last 13 us, with a window from 3 us to 13 us that holds a whole period of
 the 100 kHz ripple). The runs are this short so that the whole sign-off, 64 channel transients over three
 corners and ten mismatch samples, fits in CI's time: each microsecond of channel time costs between half

@@ -47,7 +47,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **Registers in the controller toggled twice, or on the wrong clock edge, in channel runs.** The cycle counter skipped values and FIRE changed on a rising edge. With ngspice's default truncation error tolerance (trtol = 7), the solver stepped over the kit flip-flops' internal transitions, which last about 100 ps, even with a 1 ns maximum step. With `trtol=1` the registers follow the RTL edge for edge in an 8 us run even with a 10 ns maximum step, while trtol = 2 and 3 still failed. A whole channel run with a 10 ns maximum step still flipped DIR once, 48 ns after a rising edge, when DEC switched. Every channel bench therefore set `trtol=1` and a 2 ns maximum step (5 ns since the runs were shortened; see below).
 - **The hand-placed clock buffer shorted CLK to itself.** The RTL named the buffered clock `clk`, and SPICE node names ignore case, so the buffer's output was the CLK pin. The net is now `clk_buffered`, and the netlister refuses two names that differ only in case.
 - **Channel runs were cut from 40 us to 25 us** (10 us to settle, 15 us window), to keep the whole CI run of about 70 channel transients well inside its time limit.
-- **CI ran past its 120 minutes with 25 us runs.** On the machine CI runs on, one 25 us channel run costs 17 to 20 CPU-minutes at tt with eight runs in parallel, three times the figure measured before, so the 70 runs needed about 1,400 CPU-minutes. The controller's kit cells are 1,788 of the 2,520 transistors and set most of the cost of a time step; the time steps themselves follow the switching events, so a longer maximum step saves little (30,600 steps in 25 us at a 2 ns maximum, 23,700 at 5 ns, 21,600 at 10 ns). Without `ngbehavior=hsa` (a plain run) one run also held 3.8 GB, which eight in parallel do not fit in 24 GB; signoff sets it, and with it a run holds 1.7 to 2.4 GB. The fix is in the benches: reset is released at 0.3 us instead of 1.1 us, the maximum step is 5 ns, `bypass=1` skips the devices that do not move (16 % on a 4 us start-up), and the psr bench no longer runs its two clean points. q1, q2, tran and noload run 24 us with their window from 9 us to 24 us, so that the efficiency, ripple and power rows read the settled gear; every other run is 11 us with its window from 3.5 us (13 us and 3 us for psr, whose window must hold a whole 100 kHz period). The 11 us windows hold part of the start-up: the gear search and the recovery from the negative-current kick, which take up to 15 us, are not over in them. With 11 us runs for q1 and q2 too, quadrant I efficiency read 26 to 57 % against 55 %, because the window held the wrong-way fires at 1/2 before the gear had climbed, and no-load power read 58.6 uW with four wrong-way start-up fires in the window.
+- **CI ran past its 120 minutes with 25 us runs.** On the machine CI runs on, one 25 us channel run costs 17 to 20 CPU-minutes at tt with eight runs in parallel, three times the figure measured before, so the 70 runs needed about 1,400 CPU-minutes. The controller's kit cells are 1,788 of the 2,520 transistors and set most of the cost of a time step; the time steps themselves follow the switching events, so a longer maximum step saves little (30,600 steps in 25 us at a 2 ns maximum, 23,700 at 5 ns, 21,600 at 10 ns). Without `ngbehavior=hsa` (a plain run) one run also held 3.8 GB, which eight in parallel do not fit in 24 GB; signoff sets it, and with it a run holds 1.7 to 2.4 GB. The fix is in the benches: reset is released at 0.3 us instead of 1.1 us, the maximum step is 5 ns, `bypass=1` skips the devices that do not move (16 % on a 4 us start-up), and the psr bench no longer runs its two clean points. q1, q2, tran and noload run 24 us with their window from 9 us to 24 us, so that the efficiency, ripple and power rows read the gear after its climb; every other run is 11 us with its window from 3.5 us (13 us and 3 us for psr, whose window must hold a whole 100 kHz period). The 11 us windows hold part of the start-up: the gear search and the recovery from the negative-current kick, which take up to 15 us, are not over in them. With 11 us runs for q1 and q2 too, quadrant I efficiency read 26 to 57 % against 55 %, because the window held the wrong-way fires at 1/2 before the gear had climbed, and no-load power read 58.6 uW with four wrong-way start-up fires in the window.
 - **trtol = 2 moved reset release by a cycle.** In a 25 us q1 run with trtol = 2 and a 5 ns maximum step the gear timeline started 0.5 us early. trtol stays at 1. With trtol = 1 a 10 ns maximum step gave the same gear timeline and figures within 1 % in tran, and the same gear timeline in q1; the benches use 5 ns.
 - **DIR changed once at ff in q1, 40 ns after a rising clock edge.** With a 5 ns maximum step and `bypass=1`, DIR went from UP to DOWN at 21.04 us inside a BAND_UP sample, when DEC settled, with OUT 0.4 mV above its target, and the next fire ran DOWN at 3/4 below OUT. DIR is a falling-edge register and the band is 9 mV, so the logic cannot make this change; the same signature was seen once at a 10 ns step and never in the 2 ns runs without bypass. It is taken to be the simulator stepping over the register's internal transition, but this is not proven: a supply or substrate upset of the register when the comparator's latch fires is not excluded. Not fixed; `q1_direction_flips` and `q1_wrong_way_fires` stay pending at ff.
 - **A faster gear search overshot further.** The gear climbs one step every 4 us (three firing-side results in a row), so q1 reaches 3/4 only at 10 us. A search rule that stepped after every firing-side result from a start or a flip, until the first result on the other side, climbed one step every 2 us but passed the best ratio sooner: q1 reached 1 at 8.3 us, and after the negative-current kick q2, tran and the ratio-0 point all ran down to ratio 0, where a q2 plate went 0.78 V below VSS. The first fire at a new ratio starts from the old ratio's capacitor voltages and moves less than the fires after it, so one result per step judges the ratio too early. The change was taken back; the gear search is still open.
