@@ -100,12 +100,14 @@ def test_efficiency_counts_output_capacitor():
 def test_skipped_only_over_free_cycles():
     print("checking skipped cycles against saturation and every fourth fire")
     saturated = make_table(fired_cycles=range(0, 90, 2))
-    assert figures.point_figures("p", saturated, EXTREMES).skipped_pct == pytest.approx(0.0)
+    # a 30-cycle window, long enough that the count's edges move the share by under 3 points
+    window = (10e-6, 25e-6)
+    assert figures.point_figures("p", saturated, EXTREMES, window).skipped_pct == pytest.approx(0.0)
     sparse = make_table(fired_cycles=range(0, 90, 4))
-    point = figures.point_figures("p", sparse, EXTREMES)
-    assert point.skipped_pct == pytest.approx(100 * 2 / 3, abs=6)
+    point = figures.point_figures("p", sparse, EXTREMES, window)
+    assert point.skipped_pct == pytest.approx(100 * 2 / 3, abs=3)
     banded = make_table(fired_cycles=range(0, 90, 4), band_cycles=range(1, 90, 4))
-    assert figures.point_figures("p", banded, EXTREMES).skipped_pct == pytest.approx(50.0, abs=6)
+    assert figures.point_figures("p", banded, EXTREMES, window).skipped_pct == pytest.approx(50.0, abs=3)
 
 
 def test_fires_back_to_back_and_wrong_way():
@@ -229,5 +231,5 @@ def test_spice_numbers():
     assert figures.spice_number("2.5meg") == pytest.approx(2.5e6)
     assert figures.spice_number("1e5") == pytest.approx(1e5)
     assert figures.spice_number("3m") == pytest.approx(3e-3)
-    with pytest.raises(Exception):
+    with pytest.raises(figures.argparse.ArgumentTypeError):
         figures.spice_number("100 kHz")
