@@ -6,8 +6,9 @@ SIGNOFF ?= signoff
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-CELLS := power_stage nocg gate_driver level_shifter sense_divider comparator
-CELL_FILES := $(CELLS:%=cells/%.spice)
+CELLS := nocg gate_driver level_shifter sense_divider comparator
+CELL_FILES := $(CELLS:%=cells/%.spice) $(EXTRACTED_STAGE)
+EXTRACTED_STAGE := build/extracted/power_stage.spice
 CONTROLLER_NETLIST := build/synth/controller.spice
 
 # Operating point of make tran and make psr
@@ -21,9 +22,9 @@ RIPPLE ?= 100m
 FREQ ?= 100k
 BENCH ?=
 
-.PHONY: all synth controller-test block tran psr test pytest signoff clean
+.PHONY: all synth cosim gears controller-test block tran psr test pytest signoff clean
 
-all: synth
+all: synth cosim gears
 
 # Synthesis of the controller into kit cells
 synth: $(CONTROLLER_NETLIST)
@@ -37,6 +38,31 @@ $(CONTROLLER_NETLIST): rtl/controller.sv synth/controller.ys synth/spice_netlist
 
 build/synth/controller_synth.v: $(CONTROLLER_NETLIST)
 
+# Co-simulation image of the synthesised controller and its SPICE wrapper
+COSIM_IMAGE := build/cosim/controller.vvp
+COSIM_NETLIST := build/cosim/controller_cosim.spice
+cosim: $(COSIM_NETLIST)
+
+$(COSIM_IMAGE): cosim/controller_shell.sv build/synth/controller_synth.v
+	mkdir -p build/cosim
+	iverilog -g2012 -s controller_shell -o $@ cosim/controller_shell.sv build/synth/controller_synth.v $(HD_MODELS)
+
+$(COSIM_NETLIST): $(COSIM_IMAGE) $(CONTROLLER_NETLIST) synth/cosim_wrapper.py
+	$(PYTHON) synth/cosim_wrapper.py $(CONTROLLER_NETLIST) $(COSIM_IMAGE) > $@.tmp
+	mv $@.tmp $@
+
+# Extracted power stage for plain runs, as sign-off simulates it
+$(EXTRACTED_STAGE): layout/power_stage.py cells/power_stage.spice
+	$(MAKE) layout-gds
+	$(SIGNOFF) extract signoff/power_stage.toml power_stage
+
+# Start ratio of every bench point from the charge-flow analysis
+GEARS := build/analysis/gears.inc
+gears: $(GEARS)
+
+$(GEARS): benches/points.csv $(wildcard analysis/*.py)
+	$(PYTHON) -m analysis include --points benches/points.csv --out $@
+
 # Controller testbench on the RTL and on the synthesised cells
 HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 HD_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
@@ -48,47 +74,55 @@ controller-test: build/synth/controller_synth.v
 	cd build/synth && vvp -n netlist.vvp | tee netlist.log | tail -1 && tail -1 netlist.log | grep -q ' 0 failed'
 
 # One block bench at one corner, outside sign-off: make block BENCH=comparator CORNER=tt
-block:
+block: $(EXTRACTED_STAGE)
 	@test -n "$(BENCH)" || { echo "give BENCH=name of a deck in benches/blocks"; exit 1; }
 	mkdir -p build/block/$(BENCH)-$(CORNER)
 	$(PYTHON) scripts/wrap_deck.py --corner $(CORNER) --vdd $(VDD) --vddl $(VDDL) --temp $(TEMP) \
-	    --deck benches/blocks/$(BENCH).sp --out build/block/$(BENCH)-$(CORNER)/run.sp $(wildcard $(CELL_FILES) $(CONTROLLER_NETLIST))
+	    --deck benches/blocks/$(BENCH).sp --out build/block/$(BENCH)-$(CORNER)/run.sp $(wildcard $(CELL_FILES) $(CONTROLLER_NETLIST) $(COSIM_NETLIST))
 	cd build/block/$(BENCH)-$(CORNER) && ngspice -b run.sp > run.log 2>&1; status=$$?; \
 	    grep -E '^[a-z_0-9]+ *= ' run.log; exit $$status
 
 # Whole channel at one point, outside sign-off
+# The windows are those of the sign-off configuration.
+TRAN_WINDOW := 4.5e-6 11e-6
+PSR_WINDOW := 4.5e-6 14.5e-6
 TRAN_DIR = build/tran/$(CORNER)_$(VDD)V_$(TEMP)C_$(VOUT)V_$(IOUT)A
-tran: $(CONTROLLER_NETLIST)
+tran: $(COSIM_NETLIST) $(GEARS) $(EXTRACTED_STAGE)
 	mkdir -p $(TRAN_DIR)
-	$(PYTHON) scripts/wrap_deck.py --corner $(CORNER) --vdd $(VDD) --vddl $(VDDL) --temp $(TEMP) \
-	    --param vout=$(VOUT) --param iout=$(IOUT) \
-	    --deck benches/tran.sp --out $(TRAN_DIR)/run.sp $(CELL_FILES) $(CONTROLLER_NETLIST)
+	gear=$$($(PYTHON) -m analysis gear --vout $(VOUT) --iout $(IOUT) --vdd $(VDD) --corner $(CORNER) | sed -n 's/^gear = //p'); \
+	    test -n "$$gear" && echo "start ratio code $$gear" && \
+	    $(PYTHON) scripts/wrap_deck.py --corner $(CORNER) --vdd $(VDD) --vddl $(VDDL) --temp $(TEMP) \
+	    --param vout=$(VOUT) --param iout=$(IOUT) --param gear=$$gear \
+	    --deck benches/tran.sp --out $(TRAN_DIR)/run.sp $(CELL_FILES) $(COSIM_NETLIST)
 	cd $(TRAN_DIR) && ngspice -b run.sp > run.log 2>&1
-	$(PYTHON) scripts/channel_figures.py tran q3 --window 9e-6 24e-6 --dir $(TRAN_DIR) | \
+	$(PYTHON) scripts/channel_figures.py tran q3 --window $(TRAN_WINDOW) --dir $(TRAN_DIR) | \
 	    grep -E '^(efficiency_pct|ripple_mv|error_mv|q3_error_mv|fires|wrong_way_fires|direction_flips) '
 
 PSR_DIR = build/psr/$(CORNER)_$(RIPPLE)_$(FREQ)
-psr: $(CONTROLLER_NETLIST)
+psr: $(COSIM_NETLIST) $(GEARS) $(EXTRACTED_STAGE)
 	mkdir -p $(PSR_DIR)
 	$(PYTHON) scripts/wrap_deck.py --corner $(CORNER) --vdd $(VDD) --vddl $(VDDL) --temp $(TEMP) \
 	    --param ripple_pp=$(RIPPLE) --param freq=$(FREQ) \
-	    --deck benches/psr.sp --out $(PSR_DIR)/run.sp $(CELL_FILES) $(CONTROLLER_NETLIST)
+	    --deck benches/psr.sp --out $(PSR_DIR)/run.sp $(CELL_FILES) $(COSIM_NETLIST)
 	cd $(PSR_DIR) && ngspice -b run.sp > run.log 2>&1
-	$(PYTHON) scripts/channel_figures.py psr pos_ripple neg_ripple --window 3e-6 13e-6 --ripple-frequency $(FREQ) --dir $(PSR_DIR) | \
+	$(PYTHON) scripts/channel_figures.py psr pos_ripple neg_ripple --window $(PSR_WINDOW) --ripple-frequency $(FREQ) --dir $(PSR_DIR) | \
 	    grep -E '^(deviation_mv|[a-z_]+_error_mv) '
 
 # Everything from source, then sign-off on every configuration
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: synth
+signoff: synth cosim gears layout-gds
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: synth pytest controller-test signoff
+test: synth cosim gears pytest controller-test signoff
 
 clean:
 	rm -rf build
+
+# Power stage layout, DRC, LVS and extraction
+include layout/layout.mk

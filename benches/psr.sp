@@ -1,27 +1,23 @@
 * psr: +1.5 V and -1.5 V at 20 uA with 100 mV peak to peak at 100 kHz on VDD
-* The added deviation is the output's component at the ripple frequency, fitted over the window
-* by the figures script; the fires' own sawtooth falls mostly at other frequencies.
-* Each point runs 13 us with the window from 3 us, to keep the whole sign-off inside CI's time;
-* the window still holds part of the start-up (the gear climb and the recovery from the kick).
+* The added deviation is the output's component at the ripple frequency, fitted over a whole
+* period by the figures script; the fires' own sawtooth falls mostly at other frequencies.
+* scripts/run_points.py runs one point per ngspice process, setting point and label.
 
-.param vout=1.5 iout=20u
+.param point=1
+.param vout={point == 1 ? 1.5 : -1.5}
+.param iout={point == 1 ? 20u : -20u}
+.include ../build/analysis/gears.inc
+.param gear={point == 1 ? gear_tracking_pos : gear_tracking_neg}
 .include channel.inc
+.param ripple_on=1
+XDUT VDD 0 VDDL CLK RST_N POL GEAR_0 GEAR_1 GEAR_2 OUT RET REF RATIO_0 RATIO_1 RATIO_2 DIR himquadcycler_cosim
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-alterparam ripple_on=1
-reset
-tran 2n 13u 0 5n uic
+tran 2n 14.5u 0 5n uic
 set label = pos_ripple
-source $ROOT/benches/save_point.ctl
-
-alterparam vout=-1.5
-alterparam iout=-20u
-reset
-tran 2n 13u 0 5n uic
-set label = neg_ripple
 source $ROOT/benches/save_point.ctl
 .endc
 .end

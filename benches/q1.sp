@@ -1,16 +1,17 @@
 * q1: quadrant I at +2.0 V and +50 uA
-* Runs 24 us with the window from 9 us: the gear climbs one step every 4 us from its start
-* at 1/2, so the efficiency and ripple rows read the gear after its climb, which the 11 us runs
-* of other benches do not.
+* The controller runs as kit transistor cells, so the efficiency counts its power.
 
 .param vout=2.0 iout=50u
+.include ../build/analysis/gears.inc
+.param gear={gear_q1}
 .include channel.inc
+XDUT VDD 0 VDDL CLK RST_N POL GEAR_0 GEAR_1 GEAR_2 OUT RET REF RATIO_0 RATIO_1 RATIO_2 DIR himquadcycler
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 24u 0 5n uic
+tran 2n 12u 0 5n uic
 set label = q1
 source $ROOT/benches/save_point.ctl
 .endc

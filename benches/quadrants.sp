@@ -1,34 +1,20 @@
 * quadrants: +/-2.0 V at +/-50 uA
-* Each point runs 11 us with the window from 3.5 us, to keep the whole sign-off inside CI's time;
-* the window still holds part of the start-up (the gear climb and the recovery from the kick).
+* scripts/run_points.py runs one point per ngspice process, setting point and label.
 
-.param vout=2.0 iout=50u
+.param point=1
+.param vout={point <= 2 ? 2.0 : -2.0}
+.param iout={point == 1 || point == 4 ? 50u : -50u}
+.include ../build/analysis/gears.inc
+.param gear={point == 1 ? gear_q1 : point == 2 ? gear_q2 : point == 3 ? gear_q3 : gear_q4}
 .include channel.inc
+XDUT VDD 0 VDDL CLK RST_N POL GEAR_0 GEAR_1 GEAR_2 OUT RET REF RATIO_0 RATIO_1 RATIO_2 DIR himquadcycler_cosim
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 11u 0 5n uic
+tran 2n 9u 0 5n uic
 set label = q1
-source $ROOT/benches/save_point.ctl
-
-alterparam iout=-50u
-reset
-tran 2n 11u 0 5n uic
-set label = q2
-source $ROOT/benches/save_point.ctl
-
-alterparam vout=-2.0
-reset
-tran 2n 11u 0 5n uic
-set label = q3
-source $ROOT/benches/save_point.ctl
-
-alterparam iout=50u
-reset
-tran 2n 11u 0 5n uic
-set label = q4
 source $ROOT/benches/save_point.ctl
 .endc
 .end

@@ -1,23 +1,20 @@
 * tracking: +1.5 V at +20 uA and -1.5 V at -20 uA
-* Each point runs 11 us with the window from 3.5 us, to keep the whole sign-off inside CI's time;
-* the window still holds part of the start-up (the gear climb and the recovery from the kick).
+* scripts/run_points.py runs one point per ngspice process, setting point and label.
 
-.param vout=1.5 iout=20u
+.param point=1
+.param vout={point == 1 ? 1.5 : -1.5}
+.param iout={point == 1 ? 20u : -20u}
+.include ../build/analysis/gears.inc
+.param gear={point == 1 ? gear_tracking_pos : gear_tracking_neg}
 .include channel.inc
+XDUT VDD 0 VDDL CLK RST_N POL GEAR_0 GEAR_1 GEAR_2 OUT RET REF RATIO_0 RATIO_1 RATIO_2 DIR himquadcycler_cosim
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 11u 0 5n uic
+tran 2n 8.5u 0 5n uic
 set label = pos
-source $ROOT/benches/save_point.ctl
-
-alterparam vout=-1.5
-alterparam iout=-20u
-reset
-tran 2n 11u 0 5n uic
-set label = neg
 source $ROOT/benches/save_point.ctl
 .endc
 .end

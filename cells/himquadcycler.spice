@@ -1,11 +1,9 @@
 * HimQuadCycler channel
 
-.subckt himquadcycler VDD VSS VDDL CLK RST_N POL OUT RET REF RATIO_0 RATIO_1 RATIO_2 DIR
-
-* controller, sky130_fd_sc_hd at VDDL
-xctl VDDL VSS CLK RST_N POL DEC E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
+* Analog part, with the controller's pins as ports
+.subckt himquadcycler_core VDD VSS VDDL OUT RET REF DEC E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
 + E2_0 E2_1 E2_2 E2_3 E2_4 E2_5 E2_6 E2_7 E2_8 E2_9 E2_10 E2_11 E2_12 E2_13
-+ FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P RATIO_0 RATIO_1 RATIO_2 DIR controller
++ FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P CLK
 
 * level shifters into the VDD domain
 xls_clk VDDL VDD VSS CLK CLK_HV CLK_HV_B level_shifter
@@ -69,4 +67,24 @@ xps VDD VSS OUT RET G1B G2B G3B G4 G5 G6 G7 G7B G8 G8B G9 G9B G10 G10B G11 G11B 
 xdiv OUT REF OUT_DIV REF_DIV VSS sense_divider
 xcmp VDD VDDL VSS CMP_CLK_HV REF_DIV OUT_DIV BAND_UP BAND_DN DEC comparator
 
+.ends himquadcycler_core
+
+* Channel with the controller as kit transistor cells
+.subckt himquadcycler VDD VSS VDDL CLK RST_N POL GEAR_0 GEAR_1 GEAR_2 OUT RET REF RATIO_0 RATIO_1 RATIO_2 DIR
+xctl VDDL VSS CLK RST_N POL DEC GEAR_0 GEAR_1 GEAR_2 E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
++ E2_0 E2_1 E2_2 E2_3 E2_4 E2_5 E2_6 E2_7 E2_8 E2_9 E2_10 E2_11 E2_12 E2_13
++ FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P RATIO_0 RATIO_1 RATIO_2 DIR controller
+xcore VDD VSS VDDL OUT RET REF DEC E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
++ E2_0 E2_1 E2_2 E2_3 E2_4 E2_5 E2_6 E2_7 E2_8 E2_9 E2_10 E2_11 E2_12 E2_13
++ FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P CLK himquadcycler_core
 .ends himquadcycler
+
+* Channel with the controller co-simulated in Icarus
+.subckt himquadcycler_cosim VDD VSS VDDL CLK RST_N POL GEAR_0 GEAR_1 GEAR_2 OUT RET REF RATIO_0 RATIO_1 RATIO_2 DIR
+xctl VDDL VSS CLK RST_N POL DEC GEAR_0 GEAR_1 GEAR_2 E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
++ E2_0 E2_1 E2_2 E2_3 E2_4 E2_5 E2_6 E2_7 E2_8 E2_9 E2_10 E2_11 E2_12 E2_13
++ FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P RATIO_0 RATIO_1 RATIO_2 DIR controller_cosim
+xcore VDD VSS VDDL OUT RET REF DEC E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
++ E2_0 E2_1 E2_2 E2_3 E2_4 E2_5 E2_6 E2_7 E2_8 E2_9 E2_10 E2_11 E2_12 E2_13
++ FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P CLK himquadcycler_core
+.ends himquadcycler_cosim

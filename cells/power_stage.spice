@@ -95,16 +95,6 @@ XC3_9 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC3_10 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC3_11 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC3_12 T3 B3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* Estimated bottom plate to substrate, 2 % of the MIM array
-CB1 B1 VSS 2p
-CB2 B2 VSS 1.8p
-CB3 B3 VSS 1.2p
-
-* Estimated wire loads
-CWT1 T1 VSS 0.3p
-CWT2 T2 VSS 0.3p
-CWT3 T3 VSS 0.3p
-CWO OUT VSS 0.5p
+* Plate-to-substrate and wire capacitance come from the extracted layout.
 
 .ends power_stage

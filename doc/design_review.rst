@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who saw only the
 requirements and the plan. They worked concrete cases by hand and reported only faults they could show.
-A second review of the plan added the cases C1 to C5. Each finding below holds the failing case, its
+A second review of the plan added the cases C1 to C5. After the first delivery, the plan was reviewed
+again against the landed netlists (S1 to S5), and the first delivery's own figures were read against
+the rows it claimed (D1 to D5). Each finding below holds the failing case, its
 severity, the fix taken, and the test or run that covers it. Where the covering part is not built yet,
 it is named in ``signoff/pending``.
 
@@ -102,3 +104,68 @@ it is named in ``signoff/pending``.
      - moderate
      - Rail switches S1 to S6 have a small fraction of the OUT and link switches' resistance.
      - Rows ``*_plates`` on every channel bench.
+   * - S1
+     - q2 at ss with the start ratio 1/2 but the controller starting in UP: nothing fires, OUT drifts
+       for 18 us and the flip steps a right 1/2 to 1/3 (426 pC a fire).
+     - serious
+     - The host gives the start ratio on GEAR, loaded on leaving reset and on a POL change. The
+       controller then seeks with both bands armed, so their offsets cancel, and takes DIR from that
+       first sample without a gear step. Benches start OUT 1.5 mV to the side that the load pushes it.
+     - Rows ``*_fires`` (right-way fires only) and ``*_wrong_way_fires`` on every channel bench; the
+       controller testbench (reset scenarios). The settle bench is not built (pending).
+   * - S2
+     - Compliance at +2.2 V, 20 uA, VDD 3.0 V: 3/4 has 50 mV of headroom and cannot carry the load, so
+       a search that keeps ratio 1 out never regulates.
+     - serious
+     - The analysis gives ratio 1 (and 0 in DOWN) wherever no other firing-side ratio carries twice
+       the load, and the search leaves the host's ratio only for that end ratio.
+     - Rows ``compliance`` and ``compliance_regulating``; the ripple points at ratios 0 and 1.
+   * - S3
+     - Preconditioning with rail and link switches only moves no charge; tran at tt stepping 1/3 to
+       1/4 put B3 at -0.6 V.
+     - serious
+     - The first fire after every change to a series ratio, and after a start, runs only the ratio's
+       parallel phase (phase 2 for 1/4 and 1/3, phase 1 for 2/3 and 3/4). The analysis chooses a
+       series ratio only where its stack fits.
+     - Rows ``*_plates`` on every channel bench, the controller testbench (precondition scenario) and
+       the ``ratio_change`` block bench.
+   * - S4
+     - Power-up with RST_N high while VDDL ramps could keep both RET switches on.
+     - serious
+     - One 'closed' register decoded with the polarity register, whose value moves only while the
+       switch is open. RST_N must stay low until VDDL is valid.
+     - The controller testbench (polarity scenario). The power-up bench on kit transistors is not
+       built (pending).
+   * - S5
+     - Kit-transistor q1 and q2 at 24 us and the other benches came to about 230 CPU-minutes.
+     - moderate
+     - Every bench that does not count control power co-simulates the gate-level controller in
+       Icarus. Runs start at the analysis's ratio and last 8.5 to 14.5 us.
+     - The CPU-seconds that every channel bench prints (``cpu_s``) and the README's budget.
+   * - D1
+     - q1 met its efficiency row at ratio 1 (ideal 61 %) after the gear climbed past 2/3 (ideal 91 %).
+     - serious
+     - Start ratio from the analysis, and a search that holds it.
+     - Row ``q1_off_ratio_fires`` and the other ``*_off_ratio_fires`` rows.
+   * - D2
+     - Most misses were start-up read as steady state, in 11 us windows.
+     - serious
+     - Runs start at the analysis's ratio with OUT at its target, and windows open after the
+       precondition fire and the first whole fire.
+     - Every channel row.
+   * - D3
+     - The sign-off cost about 490 CPU-minutes, 84 minutes on 8 cores.
+     - moderate
+     - As S5.
+     - As S5.
+   * - D4
+     - A plate went up to 0.84 V beyond a rail after a ratio change.
+     - serious
+     - As S3.
+     - As S3.
+   * - D5
+     - DIR changed once at ff in q1, 40 ns after a rising clock edge, which the logic cannot do.
+     - moderate
+     - Not explained yet. The benches that read DIR now co-simulate the controller, except q1, q2
+       and noload.
+     - Row ``q1_direction_flips`` at ff.

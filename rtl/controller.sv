@@ -5,6 +5,7 @@ module controller (
     input  logic        RST_N,
     input  logic        POL,
     input  logic        DEC,
+    input  logic [2:0]  GEAR,
     output logic [13:0] E1,
     output logic [13:0] E2,
     output logic        FIRE,
@@ -17,9 +18,13 @@ module controller (
     output logic        DIR
 );
 
-    localparam logic [2:0] HALF = 3'd3;
     localparam logic [2:0] TOP = 3'd6;
     localparam logic [2:0] OFF = 3'd7;
+
+    // Judged firing-side fires in a row that show a ratio cannot carry its load
+    // A ratio with 1.5 to 2 times the load's charge still needs about 15 fires to pull in the few mV
+    // that a start or a load step leaves, and every one of them ends on the firing side.
+    localparam logic [3:0] STRONG_FIRES = 4'd15;
 
     // Buffer the clock for the register bank
     // A kit clock buffer is placed by hand: the CLK pin comes through a source resistance with
@@ -46,40 +51,55 @@ module controller (
 
     // Declare the decision state
     logic [4:0] cycle;
-    logic [1:0] strong_count;
+    logic [3:0] strong_count;
     logic [2:0] window_fires;
     logic [3:0] block_count;
-    logic       judge, probe, weak_request, band_passed, restart;
+    logic [2:0] home;
+    logic       judge, probe, weak_request, band_passed;
+    logic       closed, polarity;
+    logic       seek, fresh, precondition, precondition_busy;
 
     // Classify the sample
-    wire running = (RET_N | RET_P) & ~restart;
+    wire running = closed;
     wire band_sample = BAND_UP | BAND_DN;
+    wire one_band = BAND_UP ^ BAND_DN;
     wire valid = running & ~FIRE;
-    wire regulate = valid & ~band_sample;
+    wire regulate = valid & ~band_sample & ~seek;
     wire firing_side = DEC ~^ DIR;
-    wire pending = pol_sync[1] ^ RET_P;
+    wire pending = pol_sync[1] ^ polarity;
     wire window_end = &cycle;
 
     // Read the band samples
-    wire flip = valid & ((BAND_UP & DIR & ~DEC) | (BAND_DN & ~DIR & DEC));
-    wire accept = valid & pending & BAND_DN & ~DEC & band_passed;
+    // While seeking, both bands are armed at once, so their offsets cancel and the sample
+    // compares OUT with REF itself; its result sets the direction without a gear step.
+    wire found = valid & seek & BAND_UP & BAND_DN;
+    wire flip = valid & ~seek & one_band & ((BAND_UP & DIR & ~DEC) | (BAND_DN & ~DIR & DEC));
+    wire accept = valid & ~seek & pending & BAND_DN & ~BAND_UP & ~DEC & band_passed;
+
+    // Pick the neighbour and the end ratio
+    // The home ratio comes from the host, or from the last flip. The search only leaves it for
+    // the end ratio on the firing side (1 in UP, 0 in DOWN), which needs no stack, and comes back
+    // to it by a probe, so it never visits a ratio on the wrong side of OUT.
+    wire [2:0] end_ratio = DIR ? TOP : 3'd0;
+    wire [2:0] neighbour = DIR ? (home == 3'd0 ? home : home - 3'd1) : (home == TOP ? home : home + 3'd1);
+    wire away = RATIO != home;
 
     // Decide the gear steps and the fire
     wire judged = regulate & judge;
     wire probe_fail = judged & probe & firing_side;
-    wire strong_full = judged & ~probe & firing_side & (strong_count == 2'd2);
-    wire can_raise = RATIO != TOP;
-    wire can_lower = RATIO != 3'd0;
-    wire can_strong = DIR ? can_raise : can_lower;
-    wire can_weak = DIR ? can_lower : can_raise;
-    wire weak_due = (window_end & (window_fires != 3'd7)
-                     & ~probe & (block_count == 4'd0)) | weak_request;
-    wire strong_step = (probe_fail | strong_full) & can_strong;
-    wire weak_step = valid & weak_due & can_weak & ~flip & ~accept & ~probe_fail & ~strong_full;
+    wire strong_full = judged & ~probe & firing_side & (strong_count == STRONG_FIRES - 4'd1);
+    wire weak_due = (window_end & (window_fires != 3'd7) & ~probe & (block_count == 4'd0)) | weak_request;
+    wire strong_step = (probe_fail | strong_full) & (RATIO != end_ratio);
+    wire weak_step = valid & ~seek & weak_due & away & ~flip & ~accept & ~probe_fail & ~strong_full;
     wire shift = strong_step | weak_step | flip;
-    wire raise = (strong_step & DIR) | ((weak_step | flip) & ~DIR);
-    wire lower = (strong_step & ~DIR) | ((weak_step | flip) & DIR);
+    wire [2:0] next_ratio = flip ? neighbour : strong_step ? end_ratio : home;
     wire fire_next = regulate & firing_side & ~shift;
+
+    // Mark the ratios with a series phase
+    // 1/4 and 1/3 stack in phase 1 and 2/3 and 3/4 in phase 2.
+    function automatic logic series(input logic [2:0] code);
+        return code == 3'd1 || code == 3'd2 || code == 3'd4 || code == 3'd5;
+    endfunction
 
     // Register the decisions on CLK falling
     always_ff @(negedge clk_buffered or negedge reset_n)
@@ -90,6 +110,7 @@ module controller (
             BAND_DN <= 1'b0;
             RATIO <= '0;
             DIR <= 1'b0;
+            home <= '0;
             strong_count <= '0;
             window_fires <= '0;
             block_count <= '0;
@@ -97,42 +118,67 @@ module controller (
             probe <= 1'b0;
             weak_request <= 1'b0;
             band_passed <= 1'b0;
+            seek <= 1'b0;
+            fresh <= 1'b0;
+            precondition <= 1'b0;
+            precondition_busy <= 1'b0;
         end else begin
             cycle <= cycle + 5'd1;
             FIRE <= fire_next;
 
             // Announce every fourth sample as a band sample
-            // While a POL change is pending the two bands alternate.
-            BAND_UP <= running & (cycle[1:0] == 2'd2) & (pending ? cycle[2] : DIR);
-            BAND_DN <= running & (cycle[1:0] == 2'd2) & ~(pending ? cycle[2] : DIR);
-            if (band_sample) band_passed <= valid & pending & BAND_UP & DEC;
+            // While a POL change is pending the two bands alternate. While seeking, every
+            // sample is a band sample with both bands armed.
+            BAND_UP <= running & (seek | ((cycle[1:0] == 2'd2) & (pending ? cycle[2] : DIR)));
+            BAND_DN <= running & (seek | ((cycle[1:0] == 2'd2) & ~(pending ? cycle[2] : DIR)));
+            if (band_sample) band_passed <= valid & pending & BAND_UP & ~BAND_DN & DEC;
 
-            // Step the gear
-            // The start at 1/2 in UP is loaded while the return switch is open, so that every register resets low.
+            // Load the host's gear, then step it
             if (!running) begin
-                RATIO <= HALF;
-                DIR <= 1'b1;
+                RATIO <= GEAR == OFF ? TOP : GEAR;
+                home <= GEAR == OFF ? TOP : GEAR;
+                seek <= 1'b1;
             end else begin
-                if (raise) RATIO <= RATIO + 3'd1;
-                else if (lower) RATIO <= RATIO - 3'd1;
-                if (flip) DIR <= ~DIR;
+                if (found) begin
+                    DIR <= DEC;
+                    seek <= 1'b0;
+                end
+                if (shift) RATIO <= next_ratio;
+                if (flip) begin
+                    home <= neighbour;
+                    DIR <= ~DIR;
+                end
             end
+
+            // Precondition a series ratio
+            // The first fire after a change runs only the parallel phase, which sets every capacitor
+            // from a rail and OUT, so the series phase that follows keeps its plates inside the rails.
+            if (!running) precondition <= series(GEAR);
+            else if (shift) precondition <= series(next_ratio);
+            else if (fire_next) precondition <= 1'b0;
+            if (precondition & fire_next) precondition_busy <= 1'b1;
+            else if (!FIRE) precondition_busy <= 1'b0;
+
+            // Leave a new ratio's first whole fire unjudged
+            // It starts from the charge that the old ratio left.
+            if (shift | ~running) fresh <= 1'b1;
+            else if (fire_next & ~precondition) fresh <= 1'b0;
 
             // Count firing-side results in a row
             if (shift | accept | ~running) strong_count <= '0;
-            else if (judged) strong_count <= (firing_side & ~strong_full) ? strong_count + 2'd1 : 2'd0;
+            else if (judged) strong_count <= (firing_side & ~strong_full) ? strong_count + 4'd1 : 4'd0;
 
             // Mark a fire for judgement at the next valid regulation sample
             if (shift | accept | ~running) judge <= 1'b0;
-            else if (fire_next) judge <= 1'b1;
+            else if (fire_next) judge <= ~precondition & ~fresh;
             else if (regulate) judge <= 1'b0;
 
-            // Track the weak-shift probe
+            // Track the probe back to the home ratio
             if (flip | accept | ~running) probe <= 1'b0;
             else if (weak_step) probe <= 1'b1;
             else if (judged) probe <= 1'b0;
 
-            // Block weak shifts for eight windows after a failed probe
+            // Block probes for eight windows after a failed one
             if (probe_fail) block_count <= 4'd8;
             else if (window_end && block_count != 4'd0) block_count <= block_count - 4'd1;
 
@@ -140,26 +186,26 @@ module controller (
             if (window_end) window_fires <= {2'b00, fire_next};
             else if (fire_next && window_fires != 3'd7) window_fires <= window_fires + 3'd1;
 
-            // Defer a weak shift that falls on a stale sample by one cycle
-            weak_request <= running & FIRE & weak_due;
+            // Defer a probe that falls on a stale sample by one cycle
+            weak_request <= running & FIRE & weak_due & away;
         end
 
     // Sequence the return switch
+    // One 'closed' register decoded with the polarity, so both RET switches can never be on.
+    // The polarity moves only while the switch is open, a cycle before it closes, so the decode
+    // cannot glitch.
     always_ff @(negedge clk_buffered or negedge reset_n)
         if (!reset_n) begin
-            RET_N <= 1'b0;
-            RET_P <= 1'b0;
-            restart <= 1'b0;
+            closed <= 1'b0;
+            polarity <= 1'b0;
         end else if (accept) begin
-            restart <= 1'b1;
-        end else if (restart) begin
-            restart <= 1'b0;
-            RET_N <= 1'b0;
-            RET_P <= 1'b0;
-        end else if (!RET_N && !RET_P) begin
-            RET_N <= ~pol_sync[1];
-            RET_P <= pol_sync[1];
+            closed <= 1'b0;
+        end else if (!closed) begin
+            if (polarity != pol_sync[1]) polarity <= pol_sync[1];
+            else closed <= 1'b1;
         end
+    assign RET_N = closed & ~polarity;
+    assign RET_P = closed & polarity;
 
     // Apply the gear on CLK rising
     // The gear only moves on an edge that decides no fire and follows a cycle without one,
@@ -171,31 +217,36 @@ module controller (
 
     // Decode switch enables
     // Decoding after the register is safe because the enables only move 250 ns away from a phase.
+    // The precondition mask comes from CLK falling registers that move only in idle cycles.
+    logic [13:0] phase1, phase2;
+    wire mask = precondition | precondition_busy;
     always_comb begin
-        E1 = '0;
-        E2 = '0;
+        phase1 = '0;
+        phase2 = '0;
         case (applied)
-            3'd0: begin E2[3] = 1; E2[7] = 1; end
+            3'd0: begin phase2[3] = 1; phase2[7] = 1; end
             3'd1: begin
-                E1[0] = 1; E1[12] = 1; E1[13] = 1; E1[11] = 1;
-                E2[3] = 1; E2[4] = 1; E2[5] = 1; E2[6] = 1; E2[8] = 1; E2[10] = 1;
+                phase1[0] = 1; phase1[12] = 1; phase1[13] = 1; phase1[11] = 1;
+                phase2[3] = 1; phase2[4] = 1; phase2[5] = 1; phase2[6] = 1; phase2[8] = 1; phase2[10] = 1;
             end
             3'd2: begin
-                E1[0] = 1; E1[12] = 1; E1[9] = 1;
-                E2[3] = 1; E2[4] = 1; E2[6] = 1; E2[8] = 1;
+                phase1[0] = 1; phase1[12] = 1; phase1[9] = 1;
+                phase2[3] = 1; phase2[4] = 1; phase2[6] = 1; phase2[8] = 1;
             end
-            3'd3: begin E1[0] = 1; E1[7] = 1; E2[3] = 1; E2[6] = 1; end
+            3'd3: begin phase1[0] = 1; phase1[7] = 1; phase2[3] = 1; phase2[6] = 1; end
             3'd4: begin
-                E1[0] = 1; E1[1] = 1; E1[7] = 1; E1[9] = 1;
-                E2[4] = 1; E2[6] = 1; E2[12] = 1;
+                phase1[0] = 1; phase1[1] = 1; phase1[7] = 1; phase1[9] = 1;
+                phase2[4] = 1; phase2[6] = 1; phase2[12] = 1;
             end
             3'd5: begin
-                E1[0] = 1; E1[1] = 1; E1[2] = 1; E1[7] = 1; E1[9] = 1; E1[11] = 1;
-                E2[5] = 1; E2[6] = 1; E2[12] = 1; E2[13] = 1;
+                phase1[0] = 1; phase1[1] = 1; phase1[2] = 1; phase1[7] = 1; phase1[9] = 1; phase1[11] = 1;
+                phase2[5] = 1; phase2[6] = 1; phase2[12] = 1; phase2[13] = 1;
             end
-            3'd6: begin E2[0] = 1; E2[6] = 1; end
+            3'd6: begin phase2[0] = 1; phase2[6] = 1; end
             default: ;
         endcase
+        E1 = (mask && (applied == 3'd1 || applied == 3'd2)) ? '0 : phase1;
+        E2 = (mask && (applied == 3'd4 || applied == 3'd5)) ? '0 : phase2;
     end
 
 endmodule

@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ["time", "e_vdd", "e_vddl", "e_ref", "e_cell", "vcell", "vtarget", "vout_abs", "vdd_pin", "vddl_pin",
-           "clk", "ph1", "fire", "band_up", "band_dn", "dir", "ratio_0", "ratio_1", "ratio_2"]
+           "clk", "ph1", "fire", "band_up", "band_dn", "dir", "ratio_0", "ratio_1", "ratio_2",
+           "gear_0", "gear_1", "gear_2"]
 RATIOS = [0.0, 1 / 4, 1 / 3, 1 / 2, 2 / 3, 3 / 4, 1.0]
 PERIOD = 500e-9
 WINDOW = (3.5e-6, 11e-6)
@@ -41,6 +42,8 @@ class Point:
     peak_error_mv: float
     cell_power_uw: float
     supply_tone_mv: float = math.nan
+    off_ratio_fires: int = 0
+    steady_power_uw: float = math.nan
 
 
 def read_table(path):
@@ -114,6 +117,43 @@ def supply_tone_mv(time, error, frequency):
     return 1e3 * float(math.hypot(coefficients[2], coefficients[3]))
 
 
+def steady_power_uw(table, edges, fired, window, idle_min=2.5e-6):
+    """Steady-state power at a load too light for a run to hold a fire period.
+
+    The idle power comes from the stretch after the last fire, where the load alone moves OUT, and
+    the energy of the last fire from its own cycle less that idle power. Fires then come at the
+    rate at which the load takes away the charge that one fire moves. A run without a fire in the
+    window, or without an idle stretch after it, gives nan.
+    """
+    start, stop = window
+    inside = np.nonzero(fired & (edges >= start) & (edges + 2 * PERIOD <= stop))[0]
+    if not len(inside):
+        return math.nan
+    fire_start = edges[inside[-1]]
+    fire_stop = fire_start + 2 * PERIOD
+    idle_start = fire_stop + PERIOD
+    if stop - idle_start < idle_min:
+        return math.nan
+
+    def energy(begin, end):
+        values = [at(table, name, [begin, end]) for name in ("e_vdd", "e_vddl", "e_ref", "e_cell")]
+        supplies = sum(value[1] - value[0] for value in values[:3])
+        return supplies - (values[3][1] - values[3][0])
+
+    idle_power = energy(idle_start, stop) / (stop - idle_start)
+    fire_energy = energy(fire_start, fire_stop) - idle_power * (fire_stop - fire_start)
+
+    # take the load from the idle slope and the fire's charge from its step, both into COUT
+    time = table["time"]
+    idle = (time >= idle_start) & (time <= stop)
+    slope = np.polyfit(time[idle] - idle_start, table["vcell"][idle], 1)[0]
+    step = at(table, "vcell", fire_stop) - at(table, "vcell", fire_start) - slope * (fire_stop - fire_start)
+    if step == 0:
+        return math.nan
+    fire_rate = abs(slope / step)
+    return 1e6 * (idle_power + fire_energy * fire_rate)
+
+
 def point_figures(label, table, extremes, window=WINDOW, ripple_frequency=None):
     start, stop = window
     time = table["time"]
@@ -170,8 +210,11 @@ def point_figures(label, table, extremes, window=WINDOW, ripple_frequency=None):
 
     # wrong-way fires: the ratio's open-circuit voltage lies on the wrong side of OUT
     # A fire while the status shows no valid ratio counts as wrong too.
+    gear = sum((at(table, f"gear_{bit}", edges) > vddl / 2).astype(int) << bit for bit in range(3))
     wrong = 0
+    off_ratio = 0
     for index in np.nonzero(fired & counted)[0]:
+        off_ratio += bool(code[index] != gear[index])
         if code[index] >= len(RATIOS):
             wrong += 1
             continue
@@ -188,14 +231,16 @@ def point_figures(label, table, extremes, window=WINDOW, ripple_frequency=None):
     if ripple_frequency is not None:
         tone_mv = supply_tone_mv(time[inside], table["vcell"][inside], ripple_frequency)
 
-    return Point(label, error_mv, ripple_mv, efficiency_pct, loss_uw, skipped_pct, fires, wrong, back_to_back, flips,
-                 plate_margin_mv, peak_error_mv, cell_power_uw, tone_mv)
+    return Point(label, error_mv, ripple_mv, efficiency_pct, loss_uw, skipped_pct, fires - wrong, wrong, back_to_back,
+                 flips, plate_margin_mv, peak_error_mv, cell_power_uw, tone_mv, off_ratio,
+                 steady_power_uw(table, edges, fired, window))
 
 
 def common(points):
     return {
         "fires": min(point.fires for point in points),
         "wrong_way_fires": sum(point.wrong_way_fires for point in points),
+        "off_ratio_fires": sum(point.off_ratio_fires for point in points),
         "back_to_back_fires": sum(point.back_to_back_fires for point in points),
         "direction_flips": sum(point.direction_flips for point in points),
         "plate_margin_mv": min(point.plate_margin_mv for point in points),
@@ -225,7 +270,10 @@ def bench_figures(bench, points):
         figures["skipped_pct"] = min(point.skipped_pct for point in points)
     elif bench == "noload":
         (point,) = points
-        figures["power_uw"] = point.loss_uw
+        if math.isnan(point.steady_power_uw):
+            raise FigureError("noload: the run holds no whole fire followed by an idle stretch")
+        figures["power_uw"] = point.steady_power_uw
+        figures["window_power_uw"] = point.loss_uw
         figures["error_mv"] = abs(point.error_mv)
     elif bench == "ripple":
         figures["ripple_mv"] = max(point.ripple_mv for point in points)

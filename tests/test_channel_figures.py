@@ -16,7 +16,8 @@ VDDL = 1.8
 
 
 def make_table(fired_cycles=(), band_cycles=(), code=3, up=True, vcell=None, vout_abs=2.0,
-               p_vdd=0.0, p_cell=0.0, stop=26e-6):
+               p_vdd=0.0, p_cell=0.0, stop=26e-6, gear=None):
+    gear = code if gear is None else gear
     time = np.arange(0, stop, STEP)
     cycle = np.floor(time / PERIOD).astype(int)
     phase = time - cycle * PERIOD
@@ -44,6 +45,9 @@ def make_table(fired_cycles=(), band_cycles=(), code=3, up=True, vcell=None, vou
         "ratio_0": (VDDL if code & 1 else 0.0) * ones,
         "ratio_1": (VDDL if code & 2 else 0.0) * ones,
         "ratio_2": (VDDL if code & 4 else 0.0) * ones,
+        "gear_0": (VDDL if gear & 1 else 0.0) * ones,
+        "gear_1": (VDDL if gear & 2 else 0.0) * ones,
+        "gear_2": (VDDL if gear & 4 else 0.0) * ones,
     }
     return table
 
@@ -114,14 +118,48 @@ def test_fires_back_to_back_and_wrong_way():
     print("checking fire counts")
     cycles = [10, 11, 18]
     point = figures.point_figures("p", make_table(fired_cycles=cycles, code=3, up=True, vout_abs=2.0), EXTREMES)
-    assert point.fires == 3
     assert point.back_to_back_fires == 1
     # UP at 1/2 of 3.3 V below OUT at 2.0 V fires the wrong way, at 3/4 it does not
     assert point.wrong_way_fires == 3
+    assert point.fires == 0
     right = figures.point_figures("p", make_table(fired_cycles=cycles, code=5, up=True, vout_abs=2.0), EXTREMES)
     assert right.wrong_way_fires == 0
+    assert right.fires == 3
     down = figures.point_figures("p", make_table(fired_cycles=cycles, code=5, up=False, vout_abs=2.0), EXTREMES)
     assert down.wrong_way_fires == 3
+
+
+def test_fires_off_the_start_ratio():
+    print("checking fires at a ratio other than the host's gear")
+    cycles = [10, 14, 18]
+    same = figures.point_figures("p", make_table(fired_cycles=cycles, code=5, gear=5), EXTREMES)
+    assert same.off_ratio_fires == 0
+    other = figures.point_figures("p", make_table(fired_cycles=cycles, code=6, gear=5), EXTREMES)
+    assert other.off_ratio_fires == 3
+    assert other.fires == 3
+
+
+def test_steady_power_known_answer():
+    print("checking the steady-state power built from one fire and the idle stretch")
+    # 10 uW idle, one fire at cycle 12 that costs 200 pJ more and lifts OUT by 1 mV, and a load
+    # that takes OUT down by 0.01 mV/us: a fire every 100 us, so 10 + 2 uW
+    fire_start = 12 * PERIOD
+    fire_stop = fire_start + 2 * PERIOD
+    table = make_table(fired_cycles=[12], code=4, p_vdd=10e-6)
+    time = table["time"]
+    table["e_vdd"] = table["e_vdd"] + 200e-12 * np.clip((time - fire_start) / (fire_stop - fire_start), 0, 1)
+    table["vcell"] = 2.0 - 10.0 * time + 1e-3 * np.clip((time - fire_start) / PERIOD, 0, 1)
+    point = figures.point_figures("p", table, EXTREMES, window=(4.5e-6, 25e-6))
+    assert point.steady_power_uw == pytest.approx(12.0, rel=1e-2)
+    doubled = dict(table, e_vdd=table["e_vdd"] + 200e-12 * np.clip((time - fire_start) / (fire_stop - fire_start), 0, 1))
+    assert figures.point_figures("p", doubled, EXTREMES, window=(4.5e-6, 25e-6)).steady_power_uw == \
+        pytest.approx(14.0, rel=1e-2)
+
+
+def test_steady_power_needs_a_fire():
+    point = figures.point_figures("p", make_table(code=4, p_vdd=10e-6), EXTREMES, window=(4.5e-6, 25e-6))
+    with pytest.raises(figures.FigureError):
+        figures.bench_figures("noload", [point])
 
 
 def test_fire_without_valid_ratio_is_wrong():

@@ -14,6 +14,7 @@ module tb_controller;
     logic        RST_N = 1'b1;
     logic        POL = 1'b0;
     logic        DEC = 1'b0;
+    logic [2:0]  GEAR = 3'd3;
     wire  [13:0] E1, E2;
     wire  [2:0]  RATIO;
     wire         FIRE, BAND_UP, BAND_DN, CMP_CLK, RET_N, RET_P, DIR;
@@ -57,6 +58,10 @@ module tb_controller;
         if (^{e1, e2} === 1'bx) return 8;
         for (int code = 0; code < 8; code++)
             if ({e1, e2} === rows[code]) return code;
+        // Only the parallel phase: precondition of a series ratio, coded 10 + ratio
+        for (int code = 1; code < 6; code++)
+            if ((code == 1 || code == 2) && {e1, e2} === {14'b0, rows[code][13:0]}) return 10 + code;
+            else if ((code == 4 || code == 5) && {e1, e2} === {rows[code][27:14], 14'b0}) return 10 + code;
         return 8;
     endfunction
 
@@ -77,7 +82,7 @@ module tb_controller;
     logic dec_sampled = 1'b0;
     always @(posedge CMP_CLK) begin
         real offset;
-        offset = BAND_UP ? BAND : BAND_DN ? -BAND : 0.0;
+        offset = (BAND_UP ? BAND : 0.0) - (BAND_DN ? BAND : 0.0);
         dec_sampled = cell_voltage < vref + offset;
         DEC <= 1'bx;
         DEC <= #150 dec_sampled;
@@ -93,7 +98,7 @@ module tb_controller;
         cell_voltage = cell_voltage - drift;
         if (nocg_fire) begin
             out = cell_voltage + ret_voltage;
-            cell_voltage = cell_voltage + SHARE * (ratio_of(code_of(E1, E2)) * VDD - out);
+            cell_voltage = cell_voltage + SHARE * (ratio_of(code_of(E1, E2) % 10) * VDD - out);
         end
     end
 
@@ -112,7 +117,7 @@ module tb_controller;
     real         log_cell [MAX_CYCLES];
 
     int          consecutive_fires, early_enables, bad_codes, wrong_gear_fires, unknowns, double_ret;
-    int          double_band, stray_flips, stray_shifts, missing_idles, reset_violations;
+    int          double_band, stray_flips, stray_shifts, missing_idles, reset_violations, fires_so_far, closed_at;
 
     task automatic clear_counts;
         consecutive_fires = 0;
@@ -126,6 +131,8 @@ module tb_controller;
         stray_shifts = 0;
         missing_idles = 0;
         reset_violations = 0;
+        fires_so_far = 0;
+        closed_at = 0;
     endtask
 
     always @(posedge CLK) begin
@@ -151,14 +158,15 @@ module tb_controller;
             log_cell[n] = cell_voltage;
             if (log_code[n] == 8) bad_codes++;
             if (RET_N && RET_P) double_ret++;
-            if (BAND_UP && BAND_DN) double_band++;
-            if (log_fired[n] && log_code[n] != log_ratio[n]) wrong_gear_fires++;
+            if ((RET_N || RET_P) && !(n > 0 && (log_ret_n[n - 1] || log_ret_p[n - 1]))) closed_at = n;
+            if (BAND_UP && BAND_DN && n - closed_at > 6) double_band++;
+            if (log_fired[n] && log_code[n] % 10 != log_ratio[n]) wrong_gear_fires++;
+            fires_so_far += log_fired[n];
             if (n > 0) begin
                 if (log_fired[n] && log_fired[n - 1]) consecutive_fires++;
-                if (log_code[n] != log_code[n - 1] && (log_fired[n] || log_fired[n - 1])) early_enables++;
-                if (log_dir[n] != log_dir[n - 1] && !(log_band_up[n - 1] || log_band_dn[n - 1]) && !(log_dir[n] && log_ratio[n] == 3))
-                    stray_flips++;
-                if (log_ratio[n] != log_ratio[n - 1] && log_ratio[n] != 3
+                if (log_code[n] % 10 != log_code[n - 1] % 10 && (log_fired[n] || log_fired[n - 1])) early_enables++;
+                if (log_dir[n] != log_dir[n - 1] && !(log_band_up[n - 1] || log_band_dn[n - 1])) stray_flips++;
+                if (log_ratio[n] != log_ratio[n - 1] && log_ratio[n] != GEAR && log_ratio[n] != 0 && log_ratio[n] != 6
                     && log_ratio[n] != log_ratio[n - 1] + 1 && log_ratio[n] != log_ratio[n - 1] - 1)
                     stray_shifts++;
                 if ((log_ratio[n] != log_ratio[n - 1] || log_dir[n] != log_dir[n - 1]) && log_fired[n])
@@ -168,18 +176,21 @@ module tb_controller;
         end
     end
 
-    // Enables move only right after CLK rising
+    // Enables move only outside the phases
     int late_enables = 0;
     realtime last_rise = 0;
     always @(posedge CLK) last_rise = $realtime;
-    always @(E1 or E2) if (RST_N && $realtime - last_rise > 20.0) late_enables++;
+    // The precondition mask moves on CLK falling, so a change elsewhere counts only inside a fired cycle.
+    always @(E1 or E2) if (RST_N && nocg_fire && $realtime - last_rise > 20.0) late_enables++;
 
     // No comparator clock in reset
     int reset_clocks = 0;
     always @(posedge CMP_CLK) if (!RST_N) reset_clocks++;
 
-    task automatic start(input real start_cell, input real reference, input real load, input bit polarity);
+    task automatic start(input real start_cell, input real reference, input real load, input bit polarity,
+                         input logic [2:0] gear);
         RST_N = 1'b0;
+        GEAR = gear;
         POL = polarity;
         cell_voltage = start_cell;
         vref = reference;
@@ -195,12 +206,22 @@ module tb_controller;
         #300;
     endtask
 
+    // Print the cycle log with +dump
+    task automatic dump(input int from, input int to);
+        if ($test$plusargs("dump"))
+            for (int n = from; n < to && n < cycles; n++)
+                $display("    %4d fired %b code %2d ratio %0d dir %b band %b%b dec %b ret %b%b cell %.4f", n, log_fired[n],
+                         log_code[n], log_ratio[n], log_dir[n], log_band_up[n], log_band_dn[n], log_dec[n], log_ret_n[n],
+                         log_ret_p[n], log_cell[n]);
+    endtask
+
     task automatic check_invariants(input string scenario);
+        if (early_enables || late_enables) $display("    enables: early %0d late %0d", early_enables, late_enables);
         check(unknowns == 0, {scenario, ": no unknown output after reset"});
         check(consecutive_fires == 0, {scenario, ": no fire in consecutive cycles"});
         check(early_enables == 0 && late_enables == 0, {scenario, ": enables change only on idle rising edges"});
         check(bad_codes == 0 && wrong_gear_fires == 0, {scenario, ": enables follow the table and the gear"});
-        check(double_ret == 0 && double_band == 0, {scenario, ": RET and BAND pairs exclusive"});
+        check(double_ret == 0 && double_band == 0, {scenario, ": RET pair exclusive, BAND pair only while seeking"});
         check(stray_flips == 0 && stray_shifts == 0 && missing_idles == 0, {scenario, ": shifts and flips single steps with an idle cycle"});
         late_enables = 0;
     endtask
@@ -230,66 +251,92 @@ module tb_controller;
         #(PERIOD / 4);
         check({E1, E2, FIRE, BAND_UP, BAND_DN, CMP_CLK, RET_N, RET_P} === '0 && reset_violations == 0, "reset: switch outputs, bands and CMP_CLK low");
         check(reset_clocks == 0, "reset: no comparator clock");
-        start(1.0, 1.0, 0.0, 1'b0);
-        run(6);
+        start(0.998, 1.0, 0.0, 1'b0, 3'd3);
+        run(8);
         n = 0;
         while (n < cycles && !log_ret_n[n]) n++;
         check(n == 3 && !log_ret_p[n], "reset: RET_N closes one idle cycle after the synchronised release");
-        check(log_ratio[n] == 3 && log_dir[n], "reset: starts at 1/2 in UP");
+        check(log_ratio[n] == 3, "reset: starts at the host's gear");
+        check(log_band_up[n + 1] && log_band_dn[n + 1], "reset: first sample with both bands armed");
+        check(log_dir[n + 3] && log_ratio[n + 3] == 3, "reset: OUT below REF sets UP without a gear step");
+        start(1.002, 1.0, 0.0, 1'b0, 3'd1);
+        run(8);
+        dump(0, 8);
+        check(!log_dir[7] && log_ratio[7] == 1, "reset: OUT above REF sets DOWN without a gear step");
 
-        // Stronger shift after three firing-side fires
-        $display("strong shift");
-        start(1.95, 2.0, 0.0005, 1'b0);
-        run(60);
+        // Precondition a series start ratio
+        $display("precondition");
+        start(1.9, 2.0, 0.0002, 1'b0, 3'd4);
+        run(30);
+        n = 0;
+        while (n < cycles && !log_fired[n]) n++;
+        dump(0, 30);
+        check(n < cycles && log_code[n] == 14, "precondition: first fire at 2/3 runs only its parallel phase");
+        again = n + 1;
+        while (again < cycles && !log_fired[again]) again++;
+        check(again < cycles && log_code[again] == 4, "precondition: the next fire runs both phases");
+        start(0.9, 1.0, 0.0002, 1'b0, 3'd2);
+        run(30);
+        n = 0;
+        while (n < cycles && !log_fired[n]) n++;
+        check(n < cycles && log_code[n] == 12, "precondition: first fire at 1/3 runs only its parallel phase");
+        check_invariants("precondition");
+
+        // Strong step to the end ratio after fifteen judged firing-side fires
+        $display("strong step");
+        start(1.95, 2.0, 0.0005, 1'b0, 3'd3);
+        run(80);
         shift = first_change(3, -1);
-        check(shift > 0 && log_ratio[shift] == 4, "strong: 1/2 steps up to 2/3");
-        check(shift > 0 && fires_between(0, shift) == 3, "strong: after exactly three fires");
+        check(shift > 0 && log_ratio[shift] == 6, "strong: 1/2 steps to ratio 1");
+        check(shift > 0 && fires_between(0, shift) == 16, "strong: after one unjudged and fifteen judged fires");
         check_invariants("strong");
 
         // Direction flip on the band sample
         $display("direction flip");
-        start(1.05, 1.0, 0.0, 1'b0);
+        start(0.999, 1.0, 0.0, 1'b0, 3'd3);
+        run(12);
+        n = cycles;
+        vref = 0.95;
         run(20);
         flip_at = -1;
-        for (n = 4; n < cycles; n++) if (flip_at < 0 && log_dir[n] != log_dir[n - 1]) flip_at = n;
-        n = 0;
-        while (n < cycles && !(log_band_up[n] && log_ret_n[n - 1 >= 0 ? n - 1 : 0])) n++;
-        check(flip_at == n + 1 && !log_dir[flip_at], "flip: first BAND_UP sample above the band turns DOWN");
-        check(flip_at > 0 && log_ratio[flip_at] == 2 && fires_between(0, flip_at + 1) == 0, "flip: steps to 1/3 without a fire");
+        for (int m = n; m < cycles; m++) if (flip_at < 0 && log_dir[m] != log_dir[m - 1]) flip_at = m;
+        check(flip_at > 0 && log_band_up[flip_at - 1] && !log_dir[flip_at], "flip: BAND_UP sample above the band turns DOWN");
+        check(flip_at > 0 && log_ratio[flip_at] == 2 && !log_fired[flip_at], "flip: steps to the neighbour 1/3 without a fire");
         check_invariants("flip");
 
-        // Probe that fails, returns and blocks
+        // Probe back to the home ratio that fails, returns and blocks
         $display("probe and block");
-        start(1.5, 1.5, 0.0003, 1'b0);
+        start(1.99, 2.0, 0.0005, 1'b0, 3'd4);
         run(900);
-        shift = first_change(3, 4);
-        n = shift > 0 ? first_change(shift, 3) : -1;
-        back = n > 0 ? first_change(n, 4) : -1;
-        again = back > 0 ? first_change(back, 3) : -1;
-        check(n > 0 && back > 0, "probe: weak shift to 1/2 returns to 2/3");
-        check(back > 0 && fires_between(n, back) == 1, "probe: return after its first fire");
-        check(again < 0 || again - back >= 256, "probe: weak shifts blocked for 256 cycles");
-        check(again > 0 && again - back <= 256 + 64, "probe: weak shifts resume after the block");
+        shift = first_change(3, 6);
+        n = shift > 0 ? first_change(shift, 4) : -1;
+        back = n > 0 ? first_change(n, 6) : -1;
+        again = back > 0 ? first_change(back, 4) : -1;
+        check(shift > 0 && n > 0 && back > 0, "probe: 2/3 steps to 1, probes 2/3 and returns to 1");
+        check(back > 0 && fires_between(n, back) == 3, "probe: return after its precondition, one unjudged and one judged fire");
+        check(again < 0 || again - back >= 256, "probe: probes blocked for 256 cycles");
+        check(again > 0 && again - back <= 256 + 64, "probe: probes resume after the block");
         check_invariants("probe");
 
-        // No walking down without fires
+        // No step away from the home ratio without fires
         $display("no fires");
-        start(1.005, 1.0, 0.0, 1'b0);
+        start(0.9995, 1.0, 0.0, 1'b0, 3'd3);
         run(400);
         ok = 1;
-        for (n = 4; n < cycles; n++) if (log_ratio[n] != log_ratio[n - 1] && log_ratio[n - 1] != 3) ok = 0;
-        check(log_ratio[cycles - 1] == 2 && ok, "idle: one weak shift and no further");
-        check(fires_between(0, cycles) == 0, "idle: no fire inside the band");
+        for (n = 4; n < cycles; n++) if (log_ratio[n] != log_ratio[n - 1]) ok = 0;
+        check(ok, "idle: the gear holds the host's ratio");
+        check(fires_between(0, cycles) == 1 && fires_between(20, cycles) == 0, "idle: one fire lifts OUT past REF, then none");
         check_invariants("idle");
 
         // POL change held until both band samples pass
         // The reference drops with the change while the output still holds the old voltage.
         $display("polarity change");
-        start(0.3, 0.3, 0.00005, 1'b0);
+        start(0.3, 0.3, 0.00005, 1'b0, 3'd1);
         run(201);
         change_at = cycles;
         #(PERIOD * 0.37);
         POL = 1'b1;
+        GEAR = 3'd5;
         vref = 0.05;
         run(3000);
         accept_at = -1;
@@ -298,11 +345,13 @@ module tb_controller;
         while (n < cycles && !(log_band_up[n] || log_band_dn[n])) n++;
         check(log_band_dn[n] && !log_fired[n] && !log_dec[n], "polarity: first band sample is a BAND_DN pass above the band");
         check(accept_at > 0, "polarity: RET_N opens");
-        check(accept_at > 0 && !log_ret_p[accept_at] && log_ret_p[accept_at + 1], "polarity: RET_P closes one cycle later");
-        check(accept_at > 0 && log_ratio[accept_at + 1] == 3 && log_dir[accept_at + 1], "polarity: restarts at 1/2 in UP");
+        check(accept_at > 0 && !log_ret_p[accept_at] && !log_ret_p[accept_at + 1] && log_ret_p[accept_at + 2],
+              "polarity: RET_P closes once the polarity has moved with both switches open");
+        check(accept_at > 0 && log_ratio[accept_at + 2] == 5 && log_band_up[accept_at + 3] && log_band_dn[accept_at + 3],
+              "polarity: restarts at the host's gear, seeking");
 
         // Find the last two band samples before the accept
-        n = accept_at - 2;
+        n = accept_at - 1;
         while (n > 0 && !(log_band_up[n] || log_band_dn[n])) n--;
         last_up = n - 1;
         while (last_up > 0 && !(log_band_up[last_up] || log_band_dn[last_up])) last_up--;

@@ -27,83 +27,85 @@ whether to fire a charge-transfer cycle and at which ratio.
 
 ## Results
 
-All figures below are simulated on schematic netlists: every analog block as transistors and the controller
-as the kit's transistor cells, with no layout extracted. They come from `signoff run
-signoff/himquadcycler.toml` on 2026-12-22 on the machine CI runs on, with the q1, q2, tran and noload
-benches taken from a run of those four benches alone with the same decks; the whole `bash .ci/run` on a
-clean clone gives the same figures (the runs are deterministic). Rows that are not met stand in
-`signoff/pending` with their reasons. q1, q2, tran and noload read a 15 us window after 9 us; the other
-benches read a 7.5 us window after 3.5 us (psr 10 us after 3 us), which still holds part of the start-up
-(see "Channel testbenches" below).
-
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Quadrant I efficiency, +2.0 V, +50 uA | at least 55 % | 62.5 % | 64.3 % | 64.3 % | met |
-| Quadrant II efficiency, +2.0 V, -50 uA | at least 35 % | 33.9 % | 27.9 % | 29.1 % | pending |
-| Tracking error, +1.5 V and -1.5 V, 20 uA | at most 30 mV | 7.6 mV | 9.6 mV | 6.5 mV | met |
-| Tracking error with mismatch, 10 samples | at most 30 mV | 11.9 mV (worst sample) | | | met |
-| Compliance error, +2.2 V and -2.2 V, 20 uA, VDD 3.0 V | at most 30 mV | 21.5 mV | 21.3 mV | 21.4 mV | met |
-| Skipped free cycles at compliance | at least 5 % | 14 % | 14 % | 25 % | met |
-| Ripple, +2.0 V, +50 uA | at most 5 mV | 7.4 mV | 12.0 mV | 5.5 mV | pending |
-| Ripple, +2.0 V, -50 uA | at most 5 mV | 9.0 mV | 9.8 mV | 9.6 mV | pending |
-| Ripple, -2.0 V, -50 uA | at most 5 mV | 22.1 mV | 22.6 mV | 21.5 mV | pending |
-| Ripple at the largest headroom, 50 uA | at most 5 mV | 14.3 mV | 12.8 mV | 14.3 mV | pending |
-| Added deviation, 100 mV at 100 kHz on VDD | at most 4 mV | 1.5 mV | 0.9 mV | 1.6 mV | met |
-| No-load control power | at most 30 uW | 37.3 uW | | | pending |
-| Error, -2.0 V, -50 uA (quadrant III) | at most 30 mV | 3.0 mV | 7.3 mV | 0.5 mV | met |
-| Quadrants regulating within 30 mV while skipping | 4 | 4 | | | met |
-
-The model, its agreement with the transistors, the controller's sign-off bench and its OpenROAD flow, the
-drawn power stage and the planted faults are not built yet, and are listed in `signoff/pending`.
-
-Two faults of this first cut dominate the misses. The gear climbs from 1/2 one step every 4 us, OUT
-falls behind on the way, and the catch-up fires then step the gear past the best ratio (to 1 in quadrant
-I, to 1/4 in quadrant II); the weak-shift probe that steps it back comes late or after the window, so
-ripple and quadrant II efficiency are read at the wrong ratio. A flying capacitor that one ratio leaves
-floating also carries a charge that does not fit the next ratio, and drives a plate up to 0.84 V beyond a
-rail in the first phase after a ratio change. The tracking and compliance errors are larger than in the
-25 us runs of the first delivery (2.4 and 8.4 mV at tt) because their 11 us windows now hold the
-recovery from the negative-current kick. One DIR change at ff in q1, 40 ns after a rising clock
-edge, is taken to be a simulator artefact and is listed as pending.
-
-The controller synthesises to 164 sky130_fd_sc_hd cells (1,788 transistors).
+RESULTS_TABLE
 
 ## Using it
 
-You need the sky130A kit under `$PDK_ROOT`, ngspice, Yosys (with `read_slang`), Icarus Verilog,
-Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command (see below).
+You need the sky130A kit under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library
+(`ivlng`), Yosys (with `read_slang`), Icarus Verilog, Magic, Netgen, KLayout's Python module under
+`$PYTHON_EXE`, Python 3 with NumPy, SciPy and pytest, and `signoff`, the project's sign-off command (see
+below). `.ci/run` installs the Python packages and checks the rest.
 
 | Command | What it does |
 |---|---|
-| `make tran` | Runs the whole channel on transistors at one point and prints efficiency, ripple and tracking error. The defaults are quadrant III at -2.0 V and -50 uA, typical corner. Set `CORNER VDD TEMP VOUT IOUT`, for example `make tran CORNER=ss VDD=3.0 TEMP=-40 VOUT=-2.2 IOUT=20u`. |
+| `make tran` | Runs the whole channel on transistors at one point and prints efficiency, ripple and tracking error. The defaults are quadrant III at -2.0 V and -50 uA, typical corner. Set `CORNER VDD TEMP VOUT IOUT`, for example `make tran CORNER=ss VDD=3.0 TEMP=-40 VOUT=-2.2 IOUT=20u`. The start ratio comes from the charge-flow analysis for that point. |
 | `make psr RIPPLE=100m FREQ=100k` | Prints the added output deviation for that ripple on VDD, at +1.5 V and -1.5 V. |
-| `make test` | Builds everything from source (the controller is synthesised into kit cells), runs the project's own tests, and runs `signoff run` whole on every configuration in `signoff/`. |
-| `make synth` | Synthesises `rtl/controller.sv` into `build/synth/controller.spice`, a netlist of sky130_fd_sc_hd cells. |
+| `make layout` | Draws the power stage with `layout/power_stage.py`, then runs DRC, LVS, extraction and the extracted bench through `signoff run signoff/power_stage.toml`. |
+| `make test` | Builds everything from source, runs the project's own tests and the controller testbench, and runs `signoff run` whole on every configuration in `signoff/`. |
+| `make synth`, `make cosim` | Synthesise `rtl/controller.sv` into kit cells, and compile that netlist into the Icarus image that the co-simulated benches load. |
+| `make gears` | Writes the start ratio of every bench point (`benches/points.csv`) from the analysis. |
 | `make block BENCH=name` | Runs one block testbench of `benches/blocks/` at one corner. |
+
+`make effmap` is not built yet (see `signoff/pending`).
 
 `signoff` is a tool that this project needs. It judges the benches against the specification's rows at
 every corner and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`, which CI prints.
 
+## Operation
+
+The host gives the start ratio on GEAR[2:0], from the charge-flow analysis in `analysis/` (see
+[the analysis page](doc/analysis.md)). The controller loads it when it leaves reset and when it accepts a
+POL change. GEAR carries no direction, so the controller first takes one comparator sample with both
+band offsets switched in, where they cancel, and sets DIR from it without a gear step. From then on it
+fires when a regulation sample shows OUT on the firing side, at most every other cycle.
+
+The gear stays at this home ratio while it carries the load. After fifteen judged fires in a row that
+leave OUT on the firing side, the gear steps to the end ratio of that side (1 in UP, 0 in DOWN), which
+stacks no capacitor. After a 32-cycle window with fewer than seven fires, it probes the home ratio again,
+and a failed probe blocks the next for eight windows. The first whole fire at a new ratio is not judged,
+because it starts from the old ratio's charge. A direction flip, from a band sample that shows OUT past
+the 9 mV band on the other side, moves the home ratio one step the other way. The search never visits a
+ratio other than the home and end ratios, so it never fires a series stack that the analysis did not
+choose and never probes a ratio on the wrong side of OUT.
+
+The first fire after every change to a series ratio (1/4, 1/3, 2/3, 3/4), and after a start, runs only
+the ratio's parallel phase, which sets every capacitor from a rail and OUT. The series phase that
+follows then starts from charges that keep every plate inside the rails.
+
+The RET switches are decoded from one 'closed' register and the polarity register, so both can never be
+on. RST_N must stay low until VDDL is valid.
+
+| Pin | Domain | Function |
+|---|---|---|
+| VDD, VSS | 3.0 to 3.6 V | power stage, drivers, NOCG, comparator input stage |
+| VDDL | 1.6 to 1.95 V | controller, level-shifter inputs, comparator latch |
+| CLK, RST_N, POL | VDDL | 2 MHz clock, reset (all switches open), polarity (1 = RET to VDD) |
+| GEAR[2:0] | VDDL | start ratio, 0 to 6 for 0, 1/4, 1/3, 1/2, 2/3, 3/4, 1 |
+| OUT, RET | 0 to VDD | cell terminals, 100 nF with 20 mohm ESR between them |
+| REF | 0 to VDD | RET + Vref from the host |
+| RATIO[2:0], DIR | VDDL | status |
+
 ## Channel testbenches
 
 Each channel testbench in `benches/` drives the whole channel, with every analog block as transistors and
-the controller as the kit's transistor cells. The cell is an EMF behind R_AE (100 ohm) and R_WE (500 ohm),
-set so that the cell draws the chosen current at the target voltage. A 100 nF capacitor with 20 mohm ESR
-sits across OUT and RET. Supplies, clock and reset come through board and package impedance with 2 ns
-edges. OUT starts at its target and the flying capacitors start discharged. Reset is released at 0.3 us.
-The q1, q2, tran and noload runs last 24 us, with the figures taken over the window from 9 us to 24 us, so that
-the efficiency, ripple and power rows read the gear after its climb. Every other run lasts 11 us, with a window from
-3.5 us to 11 us (the psr runs last 13 us, with a window from 3 us to 13 us that holds a whole period of
-the 100 kHz ripple). The runs are this short so that the whole sign-off, 64 channel transients over three
-corners and ten mismatch samples, fits in CI's time: each microsecond of channel time costs between half
-a CPU-minute and one. The 11 us windows therefore hold part of the start-up. The gear climbs one step
-every 4 us from its start at 1/2, and the recovery from the negative-current kick below takes up to
-15 us, so those figures are read before the channel has settled (see the design notes).
+the drawn power stage as extracted by Magic (capacitance only). q1, q2 and noload, whose rows count
+control power, run the controller as the kit's transistor cells. Every other bench co-simulates the
+controller's gate-level netlist in Icarus through ngspice's d_cosim, behind kit cells drawn as
+transistors at its pins (a clock buffer and a buffer on DEC at its inputs, a VDDL buffer on every
+output), so the analog blocks see real edges and loads. Co-simulation leaves out the controller's own
+VDDL power, about 2.3 uW at tt. `cells/himquadcycler.spice` holds the analog wiring once
+(`himquadcycler_core`), with one top for each controller view.
 
-At negative cell current the channel leaves reset in UP, and the cell current alone would take longer
-than the run to lift OUT past the direction band. These runs therefore draw an extra 500 uA for the
-first 2.7 us, so the channel flips to DOWN at its first direction sample. Every run must fire in its window.
+The cell is an EMF behind R_AE (100 ohm) and R_WE (500 ohm), set so that the cell draws the chosen
+current at the target voltage. A 100 nF capacitor with 20 mohm ESR sits across OUT and RET. Supplies,
+clock and reset come through board and package impedance with 2 ns edges, and start at their values.
+GEAR is set to the analysis's ratio for the point and corner (`build/analysis/gears.inc`). OUT starts
+1 mV from its target on the side that the load pushes it, and the flying capacitors start discharged.
+Reset is released at 0.1 us, the direction is set at about 2.5 us and the precondition fire follows,
+so the windows open at 4.5 us (5.5 us for q1 and q2). `scripts/run_points.py` runs each point of a bench
+in its own ngspice process, because an Icarus image cannot be restarted inside one process, and prints
+the bench's CPU-seconds as `cpu_s`.
 
 | Figure | Definition |
 |---|---|
@@ -111,10 +113,13 @@ first 2.7 us, so the channel flips to DOWN at its first direction sample. Every 
 | `ripple_mv` | peak-to-peak of V(OUT) - V(RET) over the window |
 | `efficiency_pct` | P_cell / P_in when the cell takes energy, -P_in / P_cell when it gives energy. P_in counts everything drawn from VDD, VDDL and REF. The output capacitor's energy change is counted with the cell. |
 | `skipped_pct` | samples that did not fire, as a share of the samples that were free to fire (no fire in flight and not a direction sample) |
-| `fires`, `back_to_back_fires`, `wrong_way_fires`, `direction_flips` | fired cycles in the window, those in consecutive cycles, those whose ratio pulls OUT away from the target, and direction changes |
-| `plate_margin_mv` | the smallest margin of any flying-capacitor plate to -0.3 V and to VDD + 0.3 V over the run |
+| `fires` | right-way fires in the window (a fire is a cycle with PH1, so a precondition fire of 1/4 or 1/3, which runs PH2 alone, is not counted) |
+| `wrong_way_fires`, `off_ratio_fires`, `back_to_back_fires`, `direction_flips` | fires whose ratio pulls OUT away from the target, fires at a ratio other than the start ratio, fires in consecutive cycles, and direction changes, all in the window |
+| `plate_margin_mv` | the smallest margin of any flying-capacitor plate to -0.3 V and to VDD + 0.3 V over the run from 0.4 us |
 | `deviation_mv` | amplitude of the component of V(OUT) - V(RET) at the ripple frequency when 100 mV peak to peak at 100 kHz is added on VDD, from a least-squares fit of offset, slope, sine and cosine over the window; the worse of +1.5 V and -1.5 V |
-| `power_uw` | power drawn from VDD, VDDL and REF less the power delivered at OUT, with no cell current |
+| `power_uw` | steady-state no-load power: the power drawn from VDD, VDDL and REF after the last fire, plus the energy of that fire times the rate at which the divider load needs fires (its droop over the fire's step into 100 nF) |
+
+BUDGET_TEXT
 
 ## Changes from the 0.35 um original
 
@@ -138,9 +143,11 @@ in Lab-Grade Potentiostats" (M. Swiggers), which was designed for 1 mA in a 0.35
 |---|---|
 | `cells/` | one block a file, hand-written SPICE on g5v0d10v5 devices, and the top `himquadcycler` |
 | `rtl/controller.sv` | the controller |
-| `synth/` | the Yosys script and the JSON-to-SPICE netlister |
+| `synth/`, `cosim/` | the Yosys script, the JSON-to-SPICE netlister, the co-simulation shell and its SPICE wrapper |
+| `analysis/` | the charge-flow analysis: output resistance per ratio, capacitor sizing, start ratio of any point |
+| `layout/` | the power stage's drawing script, its make targets and its picture |
 | `benches/` | channel testbenches, `benches/blocks/` block testbenches |
-| `scripts/` | the figures script for channel benches and the deck wrapper for plain runs |
+| `scripts/` | the point runner and figures script of the channel benches, and the deck wrapper for plain runs |
 | `signoff/` | the locked limits, the project's configuration and `pending` |
-| `doc/` | design review table, design notes and the crossings run outside CI |
-| `tests/` | unit tests, the controller testbench; `tests/cases/` holds test inputs written by the project |
+| `doc/` | design review table, design notes, the analysis and layout pages, and the crossings run outside CI |
+| `tests/` | unit tests, the controller testbench, the planted faults; `tests/cases/` holds test inputs written by the project |

@@ -14,6 +14,18 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **1/4 and 3/4 move up to 488 pC a fire at their largest headroom (VDD/4) at ff.** The limit is 300 pC. The slow-switching charge is 5.33 Ceff times the headroom, with Ceff = 3 / (1/C1 + 1/C2 + 1/C3), and switch resistance cannot hold it at ff without losing the 3/4 capacity needed at +2.0 V on 3.0 V at ss, because the switch spread runs the wrong way. C2 and C3 went from 100 pF to 90 pF and 60 pF (Ceff 79 pF), which 1/2 does not use. 1/4 at +0.2 V on 3.6 V at ff then moves 299 pC, and 3/4 at +2.0 V on 3.0 V at ss moves 100 pC on its last fire of four. The full VDD/4 headroom (3/4 in DOWN near VDD, 1/4 in UP at 0 V) is still over 300 pC and stays open.
 - **1/4 delivers 30 pC a fire at 0.8 V on 3.0 V (the -2.2 V compliance point).** Twice the 20 uA load would need 40 pC, and ideal switches give only 27 pC at 50 mV of headroom. The load itself is met.
 
+## Charge-flow analysis
+
+- **The +/-2.0 V points fall short of twice the load.** At q1 and q3 at tt, and q2 and q4 at ff, the nearest ratio on the firing side has 0.2 V of headroom and carries 65 to 80 uA at 1 MHz of fires against the 100 uA of the rule. The rule had been checked only for 3/4 at ss. The analysis flags these points and still chooses that ratio, because it carries the load itself and the next ratio's stack does not fit. Not fixed: the sizing shows that a larger C1 and C2 would bring q1 at tt only from -24 % to -17 % of margin.
+- **1/4 and 3/4 move 333 to 352 pC a fire at VDD/4 of headroom.** Their charge and the capacity of 3/4 at ss both follow 1/C1 + 1/C2 + 1/C3, so no choice of capacitors meets both the 300 pC limit and the capacity rule. Not fixed: it needs a shorter phase or weaker end-ratio switches. The analysis never chooses them at that headroom.
+- **The usual FSL formula understated the switch loss 2.27 times.** 2 sum(R a_r^2) assumes phases that fill the fire period, but each phase lasts about 220 ns of the 1 us between fires. The analysis uses the phase time.
+
+## Power stage layout
+
+- **Magic DRC flagged 329 licon.9 and psdm.5a markers.** The PMOS gate contacts sat 0.19 um from the P diffusion where the rule asks 0.235 um. Gate contacts, npc and the li1 bar moved 0.045 um further out for both device kinds.
+- **LVS refused the schematic.** It held the estimated plate and wire loads as ideal capacitors. They were dropped from `power_stage`, and every channel bench now simulates the extracted layout, which holds 0.5 to 0.8 pF of bottom plate to substrate per capacitor against the 1.2 to 2 pF estimated before.
+- **Magic extracts 2.7 to 4.5 pF between the plates of each capacitor**, about 4.5 % of each array, which raises the 1/2 fire charge by 3 %. Narrowing met4 to the units changed it by under 2 %, so the full met4 sheets stay.
+
 ## Controller
 
 - **ABC stopped with "status B".** Excluding every buffer cell left ABC with none to use. `buf_1` is allowed again.
@@ -26,6 +38,11 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **ngspice lost clock edges in the kit flops at a 3 ns and a 10 ns maximum step.** Reset release came one and eight cycles late, followed by wrong gear steps and fires. Every channel bench runs with a 1 ns maximum step, which matches the RTL edge for edge.
 - **Toggling registers double-toggled in the channel.** The cycle counter went from 1 to 3 at one falling edge. The CLK pin comes through 100 ohm with 2 ns edges and drove about 35 flip-flops directly, and the slow edge let a toggling register's new value race through. A kit clock buffer (clkbuf_4) is placed by hand in the RTL between CLK and the register bank.
 - **A redundant guard flop on the enables.** The gear moves only on an edge with no fire after a cycle without one, so the enables load on every rising edge.
+
+- **The search climbed past the best ratio and left start-up in the windows.** The first cut started every run at 1/2 in UP and searched one step at a time. The host now gives the start ratio on GEAR from the charge-flow analysis, and the search only leaves that home ratio for the end ratio on the firing side (1 in UP, 0 in DOWN), coming back by a probe. A stepwise search could not keep away from series ratios whose stack does not fit, nor from ratios on the wrong side of OUT, because the controller does not know V(OUT).
+- **A pull-in of a few mV stepped the gear to the end ratio.** tran at tt started 5 mV above its target at 1/3, which moves about 1.9 times the load's charge a fire, so the three firing-side fires in a row of the first rule took it to ratio 0. A strong step now needs fifteen judged firing-side fires in a row, which lets the start and a load step pull in, while a ratio with no capacity lets OUT sag by at most 1.5 mV at 50 uA before the step.
+- **The seek read OUT at its target as above it.** tracking at tt took DIR = DOWN with OUT 0.02 mV above REF, and DOWN fires at 1/2, which lies above OUT, then pushed OUT up and stepped to ratio 0. At the exact target the comparator's own offset decides. Benches start OUT 1.5 mV to the side that the load pushes it, as a channel under load is found. With mismatch, an offset larger than that can still pick the wrong direction.
+- **The precondition mask moves on CLK falling.** The enables of a precondition fire are masked by falling-edge registers, set in the idle cycle of the change and cleared in the idle cycle after the fire, 250 ns from any phase. The controller testbench's timing check now flags an enable change inside a fired cycle instead of any change away from CLK rising.
 
 ## Comparator, sense divider and level shifter
 
@@ -43,6 +60,9 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **Comparator drew about 12 uW at tt against a few uW.** The reworked comparator draws 1.8 uW at tt, because its tail is cut at the decision.
 
 ## Channel simulation
+
+- **Co-simulation ran only the first point of a deck.** After `reset` and a second `tran`, Icarus printed "This VVP simulation has already run and can not be reused" and d_cosim saw no ports. Every channel bench now runs one point per ngspice process through `scripts/run_points.py`, which also prints the CPU-seconds of the bench.
+- **A default parameter in the fixture overrode the deck's value.** ngspice keeps the last `.param` of a name, and the fixture came after the deck's own line. Decks that change a fixture default (psr's ripple, noload's preset) set it after the fixture's include.
 
 - **Registers in the controller toggled twice, or on the wrong clock edge, in channel runs.** The cycle counter skipped values and FIRE changed on a rising edge. With ngspice's default truncation error tolerance (trtol = 7), the solver stepped over the kit flip-flops' internal transitions, which last about 100 ps, even with a 1 ns maximum step. With `trtol=1` the registers follow the RTL edge for edge in an 8 us run even with a 10 ns maximum step, while trtol = 2 and 3 still failed. A whole channel run with a 10 ns maximum step still flipped DIR once, 48 ns after a rising edge, when DEC switched. Every channel bench therefore set `trtol=1` and a 2 ns maximum step (5 ns since the runs were shortened; see below).
 - **The hand-placed clock buffer shorted CLK to itself.** The RTL named the buffered clock `clk`, and SPICE node names ignore case, so the buffer's output was the CLK pin. The net is now `clk_buffered`, and the netlister refuses two names that differ only in case.
