@@ -7,8 +7,8 @@ KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 CELLS := nocg gate_driver level_shifter sense_divider comparator
-CELL_FILES := $(CELLS:%=cells/%.spice) $(EXTRACTED_STAGE)
 EXTRACTED_STAGE := build/extracted/power_stage.spice
+CELL_FILES := $(CELLS:%=cells/%.spice) $(EXTRACTED_STAGE)
 CONTROLLER_NETLIST := build/synth/controller.spice
 
 # Operating point of make tran and make psr
@@ -21,6 +21,13 @@ IOUT ?= -50u
 RIPPLE ?= 100m
 FREQ ?= 100k
 BENCH ?=
+
+# Sign-off jobs: one a core, at most one for each 4 GB of memory
+# A channel run with the controller as kit transistor cells holds about 2.8 GB, and eight of them at
+# once ran out of the 24 GB here.
+CORES := $(shell nproc)
+MEMORY_JOBS := $(shell awk '/MemTotal/ {print int($$2 / 4000000)}' /proc/meminfo)
+JOBS ?= $(shell echo $$(( $(CORES) < $(MEMORY_JOBS) ? $(CORES) : $(MEMORY_JOBS) )))
 
 .PHONY: all synth cosim gears controller-test block tran psr test pytest signoff clean
 
@@ -116,8 +123,9 @@ signoff: synth cosim gears layout-gds
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
+	    $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
+	$(PYTHON) scripts/cpu_budget.py build/signoff/himquadcycler/spec
 
 test: synth cosim gears pytest controller-test signoff
 

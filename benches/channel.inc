@@ -7,8 +7,8 @@
 .param ripple_on=0 ripple_pp=100m freq=100k
 .param trelease=0.1u
 .param ret0={pol*vdd}
-* OUT starts 1 mV to the side that the load pushes it, so the first sample sets the direction
-.param preset={iout >= 0 ? -1m : 1m}
+* OUT starts 2 mV to the side that the load pushes it, so the first sample sets the direction
+.param preset={iout >= 0 ? -2m : 2m}
 .param emf={vout - iout*600}
 
 * Supplies through board and package impedance
@@ -68,5 +68,58 @@ CDIR DIR 0 10f
 
 * Output preset near its target, flying capacitors discharged
 .ic v(OUT)={ret0 + vout + preset} v(cout_esr)={ret0} v(RET)={ret0} v(REF)={ret0 + vout}
-* Supplies start at their values, so no rail ramp drags the floating OUT and RET pair
-.ic v(vdd_board)={vdd} v(vdd_pkg)={vdd} v(VDD)={vdd} v(vddl_board)={vddl} v(vddl_pkg)={vddl} v(VDDL)={vddl}
+* VDD, level shifters and gate drivers start in their idle states, VDDL rises through its board
+* With every node at 0 V the drivers would start wrong for a few ns, and with VDDL already up every kit
+* buffer of the controller glitches high at the start, which latches the RET level shifters on. Both
+* turn the RET switches on and drag the floating OUT and RET pair by volts, which the sense taps then
+* follow with unequal lags into the first comparator samples.
+.ic v(xdut.xcore.xdrv1.y)={vdd} v(xdut.xcore.xdrv1.x)=0 v(xdut.xcore.g1b)={vdd} v(xdut.xcore.g1)=0
+.ic v(xdut.xcore.xdrv2.y)={vdd} v(xdut.xcore.xdrv2.x)=0 v(xdut.xcore.g2b)={vdd} v(xdut.xcore.g2)=0
+.ic v(xdut.xcore.xdrv3.y)={vdd} v(xdut.xcore.xdrv3.x)=0 v(xdut.xcore.g3b)={vdd} v(xdut.xcore.g3)=0
+.ic v(xdut.xcore.xdrv4.y)={vdd} v(xdut.xcore.xdrv4.x)=0 v(xdut.xcore.g4b)={vdd} v(xdut.xcore.g4)=0
+.ic v(xdut.xcore.xdrv5.y)={vdd} v(xdut.xcore.xdrv5.x)=0 v(xdut.xcore.g5b)={vdd} v(xdut.xcore.g5)=0
+.ic v(xdut.xcore.xdrv6.y)={vdd} v(xdut.xcore.xdrv6.x)=0 v(xdut.xcore.g6b)={vdd} v(xdut.xcore.g6)=0
+.ic v(xdut.xcore.xdrv7.y)={vdd} v(xdut.xcore.xdrv7.x)=0 v(xdut.xcore.g7b)={vdd} v(xdut.xcore.g7)=0
+.ic v(xdut.xcore.xdrv8.y)={vdd} v(xdut.xcore.xdrv8.x)=0 v(xdut.xcore.g8b)={vdd} v(xdut.xcore.g8)=0
+.ic v(xdut.xcore.xdrv9.y)={vdd} v(xdut.xcore.xdrv9.x)=0 v(xdut.xcore.g9b)={vdd} v(xdut.xcore.g9)=0
+.ic v(xdut.xcore.xdrv10.y)={vdd} v(xdut.xcore.xdrv10.x)=0 v(xdut.xcore.g10b)={vdd} v(xdut.xcore.g10)=0
+.ic v(xdut.xcore.xdrv11.y)={vdd} v(xdut.xcore.xdrv11.x)=0 v(xdut.xcore.g11b)={vdd} v(xdut.xcore.g11)=0
+.ic v(xdut.xcore.xdrv12.y)={vdd} v(xdut.xcore.xdrv12.x)=0 v(xdut.xcore.g12b)={vdd} v(xdut.xcore.g12)=0
+.ic v(xdut.xcore.xdrv13.y)={vdd} v(xdut.xcore.xdrv13.x)=0 v(xdut.xcore.g13b)={vdd} v(xdut.xcore.g13)=0
+.ic v(xdut.xcore.xdrv14.y)={vdd} v(xdut.xcore.xdrv14.x)=0 v(xdut.xcore.g14b)={vdd} v(xdut.xcore.g14)=0
+.ic v(xdut.xcore.xdrv_retn.y)={vdd} v(xdut.xcore.xdrv_retn.x)=0 v(xdut.xcore.retn_b)={vdd} v(xdut.xcore.retn)=0
+.ic v(xdut.xcore.xdrv_retp.y)={vdd} v(xdut.xcore.xdrv_retp.x)=0 v(xdut.xcore.retpb)={vdd} v(xdut.xcore.retp)=0
+.ic v(xdut.xcore.xls_clk.set)={vdd} v(xdut.xcore.xls_clk.src)={vdd - 0.8} v(xdut.xcore.xls_clk.reset)=0 v(xdut.xcore.xls_clk.gate_b)={vdd - 0.8} v(xdut.xcore.clk_hv)=0 v(xdut.xcore.clk_hv_b)={vdd}
+.ic v(xdut.xcore.xls_cmp.set)={vdd} v(xdut.xcore.xls_cmp.src)={vdd - 0.8} v(xdut.xcore.xls_cmp.reset)=0 v(xdut.xcore.xls_cmp.gate_b)={vdd - 0.8} v(xdut.xcore.cmp_clk_hv)=0 v(xdut.xcore.cmp_clk_hv_b)={vdd}
+.ic v(xdut.xcore.xls_fire.set)={vdd} v(xdut.xcore.xls_fire.src)={vdd - 0.8} v(xdut.xcore.xls_fire.reset)=0 v(xdut.xcore.xls_fire.gate_b)={vdd - 0.8} v(xdut.xcore.fire_hv)=0 v(xdut.xcore.fire_hv_b)={vdd}
+.ic v(xdut.xcore.xls_retn.set)={vdd} v(xdut.xcore.xls_retn.src)={vdd - 0.8} v(xdut.xcore.xls_retn.reset)=0 v(xdut.xcore.xls_retn.gate_b)={vdd - 0.8} v(xdut.xcore.retn_hv)=0 v(xdut.xcore.retn_hv_b)={vdd}
+.ic v(xdut.xcore.xls_retp.set)={vdd} v(xdut.xcore.xls_retp.src)={vdd - 0.8} v(xdut.xcore.xls_retp.reset)=0 v(xdut.xcore.xls_retp.gate_b)={vdd - 0.8} v(xdut.xcore.retp_hv)=0 v(xdut.xcore.retp_hv_b)={vdd}
+.ic v(xdut.xcore.xls_e1_0.set)={vdd} v(xdut.xcore.xls_e1_0.src)={vdd - 0.8} v(xdut.xcore.xls_e1_0.reset)=0 v(xdut.xcore.xls_e1_0.gate_b)={vdd - 0.8} v(xdut.xcore.e1h_0)=0 v(xdut.xcore.e1hb_0)={vdd}
+.ic v(xdut.xcore.xls_e1_1.set)={vdd} v(xdut.xcore.xls_e1_1.src)={vdd - 0.8} v(xdut.xcore.xls_e1_1.reset)=0 v(xdut.xcore.xls_e1_1.gate_b)={vdd - 0.8} v(xdut.xcore.e1h_1)=0 v(xdut.xcore.e1hb_1)={vdd}
+.ic v(xdut.xcore.xls_e1_2.set)={vdd} v(xdut.xcore.xls_e1_2.src)={vdd - 0.8} v(xdut.xcore.xls_e1_2.reset)=0 v(xdut.xcore.xls_e1_2.gate_b)={vdd - 0.8} v(xdut.xcore.e1h_2)=0 v(xdut.xcore.e1hb_2)={vdd}
+.ic v(xdut.xcore.xls_e1_3.set)={vdd} v(xdut.xcore.xls_e1_3.src)={vdd - 0.8} v(xdut.xcore.xls_e1_3.reset)=0 v(xdut.xcore.xls_e1_3.gate_b)={vdd - 0.8} v(xdut.xcore.e1h_3)=0 v(xdut.xcore.e1hb_3)={vdd}
+.ic v(xdut.xcore.xls_e1_4.set)={vdd} v(xdut.xcore.xls_e1_4.src)={vdd - 0.8} v(xdut.xcore.xls_e1_4.reset)=0 v(xdut.xcore.xls_e1_4.gate_b)={vdd - 0.8} v(xdut.xcore.e1h_4)=0 v(xdut.xcore.e1hb_4)={vdd}
+.ic v(xdut.xcore.xls_e1_5.set)={vdd} v(xdut.xcore.xls_e1_5.src)={vdd - 0.8} v(xdut.xcore.xls_e1_5.reset)=0 v(xdut.xcore.xls_e1_5.gate_b)={vdd - 0.8} v(xdut.xcore.e1h_5)=0 v(xdut.xcore.e1hb_5)={vdd}
+.ic v(xdut.xcore.xls_e1_6.set)={vdd} v(xdut.xcore.xls_e1_6.src)={vdd - 0.8} v(xdut.xcore.xls_e1_6.reset)=0 v(xdut.xcore.xls_e1_6.gate_b)={vdd - 0.8} v(xdut.xcore.e1h_6)=0 v(xdut.xcore.e1hb_6)={vdd}
+.ic v(xdut.xcore.xls_e1_7.set)={vdd} v(xdut.xcore.xls_e1_7.src)={vdd - 0.8} v(xdut.xcore.xls_e1_7.reset)=0 v(xdut.xcore.xls_e1_7.gate_b)={vdd - 0.8} v(xdut.xcore.e1h_7)=0 v(xdut.xcore.e1hb_7)={vdd}
+.ic v(xdut.xcore.xls_e1_8.set)={vdd} v(xdut.xcore.xls_e1_8.src)={vdd - 0.8} v(xdut.xcore.xls_e1_8.reset)=0 v(xdut.xcore.xls_e1_8.gate_b)={vdd - 0.8} v(xdut.xcore.e1h_8)=0 v(xdut.xcore.e1hb_8)={vdd}
+.ic v(xdut.xcore.xls_e1_9.set)={vdd} v(xdut.xcore.xls_e1_9.src)={vdd - 0.8} v(xdut.xcore.xls_e1_9.reset)=0 v(xdut.xcore.xls_e1_9.gate_b)={vdd - 0.8} v(xdut.xcore.e1h_9)=0 v(xdut.xcore.e1hb_9)={vdd}
+.ic v(xdut.xcore.xls_e1_10.set)={vdd} v(xdut.xcore.xls_e1_10.src)={vdd - 0.8} v(xdut.xcore.xls_e1_10.reset)=0 v(xdut.xcore.xls_e1_10.gate_b)={vdd - 0.8} v(xdut.xcore.e1h_10)=0 v(xdut.xcore.e1hb_10)={vdd}
+.ic v(xdut.xcore.xls_e1_11.set)={vdd} v(xdut.xcore.xls_e1_11.src)={vdd - 0.8} v(xdut.xcore.xls_e1_11.reset)=0 v(xdut.xcore.xls_e1_11.gate_b)={vdd - 0.8} v(xdut.xcore.e1h_11)=0 v(xdut.xcore.e1hb_11)={vdd}
+.ic v(xdut.xcore.xls_e1_12.set)={vdd} v(xdut.xcore.xls_e1_12.src)={vdd - 0.8} v(xdut.xcore.xls_e1_12.reset)=0 v(xdut.xcore.xls_e1_12.gate_b)={vdd - 0.8} v(xdut.xcore.e1h_12)=0 v(xdut.xcore.e1hb_12)={vdd}
+.ic v(xdut.xcore.xls_e1_13.set)={vdd} v(xdut.xcore.xls_e1_13.src)={vdd - 0.8} v(xdut.xcore.xls_e1_13.reset)=0 v(xdut.xcore.xls_e1_13.gate_b)={vdd - 0.8} v(xdut.xcore.e1h_13)=0 v(xdut.xcore.e1hb_13)={vdd}
+.ic v(xdut.xcore.xls_e2_0.set)={vdd} v(xdut.xcore.xls_e2_0.src)={vdd - 0.8} v(xdut.xcore.xls_e2_0.reset)=0 v(xdut.xcore.xls_e2_0.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_0)=0 v(xdut.xcore.e2hb_0)={vdd}
+.ic v(xdut.xcore.xls_e2_1.set)={vdd} v(xdut.xcore.xls_e2_1.src)={vdd - 0.8} v(xdut.xcore.xls_e2_1.reset)=0 v(xdut.xcore.xls_e2_1.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_1)=0 v(xdut.xcore.e2hb_1)={vdd}
+.ic v(xdut.xcore.xls_e2_2.set)={vdd} v(xdut.xcore.xls_e2_2.src)={vdd - 0.8} v(xdut.xcore.xls_e2_2.reset)=0 v(xdut.xcore.xls_e2_2.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_2)=0 v(xdut.xcore.e2hb_2)={vdd}
+.ic v(xdut.xcore.xls_e2_3.set)={vdd} v(xdut.xcore.xls_e2_3.src)={vdd - 0.8} v(xdut.xcore.xls_e2_3.reset)=0 v(xdut.xcore.xls_e2_3.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_3)=0 v(xdut.xcore.e2hb_3)={vdd}
+.ic v(xdut.xcore.xls_e2_4.set)={vdd} v(xdut.xcore.xls_e2_4.src)={vdd - 0.8} v(xdut.xcore.xls_e2_4.reset)=0 v(xdut.xcore.xls_e2_4.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_4)=0 v(xdut.xcore.e2hb_4)={vdd}
+.ic v(xdut.xcore.xls_e2_5.set)={vdd} v(xdut.xcore.xls_e2_5.src)={vdd - 0.8} v(xdut.xcore.xls_e2_5.reset)=0 v(xdut.xcore.xls_e2_5.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_5)=0 v(xdut.xcore.e2hb_5)={vdd}
+.ic v(xdut.xcore.xls_e2_6.set)={vdd} v(xdut.xcore.xls_e2_6.src)={vdd - 0.8} v(xdut.xcore.xls_e2_6.reset)=0 v(xdut.xcore.xls_e2_6.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_6)=0 v(xdut.xcore.e2hb_6)={vdd}
+.ic v(xdut.xcore.xls_e2_7.set)={vdd} v(xdut.xcore.xls_e2_7.src)={vdd - 0.8} v(xdut.xcore.xls_e2_7.reset)=0 v(xdut.xcore.xls_e2_7.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_7)=0 v(xdut.xcore.e2hb_7)={vdd}
+.ic v(xdut.xcore.xls_e2_8.set)={vdd} v(xdut.xcore.xls_e2_8.src)={vdd - 0.8} v(xdut.xcore.xls_e2_8.reset)=0 v(xdut.xcore.xls_e2_8.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_8)=0 v(xdut.xcore.e2hb_8)={vdd}
+.ic v(xdut.xcore.xls_e2_9.set)={vdd} v(xdut.xcore.xls_e2_9.src)={vdd - 0.8} v(xdut.xcore.xls_e2_9.reset)=0 v(xdut.xcore.xls_e2_9.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_9)=0 v(xdut.xcore.e2hb_9)={vdd}
+.ic v(xdut.xcore.xls_e2_10.set)={vdd} v(xdut.xcore.xls_e2_10.src)={vdd - 0.8} v(xdut.xcore.xls_e2_10.reset)=0 v(xdut.xcore.xls_e2_10.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_10)=0 v(xdut.xcore.e2hb_10)={vdd}
+.ic v(xdut.xcore.xls_e2_11.set)={vdd} v(xdut.xcore.xls_e2_11.src)={vdd - 0.8} v(xdut.xcore.xls_e2_11.reset)=0 v(xdut.xcore.xls_e2_11.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_11)=0 v(xdut.xcore.e2hb_11)={vdd}
+.ic v(xdut.xcore.xls_e2_12.set)={vdd} v(xdut.xcore.xls_e2_12.src)={vdd - 0.8} v(xdut.xcore.xls_e2_12.reset)=0 v(xdut.xcore.xls_e2_12.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_12)=0 v(xdut.xcore.e2hb_12)={vdd}
+.ic v(xdut.xcore.xls_e2_13.set)={vdd} v(xdut.xcore.xls_e2_13.src)={vdd - 0.8} v(xdut.xcore.xls_e2_13.reset)=0 v(xdut.xcore.xls_e2_13.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_13)=0 v(xdut.xcore.e2hb_13)={vdd}
+.ic v(vdd_board)={vdd} v(vdd_pkg)={vdd} v(VDD)={vdd}

@@ -15,6 +15,7 @@ XDUT VDD 0 VDDL CLK RST_N POL GEAR_0 GEAR_1 GEAR_2 OUT RET REF RATIO_0 RATIO_1 R
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+source $ROOT/benches/save_nodes.ctl
 tran 2n 12u 0 5n uic
 set label = noload
 source $ROOT/benches/save_point.ctl

@@ -14,6 +14,7 @@ XDUT VDD 0 VDDL CLK RST_N POL GEAR_0 GEAR_1 GEAR_2 OUT RET REF RATIO_0 RATIO_1 R
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+source $ROOT/benches/save_nodes.ctl
 tran 2n 9u 0 5n uic
 set label = half
 source $ROOT/benches/save_point.ctl

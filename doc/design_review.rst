@@ -110,7 +110,7 @@ it is named in ``signoff/pending``.
      - serious
      - The host gives the start ratio on GEAR, loaded on leaving reset and on a POL change. The
        controller then seeks with both bands armed, so their offsets cancel, and takes DIR from that
-       first sample without a gear step. Benches start OUT 1.5 mV to the side that the load pushes it.
+       first sample without a gear step. Benches start OUT 2 mV to the side that the load pushes it.
      - Rows ``*_fires`` (right-way fires only) and ``*_wrong_way_fires`` on every channel bench; the
        controller testbench (reset scenarios). The settle bench is not built (pending).
    * - S2

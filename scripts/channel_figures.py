@@ -69,11 +69,11 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
-def read_extremes(path):
-    """The 'name = value' lines that the deck printed for the plate extremes."""
+def read_values(path, wanted):
+    """The 'name = value' lines that a deck printed, holding every wanted name with a finite value."""
     path = Path(path)
     if not path.is_file():
-        raise FigureError(f"{path}: no plate extremes")
+        raise FigureError(f"{path}: no such file")
     values = {}
     for line in path.read_text().splitlines():
         if not line.strip():
@@ -81,11 +81,21 @@ def read_extremes(path):
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
         if not match:
             raise FigureError(f"{path}: unparsed line {line!r}")
-        values[match[1]] = float(match[2])
-    wanted = [f"{kind}_{plate}" for kind in ("over", "under") for plate in ("t1", "t2", "t3", "b1", "b2", "b3")]
+        try:
+            values[match[1]] = float(match[2])
+        except ValueError:
+            raise FigureError(f"{path}: {match[1]} is not a number ({match[2]!r})") from None
     if missing := [name for name in wanted if name not in values]:
         raise FigureError(f"{path}: missing {missing}")
+    if bad := [name for name in wanted if not math.isfinite(values[name])]:
+        raise FigureError(f"{path}: {bad} not finite")
     return values
+
+
+def read_extremes(path):
+    """The plate extremes that the deck printed."""
+    wanted = [f"{kind}_{plate}" for kind in ("over", "under") for plate in ("t1", "t2", "t3", "b1", "b2", "b3")]
+    return read_values(path, wanted)
 
 
 def at(table, name, times):

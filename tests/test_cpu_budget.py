@@ -1,0 +1,30 @@
+# CPU budget summary
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import cpu_budget  # noqa: E402
+
+
+def write_log(root, bench, corner, text):
+    folder = root / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_sums_and_names_the_longest(tmp_path, capsys):
+    print("checking the sum and the longest run, in both orders")
+    write_log(tmp_path, "q1", "tt", "point q1: 600 CPU-s\nerror_mv = 1\ncpu_s = 600.0\n")
+    write_log(tmp_path, "tracking", "ss", "cpu_s = 120\n")
+    write_log(tmp_path, "tracking", "tt_sample_1", "cpu_s = 180.0\n")
+    runs = cpu_budget.budget(tmp_path)
+    assert runs == {"q1/tt": 600.0, "tracking/ss": 120.0, "tracking/tt_sample_1": 180.0}
+    assert cpu_budget.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "3, 15.0 CPU-minutes in all" in out and "longest q1/tt at 10.0" in out
+
+
+def test_no_runs_fail(tmp_path):
+    write_log(tmp_path, "q1", "tt", "error_mv = 1\n")
+    assert cpu_budget.main([str(tmp_path)]) == 1

@@ -101,7 +101,7 @@ The cell is an EMF behind R_AE (100 ohm) and R_WE (500 ohm), set so that the cel
 current at the target voltage. A 100 nF capacitor with 20 mohm ESR sits across OUT and RET. Supplies,
 clock and reset come through board and package impedance with 2 ns edges, and start at their values.
 GEAR is set to the analysis's ratio for the point and corner (`build/analysis/gears.inc`). OUT starts
-1 mV from its target on the side that the load pushes it, and the flying capacitors start discharged.
+2 mV from its target on the side that the load pushes it, and the flying capacitors start discharged.
 Reset is released at 0.1 us, the direction is set at about 2.5 us and the precondition fire follows,
 so the windows open at 4.5 us (5.5 us for q1 and q2). `scripts/run_points.py` runs each point of a bench
 in its own ngspice process, because an Icarus image cannot be restarted inside one process, and prints

@@ -41,7 +41,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 - **The search climbed past the best ratio and left start-up in the windows.** The first cut started every run at 1/2 in UP and searched one step at a time. The host now gives the start ratio on GEAR from the charge-flow analysis, and the search only leaves that home ratio for the end ratio on the firing side (1 in UP, 0 in DOWN), coming back by a probe. A stepwise search could not keep away from series ratios whose stack does not fit, nor from ratios on the wrong side of OUT, because the controller does not know V(OUT).
 - **A pull-in of a few mV stepped the gear to the end ratio.** tran at tt started 5 mV above its target at 1/3, which moves about 1.9 times the load's charge a fire, so the three firing-side fires in a row of the first rule took it to ratio 0. A strong step now needs fifteen judged firing-side fires in a row, which lets the start and a load step pull in, while a ratio with no capacity lets OUT sag by at most 1.5 mV at 50 uA before the step.
-- **The seek read OUT at its target as above it.** tracking at tt took DIR = DOWN with OUT 0.02 mV above REF, and DOWN fires at 1/2, which lies above OUT, then pushed OUT up and stepped to ratio 0. At the exact target the comparator's own offset decides. Benches start OUT 1.5 mV to the side that the load pushes it, as a channel under load is found. With mismatch, an offset larger than that can still pick the wrong direction.
+- **The seek read OUT at its target as above it.** tracking at tt took DIR = DOWN with OUT 0.02 mV above REF, and DOWN fires at 1/2, which lies above OUT, then pushed OUT up and stepped to ratio 0. At the exact target the comparator's own offset decides. Benches start OUT to the side that the load pushes it, as a channel under load is found: 1.5 mV was not enough at ff, where the nominal schematic still read OUT 0.8 mV below its target as above it (the OUT and REF taps recover from the comparator's kick through different source impedances), so the preset is 2 mV. With mismatch, an offset larger than that can still pick the wrong direction.
 - **The precondition mask moves on CLK falling.** The enables of a precondition fire are masked by falling-edge registers, set in the idle cycle of the change and cleared in the idle cycle after the fire, 250 ns from any phase. The controller testbench's timing check now flags an enable change inside a fired cycle instead of any change away from CLK rising.
 
 ## Comparator, sense divider and level shifter
@@ -57,11 +57,22 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **Band offset of 4.8 mV with a 1 x 1 um cap.** The band offset now comes from a small MIM cap switched onto one integrator node. At 1 x 0.8 um it gives 2.3 to 4.2 mV over the corners, which is +39% at ff for BAND_DN against the 30% aim.
 - **The sense-loop bench showed 0.08 mV at the taps where 0.5 mV was set.** The 1 kohm in series with REF drops about 1.3 mV at 3.6 V through the REF string. The bench raises its REF source by that drop.
 - **Tap time constant 0.62 us against 0.23 us.** The resistor body's own capacitance to substrate (about 0.92 pF a string for 8,700 um2) dominates the 0.35 pF load. The two taps match, so supply ripple stays common mode. Not fixed.
+- **Untrimmed offset of 6.4 mV at 3 sigma at the taps against 4 mV.** The offset bench over 25 fixed seeds (5.8 mV over 40) was fitted against each device pair's threshold mismatch. The input pair gives 1.30 mV sigma, as budgeted, but the latch input devices XMLIP and XMLIN (1 x 0.5 um, 17.5 mV sigma) reach the input with a gain of only about 12 and add 1.47 mV. Not fixed: the latch inputs need several times their area, or more gain before the latch fires, and even then the input pair alone leaves about 4 mV at 3 sigma, so it needs about 20 % more area as well.
+- **The offset bench moved by 0.3 mV between steps.** Each search step carries the tap state of the one before, and a step that ended at another clock phase than it started shifted a tap by the 1 fC kick of one cycle (1.3 mV on the tap). Every step now ends at the clock phase it starts from.
 - **Comparator drew about 12 uW at tt against a few uW.** The reworked comparator draws 1.8 uW at tt, because its tail is cut at the decision.
+
+## Power-up and POL change
+
+- **Both RET switches turn on while VDD ramps.** The power-up bench (kit-cell controller, both supply orders, RST_N low until VDDL is valid) drives both RET gates to VDD for about 100 ns of a 1 us VDD ramp, while VDD passes 1.2 to 1.6 V, and draws 8.5 mA at tt and 15.2 mA at ss into the VDD pin. Below about 1.6 V the level shifter's cross-coupled pair has no defined state: its complement node is too low to turn on the pull-down of the other side, so RETN_HV and RETP_HV sit at 0.5 to 0.7 V even with IN held low, and the RET drivers, whose phase inputs are tied to VDD, read that level as enabled. Not fixed: it needs a VDD power-on clamp that holds RETN low and RETPB high until VDD passes about 2 V, or a shifter that powers up low.
+- **OUT and the plates go above VDD at power-up.** At ff with VDD first, the RET PMOS conduction above drags the floating OUT and RET pair up to VDD + 0.94 V. At tt with VDDL first, the charged cell holds OUT 0.55 V above the unpowered VDD through the switches' drain-to-well junctions for 1.5 us, and the plates follow. The second is what any cell wired to an unpowered chip does, limited by the cell's 600 ohm.
+- **A POL change through zero never completes.** With RET at VSS, a reference of -0.05 V lies below VSS. Ratio-0 fires hold OUT at or above about 0 V, so the band samples never show OUT within 9 mV of REF and the change is never accepted. Near 0 V a ratio-0 fire moves OUT by only about 0.25 mV/us, so even a reference of -5 mV left OUT 9 mV away after 24 us. Not fixed: the acceptance rule needs another condition (for example OUT within the band of zero rather than of REF), or the host must hold Vref at zero until a status pin shows the change accepted.
 
 ## Channel simulation
 
+- **Eight kit-cell channel runs at once ran out of memory.** A channel run with the controller as kit transistor cells holds about 2.8 GB. With seven of them and the co-simulated runs in parallel, the kernel killed runs, which read as failed points. `make signoff` now gives signoff one job for each 4 GB of memory, at most one a core.
+
 - **Co-simulation ran only the first point of a deck.** After `reset` and a second `tran`, Icarus printed "This VVP simulation has already run and can not be reused" and d_cosim saw no ports. Every channel bench now runs one point per ngspice process through `scripts/run_points.py`, which also prints the CPU-seconds of the bench.
+- **The start of every run dragged OUT and RET by up to 2 V.** Under `uic` every node starts at 0 V. The gate drivers started with wrong outputs for a few ns, and with VDDL already up each kit buffer of the controller glitched high, which latched both RET level shifters on (their complement node recovers through a weak stack in microseconds). Both RET switches conducted, the floating OUT and RET pair moved by 2 V, and when RET closed the two sense taps settled with unequal lags, so the first comparator sample at ff read OUT 0.9 mV below its target as above it and set DOWN. The fixture now starts VDD, the level shifters and the drivers in their idle states and lets VDDL rise through its board impedance, which leaves a 0.25 V drift of RET before it closes.
 - **A default parameter in the fixture overrode the deck's value.** ngspice keeps the last `.param` of a name, and the fixture came after the deck's own line. Decks that change a fixture default (psr's ripple, noload's preset) set it after the fixture's include.
 
 - **Registers in the controller toggled twice, or on the wrong clock edge, in channel runs.** The cycle counter skipped values and FIRE changed on a rising edge. With ngspice's default truncation error tolerance (trtol = 7), the solver stepped over the kit flip-flops' internal transitions, which last about 100 ps, even with a 1 ns maximum step. With `trtol=1` the registers follow the RTL edge for edge in an 8 us run even with a 10 ns maximum step, while trtol = 2 and 3 still failed. A whole channel run with a 10 ns maximum step still flipped DIR once, 48 ns after a rising edge, when DEC switched. Every channel bench therefore set `trtol=1` and a 2 ns maximum step (5 ns since the runs were shortened; see below).
