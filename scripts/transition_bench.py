@@ -2,9 +2,7 @@
 """Run the power-up or POL-change bench one point per ngspice process, then print its figures."""
 
 import argparse
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
