@@ -27,7 +27,48 @@ whether to fire a charge-transfer cycle and at which ratio.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `bash .ci/run` on a clean clone of commit 0760bb0 on 2026-12-22, on the machine
+CI runs on (its `signoff run signoff/himquadcycler.toml`, with six jobs). Every channel bench simulates the drawn power stage as
+extracted by Magic (capacitance only) and every other analog block as its schematic. q1, q2, noload and
+power_up run the controller as kit transistor cells, the others co-simulate its gate-level netlist. Rows that
+are not met stand in `signoff/pending` with their reasons, which CI prints. The runs are deterministic, so
+CI repeats these figures.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Quadrant I efficiency, +2.0 V, +50 uA (control included) | at least 55 % | 70.3 % | 74.5 % | 69.7 % | met (stretch 70 % missed at ff) |
+| Quadrant II efficiency, +2.0 V, -50 uA (control included) | at least 35 % | 66.7 % | 63.8 % | 54.6 % | met |
+| Tracking error, +1.5 V and -1.5 V, 20 uA | at most 30 mV | 3.9 mV | 2.6 mV | 3.1 mV | met |
+| Tracking error with mismatch, 10 samples at tt | at most 30 mV | 3.9 mV (worst sample) | | | met, see below |
+| Compliance error, +2.2 V and -2.2 V, 20 uA, VDD 3.0 V | at most 30 mV | 2.9 mV | 3.2 mV | 2.8 mV | met |
+| Skipped free cycles at compliance | at least 5 % | 25 % | 60 % | 25 % | met |
+| Ripple, +2.0 V, +50 uA | at most 5 mV | 1.7 mV | 2.3 mV | 3.3 mV | met |
+| Ripple, +2.0 V, -50 uA | at most 5 mV | 6.2 mV | 6.2 mV | 2.5 mV | pending |
+| Ripple, -2.0 V, -50 uA | at most 5 mV | 2.7 mV | 3.2 mV | 3.9 mV | met |
+| Ripple at the largest headroom, 50 uA | at most 5 mV | 7.2 mV | 9.2 mV | 9.4 mV | pending |
+| Added deviation, 100 mV at 100 kHz on VDD | at most 4 mV | 0.30 mV | 1.53 mV | 0.50 mV | met |
+| No-load control power | at most 30 uW | 11.4 uW | | | met |
+| Error, -2.0 V, -50 uA (quadrant III) | at most 30 mV | 1.2 mV | 0.2 mV | 0.1 mV | met |
+| Quadrants regulating within 30 mV while skipping | 4 | 2 | | | pending |
+| Comparator offset, 3 sigma at the taps, 25 seeds (own row) | at most 4 mV | 6.4 mV | | | pending |
+| Plate margin over every adjacent ratio change (own row) | at least 0 mV | 119 mV | 138 mV | 126 mV | met |
+| Both RET gates on during power-up (own row) | at most 0.5 V | 1.61 V | | | pending |
+| Plate margin during power-up (own row) | at least 0 mV | -253 mV | | | pending |
+| RET moved after a POL change through zero (own row) | 1 | 0 | | | pending |
+
+Every channel bench also met its own rows at every corner it
+ran: right-way fires in the window, no wrong-way, back-to-back or off-ratio fire, no direction flip, and
+plates at least 105 mV inside -0.3 V to VDD + 0.3 V. The model, its agreement with the transistors, the
+controller's sign-off bench and OpenROAD flow, and the circuit and logic faults are not built yet.
+
+The mismatch row is met on runs that do not all regulate. In 6 of the 10 samples the +1.5 V point sets
+DOWN at its first sample, because the comparator's mismatch offset is larger than the 2 mV start preset,
+and then fires the wrong way or not at all in its 4 us window, while the -1.5 V point is still pulling in
+from its start in every sample. Ripple in quadrant II and the quadrant count have the same cause: their
+windows still hold the pull-in from the start.
+
+The drawn power stage passes `signoff run signoff/power_stage.toml` (SIGNOFF PASS, see
+[the layout page](doc/layout.md)).
 
 ## Using it
 
@@ -119,7 +160,17 @@ the bench's CPU-seconds as `cpu_s`.
 | `deviation_mv` | amplitude of the component of V(OUT) - V(RET) at the ripple frequency when 100 mV peak to peak at 100 kHz is added on VDD, from a least-squares fit of offset, slope, sine and cosine over the window; the worse of +1.5 V and -1.5 V |
 | `power_uw` | steady-state no-load power: the power drawn from VDD, VDDL and REF after the last fire, plus the energy of that fire times the rate at which the divider load needs fires (its droop over the fire's step into 100 nF) |
 
-BUDGET_TEXT
+## Simulation budget
+
+A channel microsecond costs about 48 CPU-seconds with the controller as kit transistor cells and 12 to 17
+with it co-simulated, with six runs in parallel on this machine. In the CI run named above, the 35 channel
+runs took 192 CPU-minutes, as `scripts/cpu_budget.py` prints at the end of `make signoff`, and the whole
+`.ci/run` took 214 CPU-minutes and 38.5 minutes on 8 cores. The longest single ngspice run is q2 at tt with
+the kit-cell controller (10.2 CPU-minutes), and the longest bench is ripple at ss (11.0 CPU-minutes in six
+runs). `make signoff` gives signoff one job for each 4 GB of memory, at most one a core, because a kit-cell
+channel run holds about 2.8 GB and eight of them at once ran out of memory here. On a machine with 2 cores
+the run would take about 1 hour 50 minutes, close to CI's limit: the next cuts are shorter ripple points and
+shorter mismatch runs.
 
 ## Changes from the 0.35 um original
 
