@@ -108,10 +108,15 @@ tran: $(COSIM_NETLIST) $(GEARS) $(EXTRACTED_STAGE)
 PSR_DIR = build/psr/$(CORNER)_$(RIPPLE)_$(FREQ)
 psr: $(COSIM_NETLIST) $(GEARS) $(EXTRACTED_STAGE)
 	mkdir -p $(PSR_DIR)
-	$(PYTHON) scripts/wrap_deck.py --corner $(CORNER) --vdd $(VDD) --vddl $(VDDL) --temp $(TEMP) \
-	    --param ripple_pp=$(RIPPLE) --param freq=$(FREQ) \
-	    --deck benches/psr.sp --out $(PSR_DIR)/run.sp $(CELL_FILES) $(COSIM_NETLIST)
-	cd $(PSR_DIR) && ngspice -b run.sp > run.log 2>&1
+	for point in 1 2; do \
+	    $(PYTHON) scripts/wrap_deck.py --corner $(CORNER) --vdd $(VDD) --vddl $(VDDL) --temp $(TEMP) \
+	        --param ripple_pp=$(RIPPLE) --param freq=$(FREQ) --param point=$$point \
+	        --deck benches/psr.sp --out $(PSR_DIR)/run_$$point.sp $(CELL_FILES) $(COSIM_NETLIST) || exit 1; \
+	done
+	sed -i 's/^set label = pos_ripple$$/set label = neg_ripple/' $(PSR_DIR)/run_2.sp
+	# Run each point in its own ngspice process, because an Icarus image cannot be restarted
+	cd $(PSR_DIR) && (ngspice -b run_1.sp > run_1.log 2>&1 & ngspice -b run_2.sp > run_2.log 2>&1; \
+	    status=$$?; wait $$! && exit $$status)
 	$(PYTHON) scripts/channel_figures.py psr pos_ripple neg_ripple --window $(PSR_WINDOW) --ripple-frequency $(FREQ) --dir $(PSR_DIR) | \
 	    grep -E '^(deviation_mv|[a-z_]+_error_mv) '
 

@@ -22,8 +22,12 @@ def deck_body(deck, params, title=True):
             kept += deck_body(deck.parent / match[1], params, title=False)
             continue
         if word.startswith(".param"):
+            # Replace only assignments, never a comparison such as point == 1 inside an expression
             for name, value in params.items():
-                line, count = re.subn(rf"(?i)(?<![\w.]){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|\S+)", f"{name}={value}", line)
+                if value is None:
+                    continue
+                line, count = re.subn(rf"(?i)(?<![\w.=!<>]){re.escape(name)}\s*=(?!=)\s*(\{{[^}}]*\}}|\S+)",
+                                      f"{name}={value}", line)
                 if count:
                     params[name] = None
         kept.append(line.replace("$ROOT", str(Path.cwd())))

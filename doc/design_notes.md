@@ -73,6 +73,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 - **Co-simulation ran only the first point of a deck.** After `reset` and a second `tran`, Icarus printed "This VVP simulation has already run and can not be reused" and d_cosim saw no ports. Every channel bench now runs one point per ngspice process through `scripts/run_points.py`, which also prints the CPU-seconds of the bench.
 - **The start of every run dragged OUT and RET by up to 2 V.** Under `uic` every node starts at 0 V. The gate drivers started with wrong outputs for a few ns, and with VDDL already up each kit buffer of the controller glitched high, which latched both RET level shifters on (their complement node recovers through a weak stack in microseconds). Both RET switches conducted, the floating OUT and RET pair moved by 2 V, and when RET closed the two sense taps settled with unequal lags, so the first comparator sample at ff read OUT 0.9 mV below its target as above it and set DOWN. The fixture now starts VDD, the level shifters and the drivers in their idle states and lets VDDL rise through its board impedance, which leaves a 0.25 V drift of RET before it closes.
+- **make psr ran only one point and the wrapper wrote point=None.** The psr deck now holds one point, and the deck wrapper's parameter substitution also matched `point == 1` inside expressions, then wrote `None` into later lines. The wrapper replaces assignments only, and make psr wraps and runs both points in their own ngspice processes (0.38 mV at tt with nominal passives).
 - **A default parameter in the fixture overrode the deck's value.** ngspice keeps the last `.param` of a name, and the fixture came after the deck's own line. Decks that change a fixture default (psr's ripple, noload's preset) set it after the fixture's include.
 
 - **Registers in the controller toggled twice, or on the wrong clock edge, in channel runs.** The cycle counter skipped values and FIRE changed on a rising edge. With ngspice's default truncation error tolerance (trtol = 7), the solver stepped over the kit flip-flops' internal transitions, which last about 100 ps, even with a 1 ns maximum step. With `trtol=1` the registers follow the RTL edge for edge in an 8 us run even with a 10 ns maximum step, while trtol = 2 and 3 still failed. A whole channel run with a 10 ns maximum step still flipped DIR once, 48 ns after a rising edge, when DEC switched. Every channel bench therefore set `trtol=1` and a 2 ns maximum step (5 ns since the runs were shortened; see below).
