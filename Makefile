@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-CELLS := nocg gate_driver level_shifter sense_divider comparator
+CELLS := nocg gate_driver level_shifter sense_divider comparator power_on_clamp
 EXTRACTED_STAGE := build/extracted/power_stage.spice
 CELL_FILES := $(CELLS:%=cells/%.spice) $(EXTRACTED_STAGE)
 CONTROLLER_NETLIST := build/synth/controller.spice

@@ -63,7 +63,9 @@ CDIR DIR 0 10f
 * Keep the truncation error tolerance tight: with the default, the kit flip-flops' fast internal
 * nodes are stepped over and registers toggle twice or on the wrong edge.
 * Bypass skips the model evaluation of devices whose terminals have not moved, which is most of the
-* controller in most time steps (about 16 % faster on a 4 us start-up).
+* controller in most time steps (about 16 % faster on a 4 us start-up). It can also skip a kit register's
+* internal transition: a 24 us q1 run at ff flipped DIR once with bypass and never without it, so the
+* benches with the controller as kit cells carry flip and wrong-way rows that such an upset fails.
 .option klu trtol=1 bypass=1
 
 * Output preset near its target, flying capacitors discharged
@@ -122,4 +124,5 @@ CDIR DIR 0 10f
 .ic v(xdut.xcore.xls_e2_11.set)={vdd} v(xdut.xcore.xls_e2_11.src)={vdd - 0.8} v(xdut.xcore.xls_e2_11.reset)=0 v(xdut.xcore.xls_e2_11.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_11)=0 v(xdut.xcore.e2hb_11)={vdd}
 .ic v(xdut.xcore.xls_e2_12.set)={vdd} v(xdut.xcore.xls_e2_12.src)={vdd - 0.8} v(xdut.xcore.xls_e2_12.reset)=0 v(xdut.xcore.xls_e2_12.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_12)=0 v(xdut.xcore.e2hb_12)={vdd}
 .ic v(xdut.xcore.xls_e2_13.set)={vdd} v(xdut.xcore.xls_e2_13.src)={vdd - 0.8} v(xdut.xcore.xls_e2_13.reset)=0 v(xdut.xcore.xls_e2_13.gate_b)={vdd - 0.8} v(xdut.xcore.e2h_13)=0 v(xdut.xcore.e2hb_13)={vdd}
+.ic v(xdut.xcore.xpor.sense)={vdd} v(xdut.xcore.xpor.hold)=0 v(xdut.xcore.supply_ready)={vdd}
 .ic v(vdd_board)={vdd} v(vdd_pkg)={vdd} v(VDD)={vdd}

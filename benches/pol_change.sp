@@ -1,15 +1,18 @@
 * pol_change: the host takes Vref through zero and moves POL, with the controller co-simulated
 * scripts/transition_bench.py runs the point in its own ngspice process.
-* The cell draws +5 uA at +0.05 V with RET at VSS. From 5 us Vref and the cell's EMF fall by 0.1 V in
-* 1 us, and POL and GEAR move at the zero crossing, so OUT must follow the target into the negative side.
+* The cell draws +5 uA at +0.05 V with RET at VSS. The host moves POL and GEAR at 4 us, while the channel
+* tracks a reference inside 0.1 V of zero. From 9 us Vref and the cell's EMF fall by 0.1 V in 1 us, so OUT
+* moves through zero, on the new polarity once the change is accepted. The GEAR given with POL
+* is the analysis's ratio for that move down (3/4 in DOWN at -0.05 V), not for the load at the end.
+* A host that moves POL in the middle of a fast ramp leaves OUT outside the band of a reference that the
+* old polarity cannot reach, and the change is held.
 
 .include ../cells/himquadcycler.spice
 .include ../build/analysis/gears.inc
 
 .param vpos=0.05 vneg=-0.05 iout=5u
 .param gear_pos={gear_pol_change_pos} gear_neg={gear_pol_change_neg}
-.param trelease=0.1u tchange=5u tmove=1u
-.param tpol={tchange + tmove/2}
+.param trelease=0.1u tpol=4u tchange=9u tmove=1u
 .param preset={iout >= 0 ? -1m : 1m}
 
 * Supplies through board and package impedance

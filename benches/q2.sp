@@ -12,7 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 source $ROOT/benches/save_nodes.ctl
-tran 2n 12u 0 5n uic
+tran 2n 15u 0 5n uic
 set label = q2
 source $ROOT/benches/save_point.ctl
 .endc

@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 source $ROOT/benches/save_nodes.ctl
-tran 2n 9u 0 5n uic
+tran 2n 14.5u 0 5n uic
 set label = q1
 source $ROOT/benches/save_point.ctl
 .endc

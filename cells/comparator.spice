@@ -13,16 +13,16 @@ XMTB TAIL LCLK TAIL_EN VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5.5 ad=0.12 as=
 
 * Input pair on VDD, integrating into DI_P and DI_N
 * The wells sit on VDD, not on TAIL, so the tail's rise does not couple through the well into the taps.
-XMINP DI_P INP TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2.8 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 168 um2 for 1.3 mV pair sigma, short for little channel charge
-XMINN DI_N INN TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2.8 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 168 um2 for 1.3 mV pair sigma, short for little channel charge
+XMINP DI_P INP TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=90 l=2.8 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ 252 um2 for 1.1 mV pair sigma, widened not lengthened to keep gm/I
+XMINN DI_N INN TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=90 l=2.8 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ 252 um2 for 1.1 mV pair sigma, widened not lengthened to keep gm/I
 XMRP DI_P CLK_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum reset, DI only needs to reach ground in the low half
 XMRN DI_N CLK_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum reset, matches XMRP
 
 * Slow one integrator for the band samples
 * A few fF more on one DI node shifts the threshold by its share of I/gm, which holds better over corners
 * than a bleed in the latch. The plate hangs free when its band is off, so both sides load alike.
-XCBP DI_P BAND_CAP_P sky130_fd_pr__cap_mim_m3_1 w=1 l=0.8 $ sized for 3 mV at the taps
-XCBN DI_N BAND_CAP_N sky130_fd_pr__cap_mim_m3_1 w=1 l=0.8 $ sized for 3 mV at the taps
+XCBP DI_P BAND_CAP_P sky130_fd_pr__cap_mim_m3_1 w=1 l=1.5 $ sized for 3 mV at the taps
+XCBN DI_N BAND_CAP_N sky130_fd_pr__cap_mim_m3_1 w=1 l=1.5 $ sized for 3 mV at the taps
 XMBU BAND_CAP_P BAND_UP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, only grounds the band plate
 XMBD BAND_CAP_N BAND_DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, matches XMBU
 
@@ -45,8 +45,8 @@ XMLPP LAT_P LAT_N VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 XMLPN LAT_N LAT_P VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMLPP
 XMLNP LAT_P LAT_N X_P VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small cross pair, matches the PMOS
 XMLNN LAT_N LAT_P X_N VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMLNP
-XMLIP X_P DI_P LATCH_TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input from DI, sized as the cross pair
-XMLIN X_N DI_N LATCH_TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMLIP
+XMLIP X_P DI_P LATCH_TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2, its 4.1 mV pair sigma is 0.4 mV at the taps
+XMLIN X_N DI_N LATCH_TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMLIP
 XMTL LATCH_TAIL LCLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so regeneration spans several 1 ns steps
 
 * Buffer both latch nodes alike

@@ -58,8 +58,13 @@ xdrv11 VDD VSS PH1D PH2D E1H_10 E2H_10 G11 G11B gate_driver wn=1 wp=2 wnb=4 wpb=
 xdrv12 VDD VSS PH1D PH2D E1H_11 E2H_11 G12 G12B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
 xdrv13 VDD VSS PH1D PH2D E1H_12 E2H_12 G13 G13B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
 xdrv14 VDD VSS PH1D PH2D E1H_13 E2H_13 G14 G14B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=2 wpg=4
-xdrv_retn VDD VSS VDD VDD RETN_HV RETN_HV RETN RETN_B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=8 wpg=16
-xdrv_retp VDD VSS VDD VDD RETP_HV RETP_HV RETP RETPB gate_driver wn=1 wp=2 wnb=8 wpb=16 wng=1 wpg=1
+
+* RET drivers, held off until VDD has passed the clamp's release
+* Below about 2 V the RET shifters have no defined state, and both drivers would read them as enabled.
+xpor VDD VSS SUPPLY_READY power_on_clamp
+xdrv_retn VDD VSS SUPPLY_READY SUPPLY_READY RETN_HV RETN_HV RETN RETN_B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=8 wpg=16
+xdrv_retp VDD VSS SUPPLY_READY SUPPLY_READY RETP_HV RETP_HV RETP RETPB gate_driver wn=1 wp=2 wnb=8 wpb=16 wng=1 wpg=1
+
 * switches, flying capacitors and return terminal
 xps VDD VSS OUT RET G1B G2B G3B G4 G5 G6 G7 G7B G8 G8B G9 G9B G10 G10B G11 G11B G12 G12B G13 G13B G14 G14B RETN RETPB power_stage
 

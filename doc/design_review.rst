@@ -24,7 +24,8 @@ it is named in ``signoff/pending``.
      - serious
      - Input devices of at least 165 um2 each, divider strings at least 2 um wide with about 8,600 um2
        of body, tap time constant rebudgeted to 0.23 us.
-     - Row ``tracking_mismatch`` (10 seeds). The comparator offset bench of many seeds is pending.
+     - Row ``tracking_mismatch`` (10 seeds) and row ``comparator_offset`` (25 seeds, both sides within
+       4 mV at the taps after the input pair and the latch inputs were enlarged).
    * - R2
      - q2 at ss on 1/2 with all three capacitors in parallel moves 600 pC a fire, a 6 mV step.
      - serious
@@ -91,7 +92,8 @@ it is named in ``signoff/pending``.
      - serious
      - The controller holds a POL change until direction samples on both sides show OUT within the band
        around REF.
-     - The controller testbench. The mode-change bench on transistors is pending.
+     - The controller testbench and the ``pol_change`` bench on transistors (rows ``pol_change_ret``,
+       ``pol_change_out`` and ``pol_change_plates``).
    * - C4
      - No ripple point exercises ratios 0 and 1, where only switch resistance limits the charge.
      - moderate
@@ -112,7 +114,8 @@ it is named in ``signoff/pending``.
        controller then seeks with both bands armed, so their offsets cancel, and takes DIR from that
        first sample without a gear step. Benches start OUT 2 mV to the side that the load pushes it.
      - Rows ``*_fires`` (right-way fires only) and ``*_wrong_way_fires`` on every channel bench; the
-       controller testbench (reset scenarios). The settle bench is not built (pending).
+       controller testbench (reset scenarios); the ``settle`` bench, which starts two ratios away from
+       the analysis's in each direction.
    * - S2
      - Compliance at +2.2 V, 20 uA, VDD 3.0 V: 3/4 has 50 mV of headroom and cannot carry the load, so
        a search that keeps ratio 1 out never regulates.
@@ -134,13 +137,17 @@ it is named in ``signoff/pending``.
      - serious
      - One 'closed' register decoded with the polarity register, whose value moves only while the
        switch is open. RST_N must stay low until VDDL is valid.
-     - The controller testbench (polarity scenario). The power-up bench on kit transistors is not
-       built (pending).
+     - The controller testbench (polarity scenario); the ``power_up`` bench on kit transistors in both
+       supply orders (starting from both register states with RST_N high is pending). That bench showed
+       a second fault: below about 1.6 V the RET level shifters have no defined state and both RET
+       drivers read them as enabled (1.61 V of overlap at tt). A power-on clamp now holds both RET
+       drivers off until VDD passes about 2.3 V; rows ``power_up_ret`` and ``power_on_clamp_overlap``.
    * - S5
      - Kit-transistor q1 and q2 at 24 us and the other benches came to about 230 CPU-minutes.
      - moderate
      - Every bench that does not count control power co-simulates the gate-level controller in
-       Icarus. Runs start at the analysis's ratio and last 8.5 to 14.5 us.
+       Icarus. Runs start at the analysis's ratio and last 8.5 to 15 us. The sign-off is still over
+       the budget of about 200 CPU-minutes (pending), because the windows now open after the pull-in.
      - The CPU-seconds that every channel bench prints (``cpu_s``) and the README's budget.
    * - D1
      - q1 met its efficiency row at ratio 1 (ideal 61 %) after the gear climbed past 2/3 (ideal 91 %).
@@ -150,8 +157,9 @@ it is named in ``signoff/pending``.
    * - D2
      - Most misses were start-up read as steady state, in 11 us windows.
      - serious
-     - Runs start at the analysis's ratio with OUT at its target, and windows open after the
-       precondition fire and the first whole fire.
+     - Runs start at the analysis's ratio with OUT 2 mV from its target, and windows open after the
+       pull-in from that start: 9.5 us for q2 and the quadrants, whose DOWN points pull in at about
+       1 mV/us, and 6.5 us for the ripple points.
      - Every channel row.
    * - D3
      - The sign-off cost about 490 CPU-minutes, 84 minutes on 8 cores.
@@ -166,6 +174,8 @@ it is named in ``signoff/pending``.
    * - D5
      - DIR changed once at ff in q1, 40 ns after a rising clock edge, which the logic cannot do.
      - moderate
-     - Not explained yet. The benches that read DIR now co-simulate the controller, except q1, q2
-       and noload.
+     - Explained: the first delivery's q1 deck at ff flipped DIR again with a 5 ns step and bypass,
+       and never with bypass off (at a 5 ns or a 1 ns step). Bypass skipped a register's internal
+       transition. The benches keep bypass for its 16 %, and the kit-cell benches carry rows that
+       such an upset fails.
      - Row ``q1_direction_flips`` at ff.

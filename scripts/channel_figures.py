@@ -98,6 +98,13 @@ def read_extremes(path):
     return read_values(path, wanted)
 
 
+def read_point(folder, label):
+    """The stored table and extremes of one point of a bench."""
+    print(f"reading point {label}", file=sys.stderr)
+    folder = Path(folder)
+    return read_table(folder / f"{label}.txt"), read_extremes(folder / f"{label}.ext")
+
+
 def at(table, name, times):
     return np.interp(times, table["time"], table[name])
 

@@ -54,6 +54,46 @@ def run_point(deck_text, label, folder):
     return cpu
 
 
+def run_bench(bench, labels, folder, header, netlist, written=None):
+    """Run every point of benches/BENCH.sp in its own ngspice process and return the CPU-seconds.
+
+    written, when given, is a suffix that every point must leave in the folder, for example ".trn".
+    """
+    deck = ROOT / "benches" / f"{bench}.sp"
+    if not deck.is_file():
+        raise RunError(f"{deck}: no such deck")
+    total = 0.0
+    for index, label in enumerate(labels, 1):
+        print(f"running {bench} point {label}", file=sys.stderr)
+        total += run_point(point_deck(deck, index, label, header, netlist), label, folder)
+        if written and not (Path(folder) / f"{label}{written}").is_file():
+            raise RunError(f"point {label}: ngspice wrote no {label}{written}")
+    return total
+
+
+def bench_main(program, bench, labels, figures_only, read, written=None):
+    """Run a bench's points under signoff unless figures_only, then print read()'s figures and the CPU time."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not figures_only and not (header and netlist):
+        print(f"{program}: error: SIGNOFF_HEADER or SIGNOFF_NETLIST is not set; run this under signoff", file=sys.stderr)
+        return 1
+    total = 0.0
+    try:
+        if not figures_only:
+            total = run_bench(bench, labels, folder, header, netlist, written)
+        figures = read(folder)
+    except (RunError, channel_figures.FigureError, OSError) as error:
+        print(f"{program}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if not figures_only:
+        print(f"cpu_s = {total:.1f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", help="name of the deck in benches/ and of the figures")
@@ -68,14 +108,8 @@ def main(argv=None):
     except KeyError as missing:
         print(f"run_points: error: {missing} is not set; run this under signoff", file=sys.stderr)
         return 1
-    deck = ROOT / "benches" / f"{args.bench}.sp"
-    total = 0.0
     try:
-        if not deck.is_file():
-            raise RunError(f"{deck}: no such deck")
-        for index, label in enumerate(args.labels, 1):
-            print(f"running {args.bench} point {label}", file=sys.stderr)
-            total += run_point(point_deck(deck, index, label, header, netlist), label, folder)
+        total = run_bench(args.bench, args.labels, folder, header, netlist)
     except (RunError, OSError) as error:
         print(f"run_points: error: {error}", file=sys.stderr)
         return 1

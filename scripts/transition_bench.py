@@ -2,7 +2,6 @@
 """Run the power-up or POL-change bench one point per ngspice process, then print its figures."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -75,9 +74,7 @@ def bench_figures(bench, labels, folder):
     folder = Path(folder)
     points = {}
     for label in labels:
-        print(f"reading point {label}", file=sys.stderr)
-        table = channel_figures.read_table(folder / f"{label}.txt")
-        extremes = channel_figures.read_extremes(folder / f"{label}.ext")
+        table, extremes = channel_figures.read_point(folder, label)
         if bench == "power_up":
             wanted = ["release", "peak_supply", "ret_overlap"]
             wanted += [f"{kind}_{plate}" for kind in ("over", "under") for plate in PLATES]
@@ -98,32 +95,8 @@ def main(argv=None):
     parser.add_argument("labels", nargs="+", help="the points' labels, in the order of their point index")
     parser.add_argument("--figures-only", action="store_true", help="read the stored points without running ngspice")
     args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not args.figures_only and not (header and netlist):
-        print("transition_bench: error: SIGNOFF_HEADER or SIGNOFF_NETLIST is not set; run this under signoff",
-              file=sys.stderr)
-        return 1
-    total = 0.0
-    try:
-        if not args.figures_only:
-            deck = ROOT / "benches" / f"{args.bench}.sp"
-            for index, label in enumerate(args.labels, 1):
-                print(f"running {args.bench} point {label}", file=sys.stderr)
-                text = run_points.point_deck(deck, index, label, header, netlist)
-                total += run_points.run_point(text, label, folder)
-                if not (folder / f"{label}.trn").is_file():
-                    raise run_points.RunError(f"point {label}: ngspice wrote no {label}.trn")
-        figures = bench_figures(args.bench, args.labels, folder)
-    except (run_points.RunError, FigureError, OSError) as error:
-        print(f"transition_bench: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if not args.figures_only:
-        print(f"cpu_s = {total:.1f}")
-    return 0
+    return run_points.bench_main("transition_bench", args.bench, args.labels, args.figures_only,
+                                 lambda folder: bench_figures(args.bench, args.labels, folder), written=".trn")
 
 
 if __name__ == "__main__":

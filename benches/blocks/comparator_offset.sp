@@ -38,6 +38,9 @@ Cref_wire inn vss 10f
 Xcmp vdd vddl vss clk inp inn vss vss dec comparator
 
 * Start in reset, with the taps and the nodes that float in reset where the last run left them
+* The supplies are listed too. Without them uic starts the devices' charge from 0 V on VDD, and the
+* pair's well capacitance then lifts both taps to about 3.6 V at the start of every run.
+.ic v(vdd)={vdd} v(vddl)={vddl}
 .ic v(xcmp.clk_b)={vdd} v(xcmp.fire_b)={vdd} v(xcmp.lclk)=0 v(xcmp.di_p)=0 v(xcmp.di_n)=0 v(xcmp.lat_p)={vddl} v(xcmp.lat_n)={vddl} v(xcmp.x_p)={vddl} v(xcmp.x_n)={vddl}
 + v(xcmp.hold)=0 v(xcmp.hold_b)={vddl} v(xcmp.set)=0 v(xcmp.reset)=0 v(dec)=0
 + v(xcmp.tail)={tail_start} v(xcmp.tail_en)={tail_en_start} v(xcmp.detect)={detect_start}

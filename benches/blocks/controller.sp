@@ -13,8 +13,14 @@ rrst_n rst_src RST_N 1k
 rpol pol_src POL 1k
 rdec dec_src DEC 1k
 
+* Host's start ratio 1/2 (code 3)
+vgear_hi gear_hi 0 {vddl}
+rgear0 gear_hi GEAR_0 1k
+rgear1 gear_hi GEAR_1 1k
+rgear2 0 GEAR_2 1k
+
 * Controller
-xctl VDDL 0 CLK RST_N POL DEC E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
+xctl VDDL 0 CLK RST_N POL DEC GEAR_0 GEAR_1 GEAR_2 E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
 + E2_0 E2_1 E2_2 E2_3 E2_4 E2_5 E2_6 E2_7 E2_8 E2_9 E2_10 E2_11 E2_12 E2_13 FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P RATIO_0 RATIO_1 RATIO_2 DIR controller
 
 * Load every output with 10 fF

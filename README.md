@@ -27,45 +27,53 @@ whether to fire a charge-transfer cycle and at which ratio.
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 0760bb0 on 2026-12-22, on the machine
-CI runs on (its `signoff run signoff/himquadcycler.toml`, with six jobs). Every channel bench simulates the drawn power stage as
-extracted by Magic (capacitance only) and every other analog block as its schematic. q1, q2, noload and
-power_up run the controller as kit transistor cells, the others co-simulate its gate-level netlist. Rows that
-are not met stand in `signoff/pending` with their reasons, which CI prints. The runs are deterministic, so
-CI repeats these figures.
+The figures below come from `signoff run -j 5 signoff/himquadcycler.toml` on this machine on 2026-12-22,
+on the sources of the commit that carries this table. The clean-clone CI run of that commit repeats them
+(the runs are deterministic), and adds the settle bench, whose figures come from `signoff sim` at tt.
+Every channel bench simulates the drawn power stage as extracted by Magic (capacitance only) and every other
+analog block as its schematic. q1, q2, noload and power_up run the controller as kit transistor cells, the
+others co-simulate its gate-level netlist. Rows that are not met stand in `signoff/pending` with their
+reasons, which CI prints.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Quadrant I efficiency, +2.0 V, +50 uA (control included) | at least 55 % | 70.3 % | 74.5 % | 69.7 % | met (stretch 70 % missed at ff) |
-| Quadrant II efficiency, +2.0 V, -50 uA (control included) | at least 35 % | 66.7 % | 63.8 % | 54.6 % | met |
+| Quadrant I efficiency, +2.0 V, +50 uA (control included) | at least 55 % | 70.6 % | 72.3 % | 73.7 % | met (stretch 70 % met) |
+| Quadrant II efficiency, +2.0 V, -50 uA (control included) | at least 35 % | 62.5 % | 52.8 % | 54.2 % | met |
 | Tracking error, +1.5 V and -1.5 V, 20 uA | at most 30 mV | 3.9 mV | 2.6 mV | 3.1 mV | met |
-| Tracking error with mismatch, 10 samples at tt | at most 30 mV | 3.9 mV (worst sample) | | | met, see below |
-| Compliance error, +2.2 V and -2.2 V, 20 uA, VDD 3.0 V | at most 30 mV | 2.9 mV | 3.2 mV | 2.8 mV | met |
-| Skipped free cycles at compliance | at least 5 % | 25 % | 60 % | 25 % | met |
-| Ripple, +2.0 V, +50 uA | at most 5 mV | 1.7 mV | 2.3 mV | 3.3 mV | met |
-| Ripple, +2.0 V, -50 uA | at most 5 mV | 6.2 mV | 6.2 mV | 2.5 mV | pending |
-| Ripple, -2.0 V, -50 uA | at most 5 mV | 2.7 mV | 3.2 mV | 3.9 mV | met |
-| Ripple at the largest headroom, 50 uA | at most 5 mV | 7.2 mV | 9.2 mV | 9.4 mV | pending |
-| Added deviation, 100 mV at 100 kHz on VDD | at most 4 mV | 0.30 mV | 1.53 mV | 0.50 mV | met |
-| No-load control power | at most 30 uW | 11.4 uW | | | met |
-| Error, -2.0 V, -50 uA (quadrant III) | at most 30 mV | 1.2 mV | 0.2 mV | 0.1 mV | met |
-| Quadrants regulating within 30 mV while skipping | 4 | 2 | | | pending |
-| Comparator offset, 3 sigma at the taps, 25 seeds (own row) | at most 4 mV | 6.4 mV | | | pending |
-| Plate margin over every adjacent ratio change (own row) | at least 0 mV | 119 mV | 138 mV | 126 mV | met |
-| Both RET gates on during power-up (own row) | at most 0.5 V | 1.61 V | | | pending |
-| Plate margin during power-up (own row) | at least 0 mV | -253 mV | | | pending |
-| RET moved after a POL change through zero (own row) | 1 | 0 | | | pending |
+| Tracking error with mismatch, 10 samples at tt | at most 30 mV | 4.7 mV (worst sample) | | | met, see below |
+| Compliance error, +2.2 V and -2.2 V, 20 uA, VDD 3.0 V | at most 30 mV | 2.9 mV | 1.8 mV | 1.9 mV | met |
+| Skipped free cycles at compliance | at least 5 % | 60 % | 60 % | 25 % | met |
+| Ripple, +2.0 V, +50 uA | at most 5 mV | 1.9 mV | 2.3 mV | 4.0 mV | met |
+| Ripple, +2.0 V, -50 uA | at most 5 mV | 2.7 mV | 2.6 mV | 2.0 mV | met |
+| Ripple, -2.0 V, -50 uA | at most 5 mV | 2.7 mV | 3.9 mV | 4.6 mV | met |
+| Ripple at the largest headroom, 50 uA | at most 5 mV | 3.3 mV | 3.6 mV | 4.8 mV | met |
+| Added deviation, 100 mV at 100 kHz on VDD | at most 4 mV | 0.26 mV | 1.53 mV | 0.42 mV | met |
+| No-load control power | at most 30 uW | 12.3 uW | | | met |
+| Error, -2.0 V, -50 uA (quadrant III) | at most 30 mV | 1.2 mV | 0.05 mV | 0.29 mV | met |
+| Quadrants regulating within 30 mV while skipping | 4 | 4 | | | met |
+| Comparator offset, mean -/+ 3 sigma at the taps, 25 seeds (own row) | within 4 mV | -3.83 / +3.38 mV | | | met |
+| Plate margin over every adjacent ratio change (own row) | at least 0 mV | 117 mV | 138 mV | 127 mV | met |
+| Both RET gates on during power-up (own row) | at most 0.5 V | 0.006 V | | | met |
+| Both RET gates on, power-on clamp block bench (own row) | at most 0.5 V | 0.106 V | 0.110 V | 0.094 V | met |
+| Plate margin during power-up (own row) | at least 0 mV | -252 mV | | | pending |
+| RET moved after a POL change, then OUT through zero (own row) | 1 | 1 | | | met |
+| Settled from a host ratio two codes off (own row, tt) | within 36 us | 30.0 us | | | met |
+| Plate margin while settling (own row, tt) | at least 0 mV | -51.7 mV | | | pending |
 
-Every channel bench also met its own rows at every corner it
-ran: right-way fires in the window, no wrong-way, back-to-back or off-ratio fire, no direction flip, and
-plates at least 105 mV inside -0.3 V to VDD + 0.3 V. The model, its agreement with the transistors, the
-controller's sign-off bench and OpenROAD flow, and the circuit and logic faults are not built yet.
+Every channel bench also met its own rows at every corner it ran: right-way fires in the window, no
+wrong-way, back-to-back or off-ratio fire, no direction flip, and plates at least 105 mV inside -0.3 V to
+VDD + 0.3 V. The model, its agreement with the transistors, the controller's sign-off bench and OpenROAD
+flow, and the circuit and logic faults are not built yet.
 
-The mismatch row is met on runs that do not all regulate. In 6 of the 10 samples the +1.5 V point sets
-DOWN at its first sample, because the comparator's mismatch offset is larger than the 2 mV start preset,
-and then fires the wrong way or not at all in its 4 us window, while the -1.5 V point is still pulling in
-from its start in every sample. Ripple in quadrant II and the quadrant count have the same cause: their
-windows still hold the pull-in from the start.
+The mismatch row is met on runs that do not all regulate. In 3 of the 10 samples the +1.5 V point sets
+DOWN at its first sample, and in 2 the -1.5 V point sets UP, because the comparator's mismatch offset (up to
+about 11 mV at the output at 3 sigma) is larger than the 2 mV start preset. At 20 uA both points are still
+pulling in, firing in every free cycle, through the 4 us window.
+
+The plate rows that stay open are outside normal operation. A charged cell on a chip whose VDD is not up
+holds OUT 0.55 V above VDD through the switches' junctions, and the plates follow. Connect the cell after
+VDD is up, or keep its current small through series resistance. A host ratio two codes strong (1/4 at
++2.0 V in DOWN) lifts a plate 0.35 V above VDD on every fire, so give GEAR from the analysis.
 
 The drawn power stage passes `signoff run signoff/power_stage.toml` (SIGNOFF PASS, see
 [the layout page](doc/layout.md)).
@@ -117,6 +125,14 @@ follows then starts from charges that keep every plate inside the rails.
 The RET switches are decoded from one 'closed' register and the polarity register, so both can never be
 on. RST_N must stay low until VDDL is valid.
 
+To take the cell through zero, you move POL and GEAR while the channel still tracks a reference within
+0.1 V of zero, and you take Vref through zero only after RET has moved. Give GEAR for the move that
+follows (3/4 for a move down with RET at VDD). While the change is pending, the controller alternates its
+two band samples and accepts the change when one shows OUT below REF plus the band and the next shows it
+above REF less the band. It then opens RET for a cycle, closes the other switch, loads GEAR and seeks
+again. Near 0 V the old polarity has almost no drive (a ratio-0 fire moves OUT by about a thousandth of its
+voltage), so a change made while OUT lags a fast ramp of Vref is held until OUT is back inside the band.
+
 | Pin | Domain | Function |
 |---|---|---|
 | VDD, VSS | 3.0 to 3.6 V | power stage, drivers, NOCG, comparator input stage |
@@ -143,10 +159,20 @@ current at the target voltage. A 100 nF capacitor with 20 mohm ESR sits across O
 clock and reset come through board and package impedance with 2 ns edges, and start at their values.
 GEAR is set to the analysis's ratio for the point and corner (`build/analysis/gears.inc`). OUT starts
 2 mV from its target on the side that the load pushes it, and the flying capacitors start discharged.
-Reset is released at 0.1 us, the direction is set at about 2.5 us and the precondition fire follows,
-so the windows open at 4.5 us (5.5 us for q1 and q2). `scripts/run_points.py` runs each point of a bench
+Reset is released at 0.1 us, the direction is set at about 2.5 us and the precondition fire follows.
+The windows open once the fires have pulled OUT in from that start: at 4.5 us for tran, tracking,
+compliance and psr, 5.5 us for q1, 6.5 us for the ripple points, and 9.5 us for q2 and the quadrants,
+whose DOWN points pull in at about 1 mV/us (at ss the threshold sits about 2 mV lower while the fires
+come every other cycle than after a pause, so q2 pulls in to -2.7 mV and then drifts back for 5 us). `scripts/run_points.py` runs each point of a bench
 in its own ngspice process, because an Icarus image cannot be restarted inside one process, and prints
 the bench's CPU-seconds as `cpu_s`.
+
+Three benches leave steady state on purpose. `power_up` ramps VDD and VDDL from zero in both orders
+with a charged cell on OUT and the controller as kit transistor cells. `pol_change` moves POL and GEAR
+while the channel tracks +0.05 V and then takes the reference through zero. `settle` starts the host's
+GEAR two codes away from the analysis's, weak in UP and strong in DOWN, and times the return to within
+30 mV. The power-on clamp that holds both RET drivers off until VDD passes about 2.3 V has its own block
+bench (`benches/blocks/power_on_clamp.sp`).
 
 | Figure | Definition |
 |---|---|
@@ -162,15 +188,19 @@ the bench's CPU-seconds as `cpu_s`.
 
 ## Simulation budget
 
-A channel microsecond costs about 48 CPU-seconds with the controller as kit transistor cells and 12 to 17
-with it co-simulated, with six runs in parallel on this machine. In the CI run named above, the 35 channel
-runs took 192 CPU-minutes, as `scripts/cpu_budget.py` prints at the end of `make signoff`, and the whole
-`.ci/run` took 214 CPU-minutes and 38.5 minutes on 8 cores. The longest single ngspice run is q2 at tt with
-the kit-cell controller (10.2 CPU-minutes), and the longest bench is ripple at ss (11.0 CPU-minutes in six
-runs). `make signoff` gives signoff one job for each 4 GB of memory, at most one a core, because a kit-cell
-channel run holds about 2.8 GB and eight of them at once ran out of memory here. On a machine with 2 cores
-the run would take about 1 hour 50 minutes, close to CI's limit: the next cuts are shorter ripple points and
-shorter mismatch runs.
+A channel microsecond costs about 50 CPU-seconds with the controller as kit transistor cells and 12 to 17
+with it co-simulated, with five runs in parallel on this machine. In the sign-off run named above, the 35
+channel runs took 221 CPU-minutes, as `scripts/cpu_budget.py` prints at the end of `make signoff`: tracking
+with its ten mismatch samples 49, ripple 44, q2 37, q1 28, psr 16, the quadrants 12, compliance 10 and the
+rest under 8 each. The settle bench adds about 14 (one corner), and the block benches, synthesis, layout
+and tests about 20 more, so the whole sign-off comes to about 255 CPU-minutes, over the budget of about 200
+(listed in `signoff/pending`). The longest single ngspice run is q2 at tt with the kit-cell controller
+(12.6 CPU-minutes for 15 us). `make signoff` gives signoff one job for each 4 GB of memory, at most one a
+core, because a kit-cell channel run holds about 2.8 GB and eight of them at once ran out of memory here. On
+a machine with 2 cores the run would take over 2 hours, past CI's limit. The windows of q2, the quadrants
+and the ripple points moved after their pull-in, which added about 30 CPU-minutes; the next cuts are a
+start closer to steady state (a smaller preset where the comparator's offset allows it) and fewer
+microseconds before each window.
 
 ## Changes from the 0.35 um original
 

@@ -57,17 +57,26 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **Band offset of 4.8 mV with a 1 x 1 um cap.** The band offset now comes from a small MIM cap switched onto one integrator node. At 1 x 0.8 um it gives 2.3 to 4.2 mV over the corners, which is +39% at ff for BAND_DN against the 30% aim.
 - **The sense-loop bench showed 0.08 mV at the taps where 0.5 mV was set.** The 1 kohm in series with REF drops about 1.3 mV at 3.6 V through the REF string. The bench raises its REF source by that drop.
 - **Tap time constant 0.62 us against 0.23 us.** The resistor body's own capacitance to substrate (about 0.92 pF a string for 8,700 um2) dominates the 0.35 pF load. The two taps match, so supply ripple stays common mode. Not fixed.
-- **Untrimmed offset of 6.4 mV at 3 sigma at the taps against 4 mV.** The offset bench over 25 fixed seeds (5.8 mV over 40) was fitted against each device pair's threshold mismatch. The input pair gives 1.30 mV sigma, as budgeted, but the latch input devices XMLIP and XMLIN (1 x 0.5 um, 17.5 mV sigma) reach the input with a gain of only about 12 and add 1.47 mV. Not fixed: the latch inputs need several times their area, or more gain before the latch fires, and even then the input pair alone leaves about 4 mV at 3 sigma, so it needs about 20 % more area as well.
+- **The offset bench lifted both taps to about 3.6 V at the start of every step.** Its `.ic` left out VDD and VDDL, so under `uic` the supplies started at 0 V and the pair's well capacitance lifted the taps, which were still 0.24 V high at the decision 550 ns later. The `.ic` now sets the supplies. The old sizes then read 6.97 mV at 3 sigma over the 25 seeds (-7.21 mV on the low side) instead of 6.37 mV.
+- **Untrimmed offset of 6.97 mV at 3 sigma at the taps against 4 mV.** A fit of each seed's offset against each device's threshold shift (within 0.25 mV on every seed) gave a weight of 1.0 for the input pair, 0.095 for the latch inputs XMLIP and XMLIN (a gain of about 10.5 ahead of the latch) and under 0.01 for every other device. The pair went from 60/2.8 to 90/2.8 (1.31 to 1.08 mV sigma) and the latch inputs from 1/0.5 to 4/2 (16.4 to 4.1 mV sigma, 0.40 mV at the taps). Latch inputs of 2/2 still left -4.07 mV. The bench now reads +3.38 and -3.83 mV (mean plus and minus 3 sigma, tt, schematic, `signoff sim ... comparator_offset --samples 25`), and the row holds both sides. The fit predicts about 3.5 mV at 3 sigma for the whole population, so the margin is small. The decision at 1 mV takes 87 to 113 ns at tt and up to 159 ns at ss (was 55 to 71 ns at tt), inside the 250 ns half period, and the comparator draws 2.4 uW at tt instead of 1.7 uW.
+- **The band offset fell to 1.6 to 1.9 mV after that resize.** The DI nodes carry about 70 % more capacitance. The band MIM caps went from 1 x 0.8 um to 1 x 1.5 um, which gives 2.45 to 3.61 mV over tt, ss and ff.
+- **A mismatch sample did not reproduce outside sign-off.** Plain ngspice, as `make block` runs it, draws other mismatch values for the same seed than signoff, which loads the kit's spinit (`ngbehavior=hsa`): sample 17 gave -0.16 mV plain and -5.34 mV in sign-off. A hand rerun of a sample needs `SPICE_SCRIPTS=$PDK_ROOT/sky130A/libs.tech/combined`.
 - **The offset bench moved by 0.3 mV between steps.** Each search step carries the tap state of the one before, and a step that ended at another clock phase than it started shifted a tap by the 1 fC kick of one cycle (1.3 mV on the tap). Every step now ends at the clock phase it starts from.
 - **Comparator drew about 12 uW at tt against a few uW.** The reworked comparator draws 1.8 uW at tt, because its tail is cut at the decision.
 
 ## Power-up and POL change
 
-- **Both RET switches turn on while VDD ramps.** The power-up bench (kit-cell controller, both supply orders, RST_N low until VDDL is valid) drives both RET gates to VDD for about 100 ns of a 1 us VDD ramp, while VDD passes 1.2 to 1.6 V, and draws 8.5 mA at tt and 15.2 mA at ss into the VDD pin. Below about 1.6 V the level shifter's cross-coupled pair has no defined state: its complement node is too low to turn on the pull-down of the other side, so RETN_HV and RETP_HV sit at 0.5 to 0.7 V even with IN held low, and the RET drivers, whose phase inputs are tied to VDD, read that level as enabled. Not fixed: it needs a VDD power-on clamp that holds RETN low and RETPB high until VDD passes about 2 V, or a shifter that powers up low.
+- **Both RET switches turned on while VDD ramped.** The power-up bench (kit-cell controller, both supply orders, RST_N low until VDDL is valid) drove both RET gates to VDD for about 100 ns of a 1 us VDD ramp, while VDD passed 1.2 to 1.6 V, and drew 8.5 mA at tt and 15.2 mA at ss into the VDD pin. Below about 1.6 V the level shifter's cross-coupled pair has no defined state: its complement node is too low to turn on the pull-down of the other side, so RETN_HV and RETP_HV sat at 0.5 to 0.7 V even with IN held low, and the RET drivers, whose phase inputs were tied to VDD, read that level as enabled. A power-on clamp (`cells/power_on_clamp.spice`) now drives the phase inputs of both RET drivers and holds them off until VDD passes 2.34 V at tt (2.64 V at ss, 2.03 V at ff on a 100 us ramp). A PMOS diode senses VDD against a long sink that the held state switches on, so the release snaps and the released clamp draws only leakage (2.2 nA at tt). The power-up bench now reads 0.007 V of overlap at tt (was 1.61 V) and 2.5 mA of peak supply current (was 8.5 mA), and RET still closes after release (`signoff sim ... power_up --corner tt`, schematic). The release sits near 2.3 V rather than 2 V because on a 100 us ramp with VDDL absent the RET shifter first latches the wrong way at 1.15 V and is forced right only at 2.02 V. The clamp does not re-arm on a falling supply (a defined falling trip needs a bias current that the no-load budget cannot pay), and after VDD collapses at ff and 85 C, SENSE keeps about 0.4 V through the diode's junction, so a restart within 20 us releases at once; after 200 us off it is clean.
+- **First cuts of the clamp failed.** A keeper NMOS on the shifter's RESET node (gate on SET) made the shifter latch the wrong state at 1.1 V, because SET carries more capacitance and RESET leads at power-up. A clamp of plain inverters with no capacitors started released, since SENSE followed VDD through the wide diode while HOLD sat at 0 V; a strong decision PMOS, a weak NMOS and MIM capacitors on SENSE and HOLD fixed it. READY then followed VDD up to about 0.5 V on 1 us ramps, and at ss on slow ramps, before HOLD rose; a larger capacitor on HOLD and one on READY fixed that. A weaker decision NMOS (0.42/8) meant to ride out the restart residual pushed the release to 3.1 to 3.6 V and still failed the ff restart, so it was taken back.
 - **OUT and the plates go above VDD at power-up.** At ff with VDD first, the RET PMOS conduction above drags the floating OUT and RET pair up to VDD + 0.94 V. At tt with VDDL first, the charged cell holds OUT 0.55 V above the unpowered VDD through the switches' drain-to-well junctions for 1.5 us, and the plates follow. The second is what any cell wired to an unpowered chip does, limited by the cell's 600 ohm.
-- **A POL change through zero never completes.** With RET at VSS, a reference of -0.05 V lies below VSS. Ratio-0 fires hold OUT at or above about 0 V, so the band samples never show OUT within 9 mV of REF and the change is never accepted. Near 0 V a ratio-0 fire moves OUT by only about 0.25 mV/us, so even a reference of -5 mV left OUT 9 mV away after 24 us. Not fixed: the acceptance rule needs another condition (for example OUT within the band of zero rather than of REF), or the host must hold Vref at zero until a status pin shows the change accepted.
+- **A POL change through zero never completed.** The first POL-change bench moved POL at the zero crossing of a 1 us ramp of Vref from +0.05 V to -0.05 V. OUT lags such a ramp by about 50 mV, so no band sample showed it near REF, and once REF lay below VSS ratio-0 fires held OUT at or above about 0 V and the change was never accepted. Holding the reference at -5 mV still left OUT 9 mV away after 24 us, because near 0 V a ratio-0 fire moves OUT by only about 0.25 mV/us. An acceptance on fires pinned at the end ratio was considered and dropped: near its target a ratio-0 fire moves OUT by about a thousandth of its voltage, so fifteen fires cannot tell a cell near zero from one still 0.3 V away. The host protocol settles it instead: the host moves POL and GEAR while the channel still tracks a reference inside 0.1 V of zero, and takes Vref through zero once RET has moved, with GEAR set for the move (3/4 in DOWN for a move down on RET at VDD). The bench moves POL at 4 us and starts its ramp at 9 us. In its tt run (schematic blocks, extracted power stage) two 1/4 fires of 3.3 mV had left OUT 6.5 mV above REF, near the top of the band, so the change was accepted only at 10.5 us: the BAND_UP sample at 8.5 us found OUT inside the band and the BAND_DN sample after the ramp found it above REF less the band. RET moved to VDD with the cell at +0.055 V, OUT rose to VDD + 0.055 V, and 3/4 then took OUT down at about 5 mV/us, 54 mV from the new target at the end of the run. A host that moves POL in the middle of a fast ramp still has its change held until OUT is in the band of REF.
 
 ## Channel simulation
+
+- **Ripple in quadrant II, the quadrant count and the headroom ripple read the pull-in from the start.** q2 read 6.2 mV at tt and ss, the quadrants bench counted 2 of 4 quadrants regulating, and the headroom ripple read 7.2 to 9.4 mV, all in windows that opened at 4.5 or 5.5 us. OUT starts 2 mV on the load side and drifts another 1.3 mV before the first fire at 3.5 us, and a ratio that carries twice the load pulls it back at only about 1 mV/us. At ss q2 pulled in to -2.7 mV by 10 us, because the comparator's threshold sits about 2 mV lower while fires come every other cycle than after a pause, then drifted back up for 5 us before its next fire. The windows now open after the pull-in: q2 runs 15 us with its window from 9.5 us (2.70, 2.63 and 2.04 mV at tt, ss and ff), the quadrants 14.5 us from 9.5 us (all four regulate at tt), and the ripple points 13 us from 6.5 us (3.04, 4.65 and 4.77 mV at the largest headroom, set by 1/4 at +0.2 V), so that each window holds a whole fire period. These are `signoff sim` runs of each bench at one corner, with the extracted power stage and the other blocks as schematics, and with the comparator before its resize for offset. They add about 30 CPU-minutes to the sign-off.
+
+- **A host ratio two codes off.** The settle bench starts +2.0 V at +50 uA two codes weak (1/3 at tt and ff, 1/2 at ss, all below OUT) and +2.0 V at -50 uA two codes strong (1/4). The UP point fires the wrong way until fifteen judged firing-side fires step it to ratio 1 at 20.5 us, and it is back within 30 mV of its target at 30 us at tt (20 us at ss, 26 us at ff), with up to 64 mV of error on the way. It never reaches the analysis's 2/3: an 84 us run at tt showed the probe return to 1/3 at 65.5 us, fire three times the wrong way (a 10 mV dip) and go back to ratio 1 at 74.5 us, which repeats every nine windows. The DOWN point keeps 1/4, which carries the load, but every 1/4 fire from 2.0 V (1.175 V of headroom) lifts plate t1 0.35 V above VDD at tt and 0.37 V at ff. Not fixed: the controller does not know V(OUT), so it cannot refuse a host's ratio whose stack does not fit, and the row `settle_plates` stays open. These runs (`signoff sim ... settle`, schematic blocks with the extracted power stage) cost 13 CPU-seconds a channel microsecond, so the bench runs at tt only.
+- **The idle-power deck stopped at 2.3 ns, then collapsed its time step.** Under `uic` the OUT string's pin behind an ammeter started at 0 V; an `.ic` on that pin and supplies through board impedance fixed the first. With ten zero-volt ammeters KLU cut its step to nothing within 60 ns, whichever way the step was set; one-ohm resistors as ammeters run cleanly.
 
 - **Eight kit-cell channel runs at once ran out of memory.** A channel run with the controller as kit transistor cells holds about 2.8 GB. With seven of them and the co-simulated runs in parallel, the kernel killed runs, which read as failed points. `make signoff` now gives signoff one job for each 4 GB of memory, at most one a core.
 
@@ -81,7 +90,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **Channel runs were cut from 40 us to 25 us** (10 us to settle, 15 us window), to keep the whole CI run of about 70 channel transients well inside its time limit.
 - **CI ran past its 120 minutes with 25 us runs.** On the machine CI runs on, one 25 us channel run costs 17 to 20 CPU-minutes at tt with eight runs in parallel, three times the figure measured before, so the 70 runs needed about 1,400 CPU-minutes. The controller's kit cells are 1,788 of the 2,520 transistors and set most of the cost of a time step; the time steps themselves follow the switching events, so a longer maximum step saves little (30,600 steps in 25 us at a 2 ns maximum, 23,700 at 5 ns, 21,600 at 10 ns). Without `ngbehavior=hsa` (a plain run) one run also held 3.8 GB, which eight in parallel do not fit in 24 GB; signoff sets it, and with it a run holds 1.7 to 2.4 GB. The fix is in the benches: reset is released at 0.3 us instead of 1.1 us, the maximum step is 5 ns, `bypass=1` skips the devices that do not move (16 % on a 4 us start-up), and the psr bench no longer runs its two clean points. q1, q2, tran and noload run 24 us with their window from 9 us to 24 us, so that the efficiency, ripple and power rows read the gear after its climb; every other run is 11 us with its window from 3.5 us (13 us and 3 us for psr, whose window must hold a whole 100 kHz period). The 11 us windows hold part of the start-up: the gear search and the recovery from the negative-current kick, which take up to 15 us, are not over in them. With 11 us runs for q1 and q2 too, quadrant I efficiency read 26 to 57 % against 55 %, because the window held the wrong-way fires at 1/2 before the gear had climbed, and no-load power read 58.6 uW with four wrong-way start-up fires in the window.
 - **trtol = 2 moved reset release by a cycle.** In a 25 us q1 run with trtol = 2 and a 5 ns maximum step the gear timeline started 0.5 us early. trtol stays at 1. With trtol = 1 a 10 ns maximum step gave the same gear timeline and figures within 1 % in tran, and the same gear timeline in q1; the benches use 5 ns.
-- **DIR changed once at ff in q1, 40 ns after a rising clock edge.** With a 5 ns maximum step and `bypass=1`, DIR went from UP to DOWN at 21.04 us inside a BAND_UP sample, when DEC settled, with OUT 0.4 mV above its target, and the next fire ran DOWN at 3/4 below OUT. DIR is a falling-edge register and the band is 9 mV, so the logic cannot make this change; the same signature was seen once at a 10 ns step and never in the 2 ns runs without bypass. It is taken to be the simulator stepping over the register's internal transition, but this is not proven: a supply or substrate upset of the register when the comparator's latch fires is not excluded. Not fixed; `q1_direction_flips` and `q1_wrong_way_fires` stay pending at ff.
+- **DIR changed once at ff in q1, 40 ns after a rising clock edge.** With a 5 ns maximum step and `bypass=1`, DIR went from UP to DOWN at 21.04 us inside a BAND_UP sample, when DEC settled, with OUT 0.4 mV above its target, and the next fire ran DOWN at 3/4 below OUT. DIR is a falling-edge register and the band is 9 mV, so the logic cannot make this change. The first delivery's q1 deck was rerun at ff on its own commit with the kit-cell controller, 24 us each: with a 5 ns step and `bypass=1` DIR changed again at 21.036 us (one direction flip, one wrong-way fire), with a 5 ns step and `bypass=0` and with a 1 ns step and `bypass=0` it never changed after the start, and all three runs took the same ratios at the same times (1/2, 2/3 at 5.75 us, 3/4 at 9.75 us). The change is therefore the simulator's bypass skipping the evaluation of a register's internal node, not the circuit. The channel benches keep `bypass=1`, which saves about 16 % and keeps the 15 us q2 run under 15 CPU-minutes, and every kit-cell bench carries rows that such an upset would fail (direction flips, wrong-way, back-to-back and off-ratio fires); none of them failed in the sign-off runs since.
 - **A faster gear search overshot further.** The gear climbs one step every 4 us (three firing-side results in a row), so q1 reaches 3/4 only at 10 us. A search rule that stepped after every firing-side result from a start or a flip, until the first result on the other side, climbed one step every 2 us but passed the best ratio sooner: q1 reached 1 at 8.3 us, and after the negative-current kick q2, tran and the ratio-0 point all ran down to ratio 0, where a q2 plate went 0.78 V below VSS. The first fire at a new ratio starts from the old ratio's capacitor voltages and moves less than the fires after it, so one result per step judges the ratio too early. The change was taken back; the gear search is still open.
 - **The gear overshoots after start-up and stays too strong through the window.** In q1 at tt the channel leaves reset at 1/2 in UP with OUT at +2.0 V, so its first fires pull OUT down about 5 mV before the gear reaches 3/4. The catch-up fires at 3/4 then leave DEC on the firing side three times in a row, and the gear steps on to 1, which moves about 3 mV a fire. In q2 the same happens in DOWN after the start-up kick (1/3, then 1/4). The weak-shift probe that would step back needs a 32-cycle window with at most 6 fires, which the start-up fires fill, so the gear returns only after the measuring window. Not fixed in this cut: ripple and efficiency at those points are read with the gear one or two steps too strong.
 - **A plate swings up to 0.77 V beyond a rail in q2.** The excursion follows a ratio change: a capacitor that the previous ratio left floating carries a charge that does not suit the new topology, so the first phase of the new ratio drives one of its plates past a rail. The switch order inside a phase cannot prevent it. Not fixed.
