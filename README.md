@@ -27,9 +27,9 @@ whether to fire a charge-transfer cycle and at which ratio.
 
 ## Results
 
-The figures below come from `signoff run -j 5 signoff/himquadcycler.toml` on this machine on 2026-12-22,
-on the sources of the commit that carries this table. The clean-clone CI run of that commit repeats them
-(the runs are deterministic), and adds the settle bench, whose figures come from `signoff sim` at tt.
+The figures below come from `bash .ci/run` on a clean clone of commit e1fca6b on 2026-12-22 (its
+`signoff run signoff/himquadcycler.toml`, five jobs on 8 cores). A `signoff run` of the same sources outside
+CI gave the same figures, since the runs are deterministic.
 Every channel bench simulates the drawn power stage as extracted by Magic (capacitance only) and every other
 analog block as its schematic. q1, q2, noload and power_up run the controller as kit transistor cells, the
 others co-simulate its gate-level netlist. Rows that are not met stand in `signoff/pending` with their
@@ -74,6 +74,32 @@ The plate rows that stay open are outside normal operation. A charged cell on a 
 holds OUT 0.55 V above VDD through the switches' junctions, and the plates follow. Connect the cell after
 VDD is up, or keep its current small through series resistance. A host ratio two codes strong (1/4 at
 +2.0 V in DOWN) lifts a plate 0.35 V above VDD on every fire, so give GEAR from the analysis.
+
+### No-load power by block
+
+The idle-power block bench (`benches/blocks/idle_power.sp`) clocks every block at 2 MHz with no fire, each
+loaded by its next stage, and reads each block's supply. The table comes from its runs on the block
+schematics before the comparator's resize for offset and without the power-on clamp (`make block
+BENCH=idle_power`, nominal passives at every corner). The resized comparator draws 2.36 uW at tt in its own
+block bench, 0.6 uW more, and the released clamp draws about 7 nW.
+
+| Block | tt | ss | ff |
+|---|---|---|---|
+| Comparator, VDD and VDDL | 1.76 uW | 1.31 uW | 2.32 uW |
+| OUT sense string | 1.41 uW | 1.41 uW | 1.41 uW |
+| REF sense string | 1.40 uW | 1.40 uW | 1.40 uW |
+| NOCG, clocked | 0.59 uW | 0.46 uW | 0.76 uW |
+| Level shifters of CLK and CMP_CLK | 2.25 uW | 2.46 uW | 2.82 uW |
+| The other 31 level shifters | 0.01 uW | 0.00 uW | 0.22 uW |
+| Controller, kit cells at 1.8 V | 2.83 uW | 2.01 uW | 4.08 uW |
+| Gate drivers and power-stage leakage | 0.01 uW | 0.00 uW | 0.04 uW |
+| Sum | 10.3 uW | 9.1 uW | 13.1 uW |
+
+The channel's no-load figure (12.3 uW at tt in the run above) is the idle power of the whole channel,
+less the power that the cell takes, plus the energy of one whole fire times the fire rate that the OUT
+string's load needs. The OUT string is thus paid through fires, at the fire's efficiency, rather than
+directly. With the current comparator and power-on clamp the bench no longer idles: the channel fires
+during the run and fails its two idle checks (listed in `signoff/pending`).
 
 The drawn power stage passes `signoff run signoff/power_stage.toml` (SIGNOFF PASS, see
 [the layout page](doc/layout.md)).
@@ -189,18 +215,17 @@ bench (`benches/blocks/power_on_clamp.sp`).
 ## Simulation budget
 
 A channel microsecond costs about 50 CPU-seconds with the controller as kit transistor cells and 12 to 17
-with it co-simulated, with five runs in parallel on this machine. In the sign-off run named above, the 35
-channel runs took 221 CPU-minutes, as `scripts/cpu_budget.py` prints at the end of `make signoff`: tracking
-with its ten mismatch samples 49, ripple 44, q2 37, q1 28, psr 16, the quadrants 12, compliance 10 and the
-rest under 8 each. The settle bench adds about 14 (one corner), and the block benches, synthesis, layout
-and tests about 20 more, so the whole sign-off comes to about 255 CPU-minutes, over the budget of about 200
-(listed in `signoff/pending`). The longest single ngspice run is q2 at tt with the kit-cell controller
-(12.6 CPU-minutes for 15 us). `make signoff` gives signoff one job for each 4 GB of memory, at most one a
-core, because a kit-cell channel run holds about 2.8 GB and eight of them at once ran out of memory here. On
-a machine with 2 cores the run would take over 2 hours, past CI's limit. The windows of q2, the quadrants
-and the ripple points moved after their pull-in, which added about 30 CPU-minutes; the next cuts are a
-start closer to steady state (a smaller preset where the comparator's offset allows it) and fewer
-microseconds before each window.
+with it co-simulated, with five runs in parallel. In the CI run named above, the 36 channel runs took 272
+CPU-minutes, as `scripts/cpu_budget.py` prints at the end of `make signoff`, and the whole `.ci/run` took 61
+minutes on 8 cores. The largest shares are the ripple points, tracking with its ten mismatch samples, q2
+and q1. The longest single ngspice run is q2 at ff with the kit-cell controller (13.0 CPU-minutes for
+15 us), and the longest bench is ripple at tt (17.9 CPU-minutes in six runs). That is over the budget of
+about 200 CPU-minutes (listed in `signoff/pending`). `make signoff` gives signoff one job for each 4 GB of
+memory, at most one a core, because a kit-cell channel run holds about 2.8 GB and eight of them at once ran
+out of memory here. On a machine with 2 cores the run would take well over 2 hours, past CI's limit. The
+windows of q2, the quadrants and the ripple points moved after their pull-in, which added about 30
+CPU-minutes, and the settle bench about 14; the next cuts are a start closer to steady state (a smaller
+preset where the comparator's offset allows it) and fewer microseconds before each window.
 
 ## Changes from the 0.35 um original
 
