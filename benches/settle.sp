@@ -23,17 +23,6 @@ set wr_vecnames
 source $ROOT/benches/save_nodes.ctl
 run
 
-* Log when each plate came nearest a rail
-let excess_t1 = v(xdut.xcore.xps.t1)-v(vdd)
-let excess_t2 = v(xdut.xcore.xps.t2)-v(vdd)
-let excess_t3 = v(xdut.xcore.xps.t3)-v(vdd)
-meas tran peak_over_t1 max excess_t1 from=0.4u
-meas tran peak_over_t2 max excess_t2 from=0.4u
-meas tran peak_over_t3 max excess_t3 from=0.4u
-meas tran peak_under_b1 min v(xdut.xcore.xps.b1) from=0.4u
-meas tran peak_under_b2 min v(xdut.xcore.xps.b2) from=0.4u
-meas tran peak_under_b3 min v(xdut.xcore.xps.b3) from=0.4u
-
 set label = up
 source $ROOT/benches/save_point.ctl
 .endc

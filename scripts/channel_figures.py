@@ -109,6 +109,11 @@ def at(table, name, times):
     return np.interp(times, table["time"], table[name])
 
 
+def code_at(table, prefix, times, threshold):
+    """The 3-bit code on columns PREFIX_0 to PREFIX_2 at the given times."""
+    return sum((at(table, f"{prefix}_{bit}", times) > threshold).astype(int) << bit for bit in range(3))
+
+
 def rising_edges(time, signal, threshold):
     high = signal > threshold
     index = np.nonzero(~high[:-1] & high[1:])[0]
@@ -213,7 +218,7 @@ def point_figures(label, table, extremes, window=WINDOW, ripple_frequency=None):
     fired = at(table, "ph1", edges + PERIOD / 4) > vdd / 2
     band = (at(table, "band_up", edges + PERIOD / 8) > vddl / 2) | (at(table, "band_dn", edges + PERIOD / 8) > vddl / 2)
     direction = at(table, "dir", edges + PERIOD / 4) > vddl / 2
-    code = sum((at(table, f"ratio_{bit}", edges + PERIOD / 4) > vddl / 2).astype(int) << bit for bit in range(3))
+    code = code_at(table, "ratio", edges + PERIOD / 4, vddl / 2)
     counted = (edges >= start) & (edges + PERIOD <= stop)
     following = np.append(fired[1:], False)
     previous = np.insert(fired[:-1], 0, False)
@@ -227,7 +232,7 @@ def point_figures(label, table, extremes, window=WINDOW, ripple_frequency=None):
 
     # wrong-way fires: the ratio's open-circuit voltage lies on the wrong side of OUT
     # A fire while the status shows no valid ratio counts as wrong too.
-    gear = sum((at(table, f"gear_{bit}", edges) > vddl / 2).astype(int) << bit for bit in range(3))
+    gear = code_at(table, "gear", edges, vddl / 2)
     wrong = 0
     off_ratio = 0
     for index in np.nonzero(fired & counted)[0]:

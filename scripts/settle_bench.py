@@ -28,8 +28,8 @@ def ratio_track(table):
     sampled = edges + PERIOD / 4
     keep = sampled <= time[-1]
     edges, sampled = edges[keep], sampled[keep]
-    code = sum((channel_figures.at(table, f"ratio_{bit}", sampled) > vddl / 2).astype(int) << bit for bit in range(3))
-    host = sum((channel_figures.at(table, f"gear_{bit}", sampled) > vddl / 2).astype(int) << bit for bit in range(3))
+    code = channel_figures.code_at(table, "ratio", sampled, vddl / 2)
+    host = channel_figures.code_at(table, "gear", sampled, vddl / 2)
     return edges, code, host
 
 

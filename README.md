@@ -80,7 +80,7 @@ VDD is up, or keep its current small through series resistance. A host ratio two
 The idle-power block bench (`benches/blocks/idle_power.sp`) clocks every block at 2 MHz with no fire, each
 loaded by its next stage, and reads each block's supply. The table comes from its runs on the block
 schematics before the comparator's resize for offset and without the power-on clamp (`make block
-BENCH=idle_power`, nominal passives at every corner). The resized comparator draws 2.36 uW at tt in its own
+BENCH=idle_power` at tt, ss and ff on 2026-12-22, nominal passives at every corner). The resized comparator draws 2.36 uW at tt in its own
 block bench, 0.6 uW more, and the released clamp draws about 7 nW.
 
 | Block | tt | ss | ff |

@@ -78,6 +78,9 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **A host ratio two codes off.** The settle bench starts +2.0 V at +50 uA two codes weak (1/3 at tt and ff, 1/2 at ss, all below OUT) and +2.0 V at -50 uA two codes strong (1/4). The UP point fires the wrong way until fifteen judged firing-side fires step it to ratio 1 at 20.5 us, and it is back within 30 mV of its target at 30 us at tt (20 us at ss, 26 us at ff), with up to 64 mV of error on the way. It never reaches the analysis's 2/3: an 84 us run at tt showed the probe return to 1/3 at 65.5 us, fire three times the wrong way (a 10 mV dip) and go back to ratio 1 at 74.5 us, which repeats every nine windows. The DOWN point keeps 1/4, which carries the load, but every 1/4 fire from 2.0 V (1.175 V of headroom) lifts plate t1 0.35 V above VDD at tt and 0.37 V at ff. Not fixed: the controller does not know V(OUT), so it cannot refuse a host's ratio whose stack does not fit, and the row `settle_plates` stays open. These runs (`signoff sim ... settle`, schematic blocks with the extracted power stage) cost 13 CPU-seconds a channel microsecond, so the bench runs at tt only.
 - **The idle-power deck stopped at 2.3 ns, then collapsed its time step.** Under `uic` the OUT string's pin behind an ammeter started at 0 V; an `.ic` on that pin and supplies through board impedance fixed the first. With ten zero-volt ammeters KLU cut its step to nothing within 60 ns, whichever way the step was set; one-ohm resistors as ammeters run cleanly.
 
+- **The idle-power deck stopped idling after the comparator's resize.** With the resized comparator and the power-on clamp, `make block BENCH=idle_power CORNER=tt` ended with DIR at DOWN and FIRE rising at 12.75 us, so two of its idle checks failed and its per-block figures included fires. The deck steps OUT from 5 mV below its target to 4 mV above at 2.3 to 2.4 us, around the seek sample, and the seek then read OUT above REF. The cause was not traced, and it is not fixed; the deck is listed in `signoff/pending`.
+- **The controller block deck fell behind the controller.** `benches/blocks/controller.sp` had no GEAR pins, so ngspice stopped with too few parameters. GEAR is now wired to 1/2, but three of its five checks still expect the first controller's start (first fire at 3 us, DIR flip by 6.2 us). Not fixed; listed in `signoff/pending`.
+
 - **Eight kit-cell channel runs at once ran out of memory.** A channel run with the controller as kit transistor cells holds about 2.8 GB. With seven of them and the co-simulated runs in parallel, the kernel killed runs, which read as failed points. `make signoff` now gives signoff one job for each 4 GB of memory, at most one a core.
 
 - **Co-simulation ran only the first point of a deck.** After `reset` and a second `tran`, Icarus printed "This VVP simulation has already run and can not be reused" and d_cosim saw no ports. Every channel bench now runs one point per ngspice process through `scripts/run_points.py`, which also prints the CPU-seconds of the bench.
