@@ -15,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 source $ROOT/benches/save_nodes.ctl
-tran 2n 13u 0 5n uic
+tran 2n 17.5u 0 5n uic
 set label = half
 source $ROOT/benches/save_point.ctl
 .endc

@@ -73,6 +73,12 @@ module controller (
     // While seeking, both bands are armed at once, so their offsets cancel and the sample
     // compares OUT with REF itself; its result sets the direction without a gear step.
     wire found = valid & seek & BAND_UP & BAND_DN;
+
+    // Take the direction of an end ratio from the ratio itself
+    // Ratio 1 can only raise OUT and ratio 0 only lower it, so a first sample that falls on the other
+    // side of REF (a start at the cell's own voltage, or the comparator's offset) would set a direction
+    // in which every fire moves OUT the wrong way and drives DEC further onto the firing side.
+    wire seek_dir = home == TOP ? 1'b1 : home == 3'd0 ? 1'b0 : DEC;
     wire flip = valid & ~seek & one_band & ((BAND_UP & DIR & ~DEC) | (BAND_DN & ~DIR & DEC));
     wire accept = valid & ~seek & pending & BAND_DN & ~BAND_UP & ~DEC & band_passed;
 
@@ -140,7 +146,7 @@ module controller (
                 seek <= 1'b1;
             end else begin
                 if (found) begin
-                    DIR <= DEC;
+                    DIR <= seek_dir;
                     seek <= 1'b0;
                 end
                 if (shift) RATIO <= next_ratio;

@@ -263,6 +263,12 @@ module tb_controller;
         run(8);
         dump(0, 8);
         check(!log_dir[7] && log_ratio[7] == 1, "reset: OUT above REF sets DOWN without a gear step");
+        start(1.002, 1.0, 0.0, 1'b0, 3'd6);
+        run(12);
+        check(log_dir[7] && log_ratio[7] == 6 && fires_between(0, 12) == 0, "reset: ratio 1 with OUT above REF sets UP and waits");
+        start(0.998, 1.0, 0.0, 1'b0, 3'd0);
+        run(12);
+        check(!log_dir[7] && log_ratio[7] == 0 && fires_between(0, 12) == 0, "reset: ratio 0 with OUT below REF sets DOWN and waits");
 
         // Precondition a series start ratio
         $display("precondition");

@@ -42,6 +42,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **The search climbed past the best ratio and left start-up in the windows.** The first cut started every run at 1/2 in UP and searched one step at a time. The host now gives the start ratio on GEAR from the charge-flow analysis, and the search only leaves that home ratio for the end ratio on the firing side (1 in UP, 0 in DOWN), coming back by a probe. A stepwise search could not keep away from series ratios whose stack does not fit, nor from ratios on the wrong side of OUT, because the controller does not know V(OUT).
 - **A pull-in of a few mV stepped the gear to the end ratio.** tran at tt started 5 mV above its target at 1/3, which moves about 1.9 times the load's charge a fire, so the three firing-side fires in a row of the first rule took it to ratio 0. A strong step now needs fifteen judged firing-side fires in a row, which lets the start and a load step pull in, while a ratio with no capacity lets OUT sag by at most 1.5 mV at 50 uA before the step.
 - **The seek read OUT at its target as above it.** tracking at tt took DIR = DOWN with OUT 0.02 mV above REF, and DOWN fires at 1/2, which lies above OUT, then pushed OUT up and stepped to ratio 0. At the exact target the comparator's own offset decides. Benches start OUT to the side that the load pushes it, as a channel under load is found: 1.5 mV was not enough at ff, where the nominal schematic still read OUT 0.8 mV below its target as above it (the OUT and REF taps recover from the comparator's kick through different source impedances), so the preset is 2 mV. With mismatch, an offset larger than that can still pick the wrong direction.
+- **A start on the wrong side of REF ran away on ratio 1.** With OUT started 0.5 mV below REF at -0.24 VDD and +50 uA at ff (the ripple point on ratio 1), the seek read OUT as above REF and set DOWN on the host's ratio 1. Every ratio-1 fire raised OUT, which kept DEC on the firing side of DOWN, and no flip came, because a flip in DOWN needs OUT below the band. OUT climbed 22 mV in 17 us with ten wrong-way fires (`signoff sim ... ripple --corner ff`, extracted power stage, a trial start preset). A real channel meets the same case when the host starts at the cell's own voltage. Ratio 1 can only raise OUT and ratio 0 can only lower it, so the seek now takes the direction from those two end ratios and from the sample only for the others. Two cases in the controller testbench fail without the change, and the settle bench starts a third point on ratio 1 with OUT 2 mV above REF while the load pulls it down. A middle ratio on the wrong side of OUT, after a wrong first sample, still fires the wrong way until fifteen judged fires step it to the end ratio, as the settle bench's UP point shows.
 - **The precondition mask moves on CLK falling.** The enables of a precondition fire are masked by falling-edge registers, set in the idle cycle of the change and cleared in the idle cycle after the fire, 250 ns from any phase. The controller testbench's timing check now flags an enable change inside a fired cycle instead of any change away from CLK rising.
 
 ## Comparator, sense divider and level shifter
