@@ -10,6 +10,7 @@ CELLS := nocg gate_driver level_shifter sense_divider comparator power_on_clamp
 EXTRACTED_STAGE := build/extracted/power_stage.spice
 CELL_FILES := $(CELLS:%=cells/%.spice) $(EXTRACTED_STAGE)
 CONTROLLER_NETLIST := build/synth/controller.spice
+REGISTER_PRESETS := build/synth/register_presets.inc
 
 # Operating point of make tran and make psr
 CORNER ?= tt
@@ -34,7 +35,7 @@ JOBS ?= $(shell echo $$(( $(CORES) < $(MEMORY_JOBS) ? $(CORES) : $(MEMORY_JOBS) 
 all: synth cosim gears
 
 # Synthesis of the controller into kit cells
-synth: $(CONTROLLER_NETLIST)
+synth: $(CONTROLLER_NETLIST) $(REGISTER_PRESETS)
 
 $(CONTROLLER_NETLIST): rtl/controller.sv synth/controller.ys synth/spice_netlist.py
 	mkdir -p build/synth
@@ -44,6 +45,11 @@ $(CONTROLLER_NETLIST): rtl/controller.sv synth/controller.ys synth/spice_netlist
 	@grep -c '^X' $@ | sed 's/^/controller cells: /'
 
 build/synth/controller_synth.v: $(CONTROLLER_NETLIST)
+
+# Flip-flop presets for the power-up bench, whose channel instance is XDUT
+$(REGISTER_PRESETS): $(CONTROLLER_NETLIST) synth/register_presets.py
+	$(PYTHON) synth/register_presets.py $(CONTROLLER_NETLIST) $(HD_SPICE) --instance xdut.xctl > $@.tmp
+	mv $@.tmp $@
 
 # Co-simulation image of the synthesised controller and its SPICE wrapper
 COSIM_IMAGE := build/cosim/controller.vvp

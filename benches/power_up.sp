@@ -1,4 +1,4 @@
-* power_up: VDD first (point 1) and VDDL first (point 2), controller as kit transistor cells
+* power_up: both supply orders from reset, and VDDL first with RST_N high from all registers at 0 and at 1
 * scripts/transition_bench.py runs one point per ngspice process, setting point and label.
 
 .include ../cells/himquadcycler.spice
@@ -7,11 +7,17 @@
 * Start at 1/2, which has no series phase and so no precondition fire
 .param vout=1.0 iout=20u gear=3
 .param tramp=1u
+
+* Pick the supply order and the reset
+* Point 1 ramps VDD first and point 2 VDDL first, both with RST_N low until 0.5 us after VDDL is valid.
+* Points 3 and 4 ramp VDDL first with RST_N high throughout, because then the registers run while VDD
+* is absent and no reset puts them in order.
+.param held={point > 2}
 .param tvdd={point == 1 ? 0 : 1.5u}
 .param tvddl={point == 1 ? 1.5u : 0}
 .param trelease={tvddl + tramp + 0.5u}
-.param tstop={trelease + 4.5u}
 .param tramped={tvdd + tvddl + tramp + 0.5u}
+.param tstop={(held ? tramped : trelease) + 4.5u}
 .param emf={vout - iout*600}
 * OUT starts 3 mV low, clear of the comparator's offset, so that the first sample after release sets UP
 .param preset=-3m
@@ -33,8 +39,8 @@ VIDDL vddl_pkg VDDL 0
 VCLK clk_unit 0 pulse(0 1 0 2n 2n 248n 500n)
 BCLK clk_src 0 v={v(clk_unit)*v(vddl_src)}
 RCLK clk_src CLK 100
-* Release RST_N 0.5 us after VDDL is valid
-VRST rst_src 0 pulse(0 {vddl} {trelease} 2n 2n 1 2)
+* Release RST_N 0.5 us after VDDL is valid, or raise it with the VDDL ramp when held
+VRST rst_src 0 pulse(0 {vddl} {held ? tvddl : trelease} {held ? tramp : 2n} 2n 1 2)
 RRST rst_src RST_N 1k
 VPOL pol_src 0 dc 0
 RPOL pol_src POL 1k
@@ -65,6 +71,18 @@ RESR cout_esr RET 20m
 VRAMPS ramps 0 pwl(0 1 {tramped} 1 {tramped + 1n} 0)
 RRAMPS ramps 0 1meg
 
+* Mark the start of the fire count, at reset release or, with RST_N held, at the end of the ramps
+VCOUNT counting 0 pulse(0 1 {held ? tramped : trelease} 1n 1n 1 2)
+RCOUNT counting 0 1meg
+
+* Preset every kit flip-flop through its latches, all 0 in point 3 and all 1 in point 4
+* Points 1 and 2 get 0 V on both nodes of each latch, which is what uic gives every other node. The
+* preset only tilts the latches, because their nodes fall to about 0.2 V before VDDL rises, and the
+* tilt decides each latch as VDDL comes up.
+.param register_q={point == 4 ? vddl : 0}
+.param register_qb={point == 3 ? vddl : 0}
+.include ../build/synth/register_presets.inc
+
 * Status outputs loaded
 CR0 RATIO_0 0 10f
 CR1 RATIO_1 0 10f
@@ -91,9 +109,9 @@ set wr_vecnames
 run
 set label = up_vdd_first
 
-* Record the release and the extremes from 10 ns, before resampling loses the spikes
+* Record the count start and the extremes from 10 ns, before resampling loses the spikes
 * The supply peak is taken at the pin, because the source's current is mostly the board capacitor.
-meas tran release when v(rst_n)=0.5 rise=1
+meas tran start when v(counting)=0.5 rise=1
 let after = time gt 10e-9
 let before = 1 - after
 let ramping = after*(v(ramps) gt 0.5)
@@ -115,10 +133,13 @@ let under_b2 = minimum(v(xdut.xcore.xps.b2)*after + before)
 let under_b3 = minimum(v(xdut.xcore.xps.b3)*after + before)
 let over_out = maximum((v(out)-v(vdd))*after - 10*before)
 let under_out = minimum(v(out)*after + 10*before)
-print release peak_supply ret_overlap > {$label}.trn
+print start peak_supply ret_overlap > {$label}.trn
 print over_t1 over_t2 over_t3 over_b1 over_b2 over_b3 >> {$label}.trn
 print under_t1 under_t2 under_t3 under_b1 under_b2 under_b3 >> {$label}.trn
 print over_out under_out >> {$label}.trn
+
+* Keep the RET decode, the clamp and the reset for review of the start
+wrdata {$label}.state v(xdut.ret_n) v(xdut.ret_p) v(xdut.xcore.supply_ready) v(xdut.xctl.reset_n) v(xdut.fire) v(ret) v(out) v(vdd) v(vddl)
 source $ROOT/benches/save_point.ctl
 .endc
 .end

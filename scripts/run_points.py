@@ -16,8 +16,9 @@ import channel_figures  # noqa: E402
 import wrap_deck  # noqa: E402
 
 # ngspice lines that void a run, on top of a non-zero exit
+# ngspice only warns of an initial condition on a node that it cannot find, and then drops it.
 FATAL = re.compile(r"(?i)(^|\s)error\b|mismatched XSPICE|can not be reused|time reversal|timestep too small|"
-                   r"XSPICE time is behind")
+                   r"XSPICE time is behind|IC on non-existent node")
 
 
 class RunError(Exception):

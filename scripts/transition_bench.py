@@ -28,17 +28,22 @@ def rail_margin_mv(over, under):
 
 
 def power_up_point(label, table, extremes, values):
-    release = values["release"]
+    """One point's figures, with its fires counted from the start that the deck marked.
+
+    The start is the reset release, or the end of the supply ramps in a point that holds RST_N high.
+    """
+    start = values["start"]
     if values["peak_supply"] < 0:
         raise FigureError(f"{label}: the absolute supply peak reads {values['peak_supply']:g} A")
     time = table["time"]
-    if not time[0] < release < time[-1] - 2 * channel_figures.PERIOD:
-        raise FigureError(f"{label}: reset release at {release:g} s leaves no cycle in the run")
-    point = channel_figures.point_figures(label, table, extremes, (release, time[-1]))
+    if not time[0] < start < time[-1] - 2 * channel_figures.PERIOD:
+        raise FigureError(f"{label}: the fire count starting at {start:g} s leaves no cycle in the run")
+    point = channel_figures.point_figures(label, table, extremes, (start, time[-1]))
     over = max(values[f"over_{plate}"] for plate in PLATES)
     under = min(values[f"under_{plate}"] for plate in PLATES)
     return {"peak_supply_ma": 1e3 * values["peak_supply"], "ret_overlap_v": values["ret_overlap"],
-            "plate_margin_mv": rail_margin_mv(over, under), "fires": point.fires}
+            "plate_margin_mv": rail_margin_mv(over, under),
+            "out_margin_mv": rail_margin_mv(values["over_out"], values["under_out"]), "fires": point.fires}
 
 
 def power_up_figures(points):
@@ -76,7 +81,7 @@ def bench_figures(bench, labels, folder):
     for label in labels:
         table, extremes = channel_figures.read_point(folder, label)
         if bench == "power_up":
-            wanted = ["release", "peak_supply", "ret_overlap"]
+            wanted = ["start", "peak_supply", "ret_overlap", "over_out", "under_out"]
             wanted += [f"{kind}_{plate}" for kind in ("over", "under") for plate in PLATES]
             points[label] = power_up_point(label, table, extremes, read_values(folder / f"{label}.trn", wanted))
         elif bench == "pol_change":

@@ -41,6 +41,7 @@ def test_second_point_needs_point_parameter(tmp_path):
     "This VVP simulation has already run and can not be reused",
     "Error: no such vector out",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-06",
+    "Warning : IC on non-existent node - xdut.xctl.xu191.a_761_289#, ignored",
 ])
 def test_fatal_lines(line):
     assert run_points.FATAL.search(line)

@@ -45,8 +45,9 @@ def write_point(folder, label, table, values):
     (folder / f"{label}.trn").write_text("".join(f"{name} = {value:.9e}\n" for name, value in values.items()))
 
 
-def power_up_values(release, peak_a, overlap_v, over=-0.2, under=0.0):
-    values = {"release": release, "peak_supply": peak_a, "ret_overlap": overlap_v}
+def power_up_values(start, peak_a, overlap_v, over=-0.2, under=0.0, over_out=-0.5, under_out=0.5):
+    values = {"start": start, "peak_supply": peak_a, "ret_overlap": overlap_v, "over_out": over_out,
+              "under_out": under_out}
     values |= {f"over_{plate}": over for plate in PLATES} | {f"under_{plate}": under for plate in PLATES}
     return values
 
@@ -70,6 +71,25 @@ def test_power_up_known_answer(tmp_path):
     assert figures["fires"] == 2
 
 
+def test_power_up_worst_over_four_points(tmp_path):
+    print("checking that a point held out of reset sets the worst figures")
+    labels = ["up_vdd_first", "up_vddl_first", "up_rst_high_zeros", "up_rst_high_ones"]
+    for label in labels[:3]:
+        write_point(tmp_path, label, make_table(7.5e-6, fired_cycles=[8, 10]), power_up_values(3e-6, 2e-3, 0.0))
+
+    # RET closed on VDD with the cell's +1.0 V on top: OUT 0.6 V over VDD, no right-way fire after 3 us
+    table = make_table(7.5e-6, fired_cycles=[2], ret=lambda t: np.where(t > 2.6e-6, VDD - 0.4, 0.0))
+    write_point(tmp_path, labels[3], table, power_up_values(3e-6, 8e-3, 0.4, over=0.5, over_out=0.6))
+    figures = bench.bench_figures("power_up", labels, tmp_path)
+    assert figures["up_rst_high_ones_fires"] == 0
+    assert figures["up_rst_high_ones_out_margin_mv"] == pytest.approx(-300.0)
+    assert figures["up_rst_high_zeros_out_margin_mv"] == pytest.approx(800.0)
+    assert figures["fires"] == 0
+    assert figures["peak_supply_ma"] == pytest.approx(8.0)
+    assert figures["ret_overlap_v"] == pytest.approx(0.4)
+    assert figures["plate_margin_mv"] == pytest.approx(-200.0)
+
+
 def test_power_up_peak_is_the_larger(tmp_path):
     write_point(tmp_path, "a", make_table(7.5e-6, fired_cycles=[10]), power_up_values(3e-6, 2e-3, 0.0))
     write_point(tmp_path, "b", make_table(7.5e-6, fired_cycles=[10]), power_up_values(1.5e-6, 7e-3, -0.1))
@@ -78,7 +98,7 @@ def test_power_up_peak_is_the_larger(tmp_path):
     assert figures["ret_overlap_v"] == pytest.approx(0.0)
 
 
-def test_power_up_release_after_the_run_fails(tmp_path):
+def test_power_up_start_after_the_run_fails(tmp_path):
     write_point(tmp_path, "late", make_table(7.5e-6, fired_cycles=[10]), power_up_values(8e-6, 1e-3, 0.0))
     with pytest.raises(bench.FigureError):
         bench.bench_figures("power_up", ["late"], tmp_path)
@@ -142,4 +162,4 @@ def test_missing_point_fails(tmp_path):
 
 def test_runner_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert bench.main(["power_up", "up_vdd_first", "up_vddl_first"]) == 1
+    assert bench.main(["power_up", "up_vdd_first", "up_vddl_first", "up_rst_high_zeros", "up_rst_high_ones"]) == 1
