@@ -3,7 +3,7 @@
 * Analog part, with the controller's pins as ports
 .subckt himquadcycler_core VDD VSS VDDL OUT RET REF DEC E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
 + E2_0 E2_1 E2_2 E2_3 E2_4 E2_5 E2_6 E2_7 E2_8 E2_9 E2_10 E2_11 E2_12 E2_13
-+ FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P CLK
++ FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P CLK RST_N CTL_RST_N
 
 * level shifters into the VDD domain
 xls_clk VDDL VDD VSS CLK CLK_HV CLK_HV_B level_shifter
@@ -65,6 +65,18 @@ xpor VDD VSS SUPPLY_READY power_on_clamp
 xdrv_retn VDD VSS SUPPLY_READY SUPPLY_READY RETN_HV RETN_HV RETN RETN_B gate_driver wn=1 wp=2 wnb=4 wpb=8 wng=8 wpg=16
 xdrv_retp VDD VSS SUPPLY_READY SUPPLY_READY RETP_HV RETP_HV RETP RETPB gate_driver wn=1 wp=2 wnb=8 wpb=16 wng=1 wpg=1
 
+* Controller held in reset until the clamp releases
+* With VDDL up before VDD and RST_N high, the registers would otherwise start as they powered up and
+* could close RET on the wrong rail. SUPPLY_READY swings to VDD, so the gate stays on thick oxide.
+XMRN READY_B SUPPLY_READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one gate input to drive
+XMRP READY_B SUPPLY_READY VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider, its gate drive is only VDDL
+XMIN RST_B RST_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMIP RST_B RST_N VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMRP
+XMGN1 CTL_RST_N READY_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ either input resets
+XMGN2 CTL_RST_N RST_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ either input resets
+XMGP1 GATE_MID READY_B VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice XMIP
+XMGP2 CTL_RST_N RST_B GATE_MID VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice XMIP
+
 * switches, flying capacitors and return terminal
 xps VDD VSS OUT RET G1B G2B G3B G4 G5 G6 G7 G7B G8 G8B G9 G9B G10 G10B G11 G11B G12 G12B G13 G13B G14 G14B RETN RETPB power_stage
 
@@ -76,20 +88,20 @@ xcmp VDD VDDL VSS CMP_CLK_HV REF_DIV OUT_DIV BAND_UP BAND_DN DEC comparator
 
 * Channel with the controller as kit transistor cells
 .subckt himquadcycler VDD VSS VDDL CLK RST_N POL GEAR_0 GEAR_1 GEAR_2 OUT RET REF RATIO_0 RATIO_1 RATIO_2 DIR
-xctl VDDL VSS CLK RST_N POL DEC GEAR_0 GEAR_1 GEAR_2 E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
+xctl VDDL VSS CLK CTL_RST_N POL DEC GEAR_0 GEAR_1 GEAR_2 E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
 + E2_0 E2_1 E2_2 E2_3 E2_4 E2_5 E2_6 E2_7 E2_8 E2_9 E2_10 E2_11 E2_12 E2_13
 + FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P RATIO_0 RATIO_1 RATIO_2 DIR controller
 xcore VDD VSS VDDL OUT RET REF DEC E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
 + E2_0 E2_1 E2_2 E2_3 E2_4 E2_5 E2_6 E2_7 E2_8 E2_9 E2_10 E2_11 E2_12 E2_13
-+ FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P CLK himquadcycler_core
++ FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P CLK RST_N CTL_RST_N himquadcycler_core
 .ends himquadcycler
 
 * Channel with the controller co-simulated in Icarus
 .subckt himquadcycler_cosim VDD VSS VDDL CLK RST_N POL GEAR_0 GEAR_1 GEAR_2 OUT RET REF RATIO_0 RATIO_1 RATIO_2 DIR
-xctl VDDL VSS CLK RST_N POL DEC GEAR_0 GEAR_1 GEAR_2 E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
+xctl VDDL VSS CLK CTL_RST_N POL DEC GEAR_0 GEAR_1 GEAR_2 E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
 + E2_0 E2_1 E2_2 E2_3 E2_4 E2_5 E2_6 E2_7 E2_8 E2_9 E2_10 E2_11 E2_12 E2_13
 + FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P RATIO_0 RATIO_1 RATIO_2 DIR controller_cosim
 xcore VDD VSS VDDL OUT RET REF DEC E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
 + E2_0 E2_1 E2_2 E2_3 E2_4 E2_5 E2_6 E2_7 E2_8 E2_9 E2_10 E2_11 E2_12 E2_13
-+ FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P CLK himquadcycler_core
++ FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P CLK RST_N CTL_RST_N himquadcycler_core
 .ends himquadcycler_cosim

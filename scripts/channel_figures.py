@@ -258,6 +258,10 @@ def point_figures(label, table, extremes, window=WINDOW, ripple_frequency=None):
                  steady_power_uw(table, edges, fired, window))
 
 
+# Largest headroom of 1/2 and of 1/4 at 50 uA, which the headroom ripple row names
+HEADROOM_POINTS = ("half", "quarter")
+
+
 def common(points):
     return {
         "fires": min(point.fires for point in points),
@@ -298,7 +302,13 @@ def bench_figures(bench, points):
         figures["window_power_uw"] = point.loss_uw
         figures["error_mv"] = abs(point.error_mv)
     elif bench == "ripple":
-        figures["ripple_mv"] = max(point.ripple_mv for point in points)
+        headroom = [point.ripple_mv for point in points if point.label in HEADROOM_POINTS]
+        others = [point.ripple_mv for point in points if point.label not in HEADROOM_POINTS]
+        if len(headroom) != len(HEADROOM_POINTS):
+            raise FigureError(f"ripple: the points {', '.join(HEADROOM_POINTS)} are needed for the headroom ripple")
+        figures["ripple_mv"] = max(headroom)
+        if others:
+            figures["range_ripple_mv"] = max(others)
     elif bench == "quadrants":
         regulated = [abs(point.error_mv) <= REGULATION_BAND_MV and point.skipped_pct > 0 and point.fires > 0
                      for point in points]

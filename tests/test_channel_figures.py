@@ -271,3 +271,17 @@ def test_spice_numbers():
     assert figures.spice_number("3m") == pytest.approx(3e-3)
     with pytest.raises(figures.argparse.ArgumentTypeError):
         figures.spice_number("100 kHz")
+
+
+def ripple_point(label, ripple_mv):
+    return figures.Point(label, 1.0, ripple_mv, 50.0, 10.0, 5.0, 1, 0, 0, 0, 100.0, 5.5, 1.0, float("nan"))
+
+
+def test_ripple_splits_headroom_and_range_points():
+    print("headroom ripple from 1/2 and 1/4, the other points apart")
+    points = [ripple_point("half", 2.0), ripple_point("quarter", 3.5), ripple_point("zero", 5.2), ripple_point("q4", 1.0)]
+    result = figures.bench_figures("ripple", points)
+    assert result["ripple_mv"] == pytest.approx(3.5)
+    assert result["range_ripple_mv"] == pytest.approx(5.2)
+    with pytest.raises(figures.FigureError):
+        figures.bench_figures("ripple", [ripple_point("half", 2.0), ripple_point("zero", 5.2)])

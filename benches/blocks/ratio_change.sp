@@ -176,7 +176,7 @@ RREF OUT REF 1k $ reference follows OUT, so the divider is loaded as in the chan
 .include ../../cells/himquadcycler.spice
 XDUT VDD 0 VDDL OUT RET REF DEC E1_0 E1_1 E1_2 E1_3 E1_4 E1_5 E1_6 E1_7 E1_8 E1_9 E1_10 E1_11 E1_12 E1_13
 + E2_0 E2_1 E2_2 E2_3 E2_4 E2_5 E2_6 E2_7 E2_8 E2_9 E2_10 E2_11 E2_12 E2_13
-+ FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P CLK himquadcycler_core
++ FIRE BAND_UP BAND_DN CMP_CLK RET_N RET_P CLK 0 CTL_RST_N himquadcycler_core
 
 .option klu
 
