@@ -29,7 +29,7 @@ CORES := $(shell nproc)
 MEMORY_JOBS := $(shell awk '/MemTotal/ {print int($$2 / 4000000)}' /proc/meminfo)
 JOBS ?= $(shell echo $$(( $(CORES) < $(MEMORY_JOBS) ? $(CORES) : $(MEMORY_JOBS) )))
 
-.PHONY: all synth cosim gears controller-test block tran psr test pytest signoff clean
+.PHONY: all synth cosim gears controller-test block tran psr long-run test pytest signoff clean
 
 all: synth cosim gears
 
@@ -104,6 +104,35 @@ tran: $(COSIM_NETLIST) $(GEARS) $(EXTRACTED_STAGE)
 	cd $(TRAN_DIR) && ngspice -b run.sp > run.log 2>&1
 	$(PYTHON) scripts/channel_figures.py tran q3 --window $(TRAN_WINDOW) --dir $(TRAN_DIR) | \
 	    grep -E '^(efficiency_pct|ripple_mv|error_mv|q3_error_mv|fires|wrong_way_fires|direction_flips) '
+
+# Long run of q1 and the tran point at ff, with every RATIO and DIR change logged
+# The deck is benches/tran.sp with its stop time and label replaced in the wrapped copy.
+LONG_RUN_STOP ?= 200u
+LONG_RUN_SLICE ?= 20u
+LONG_RUN_POINTS := q1:2.0:50u q3:-2.0:-50u
+LONG_RUN_DIR = build/long_run/$(CORNER)_$(VDD)V_$(TEMP)C_$(LONG_RUN_STOP)
+long-run: CORNER = ff
+long-run: $(COSIM_NETLIST) $(GEARS) $(EXTRACTED_STAGE)
+	mkdir -p $(LONG_RUN_DIR)
+	for point in $(LONG_RUN_POINTS); do \
+	    label=$${point%%:*}; rest=$${point#*:}; vout=$${rest%%:*}; iout=$${rest#*:}; \
+	    gear=$$($(PYTHON) -m analysis gear --vout $$vout --iout $$iout --vdd $(VDD) --corner $(CORNER) | sed -n 's/^gear = //p'); \
+	    test -n "$$gear" || exit 1; \
+	    echo "$$label: $$vout V, $$iout A, start ratio code $$gear"; \
+	    $(PYTHON) scripts/wrap_deck.py --corner $(CORNER) --vdd $(VDD) --vddl $(VDDL) --temp $(TEMP) \
+	        --param vout=$$vout --param iout=$$iout --param gear=$$gear \
+	        --deck benches/tran.sp --out $(LONG_RUN_DIR)/$$label.sp $(CELL_FILES) $(COSIM_NETLIST) || exit 1; \
+	    sed -i -e 's/^tran 2n 11u 0 5n uic$$/tran 2n $(LONG_RUN_STOP) 0 5n uic/' \
+	        -e "s/^set label = q3$$/set label = $$label/" $(LONG_RUN_DIR)/$$label.sp; \
+	    grep -q '^tran 2n $(LONG_RUN_STOP) ' $(LONG_RUN_DIR)/$$label.sp && \
+	        grep -q "^set label = $$label$$" $(LONG_RUN_DIR)/$$label.sp || \
+	        { echo "long-run: benches/tran.sp no longer has the stop time or label to replace"; exit 1; }; \
+	done
+	# Run each point in its own ngspice process, because an Icarus image cannot be restarted
+	cd $(LONG_RUN_DIR) && (ngspice -b q1.sp > q1.log 2>&1 & ngspice -b q3.sp > q3.log 2>&1; \
+	    status=$$?; wait $$! && exit $$status)
+	$(PYTHON) scripts/long_run.py q1 q3 --dir $(LONG_RUN_DIR) --stop $(LONG_RUN_STOP) --slice $(LONG_RUN_SLICE) \
+	    > $(LONG_RUN_DIR)/summary.txt; status=$$?; cat $(LONG_RUN_DIR)/summary.txt; exit $$status
 
 PSR_DIR = build/psr/$(CORNER)_$(RIPPLE)_$(FREQ)
 psr: $(COSIM_NETLIST) $(GEARS) $(EXTRACTED_STAGE)

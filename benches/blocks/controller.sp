@@ -65,43 +65,90 @@ cdir DIR 0 10f
 
 .ic v(CLK)=0 v(RST_N)=0 v(POL)=0 v(DEC)=0
 
+* Keep the truncation error tight: at the default the kit flip-flops' internal transitions are
+* stepped over and registers toggle twice or on the wrong edge, as in the channel benches.
+.option trtol=1
+
 .control
 set num_threads=1
 save VDDL CLK RST_N DEC FIRE CMP_CLK RET_N RET_P BAND_UP BAND_DN RATIO_0 RATIO_1 RATIO_2 DIR E1_0 E2_3 vvddl#branch
 * Keep the step at 1 ns: at 3 ns and above the cell flops miss clock edges in ngspice
 tran 1n 10u uic
 rusage all
-meas tran cmp_clk_reset_max max v(CMP_CLK) from=10n to=1u
-meas tran fire_reset_max max v(FIRE) from=10n to=1u
-meas tran ret_n_end find v(RET_N) at=9.9u
-meas tran ret_p_end find v(RET_P) at=9.9u
+
+* Sample the outputs between clock edges
+* Reset synchronisation ends on the falling edge at 2.0 us, RET closes and GEAR loads at 2.5 us,
+* the seek sample with both bands armed is read at 3.5 us, and the DEC pulse then gives a fire at
+* 4.5 us, a flip to DOWN at 6.0 us and a flip back to UP at 8.0 us.
+meas tran cmp_clk_reset_max max v(CMP_CLK) from=10n to=2.2u
+meas tran fire_early_max max v(FIRE) from=10n to=4.4u
+meas tran ratio_0_reset find v(RATIO_0) at=2.3u
+meas tran ratio_1_reset find v(RATIO_1) at=2.3u
+meas tran ret_n_reset find v(RET_N) at=2.3u
+meas tran ratio_0_loaded find v(RATIO_0) at=2.7u
+meas tran ratio_1_loaded find v(RATIO_1) at=2.7u
+meas tran ratio_2_loaded find v(RATIO_2) at=2.7u
+meas tran ret_n_loaded find v(RET_N) at=2.7u
+meas tran band_up_seek find v(BAND_UP) at=3.2u
+meas tran band_dn_seek find v(BAND_DN) at=3.2u
+meas tran band_up_seek_end find v(BAND_UP) at=4.2u
+meas tran band_dn_seek_end find v(BAND_DN) at=4.2u
+meas tran dir_seek find v(DIR) at=3.7u
+meas tran ratio_0_seek find v(RATIO_0) at=3.7u
+meas tran ratio_1_seek find v(RATIO_1) at=3.7u
 meas tran first_fire_time when v(FIRE)=0.9 rise=1
+meas tran dir_flipped find v(DIR) at=6.2u
+meas tran ratio_0_flipped find v(RATIO_0) at=6.2u
+meas tran ratio_1_flipped find v(RATIO_1) at=6.2u
+meas tran e1_0_masked_max max v(E1_0) from=6.3u to=7.4u
+meas tran e2_3_masked_min min v(E2_3) from=6.3u to=7.4u
+meas tran e1_0_unmasked find v(E1_0) at=7.7u
+meas tran ret_n_end find v(RET_N) at=9.9u
+meas tran ret_p_max max v(RET_P) from=10n to=10u
 meas tran ratio_0_end find v(RATIO_0) at=9.9u
 meas tran ratio_1_end find v(RATIO_1) at=9.9u
 meas tran ratio_2_end find v(RATIO_2) at=9.9u
 meas tran dir_end find v(DIR) at=9.9u
-meas tran dir_flipped find v(DIR) at=6.2u
-meas tran ratio_0_flipped find v(RATIO_0) at=6.2u
-meas tran ratio_1_flipped find v(RATIO_1) at=6.2u
 meas tran vddl_current_avg avg vvddl#branch from=2u to=10u
 let vddl_power_uw = -1e6 * vddl_current_avg * mean(v(VDDL))
 print vddl_power_uw
 
-* Compare with the RTL run of the same stimulus
+* Check each step of the start against the RTL run of the same stimulus
 let failures = 0
-if cmp_clk_reset_max > 0.2 or fire_reset_max > 0.2
+if cmp_clk_reset_max > 0.2 or fire_early_max > 0.2
+  echo "controller: CMP_CLK or FIRE moved in reset or before the first regulation sample"
   let failures = failures + 1
 end
-if ret_n_end < 1.5 or ret_p_end > 0.3
+if ratio_0_reset > 0.3 or ratio_1_reset > 0.3 or ret_n_reset > 0.3
+  echo "controller: RATIO or RET_N left its reset value before RET closed"
   let failures = failures + 1
 end
-if abs(first_fire_time - 3e-6) > 20e-9
+if ratio_0_loaded < 1.5 or ratio_1_loaded < 1.5 or ratio_2_loaded > 0.3 or ret_n_loaded < 1.5
+  echo "controller: GEAR (1/2) was not loaded when RET closed"
+  let failures = failures + 1
+end
+if band_up_seek < 1.5 or band_dn_seek < 1.5 or band_up_seek_end > 0.3 or band_dn_seek_end > 0.3
+  echo "controller: the seek did not arm both bands at once from 3.0 to 4.0 us"
+  let failures = failures + 1
+end
+if dir_seek < 1.5 or ratio_0_seek < 1.5 or ratio_1_seek < 1.5
+  echo "controller: the seek result did not set DIR to UP at 1/2 without a gear step"
+  let failures = failures + 1
+end
+if abs(first_fire_time - 4.5e-6) > 20e-9
+  echo "controller: the first fire did not start at 4.5 us"
   let failures = failures + 1
 end
 if dir_flipped > 0.3 or ratio_0_flipped > 0.3 or ratio_1_flipped < 1.5
+  echo "controller: the BAND_UP sample above the band did not flip to DOWN at 1/3"
   let failures = failures + 1
 end
-if ratio_0_end > 0.3 or ratio_1_end < 1.5 or ratio_2_end > 0.3 or dir_end > 0.3
+if e1_0_masked_max > 0.3 or e2_3_masked_min < 1.5 or e1_0_unmasked < 1.5
+  echo "controller: the first fire at 1/3 was not held to its parallel phase"
+  let failures = failures + 1
+end
+if ratio_0_end < 1.5 or ratio_1_end < 1.5 or ratio_2_end > 0.3 or dir_end < 1.5 or ret_n_end < 1.5 or ret_p_max > 0.3
+  echo "controller: the BAND_DN sample did not flip back to UP at 1/2 with RET_N held"
   let failures = failures + 1
 end
 print failures

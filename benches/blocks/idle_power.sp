@@ -134,7 +134,10 @@ xdiv out_div_pin REF OUT_DIV REF_DIV 0 sense_divider
 xcmp vdd_cmp vddl_cmp 0 CMP_CLK_HV REF_DIV OUT_DIV BAND_UP BAND_DN DEC comparator
 
 * Keep the truncation error tight for the kit flip-flops, as the channel benches do
-.option klu trtol=1 bypass=1
+* Run without bypass. With it, DIR fell from UP to DOWN at 6.586 us at tt, off any clock edge and as
+* DEC rose on a band sample, and the channel fired from 7.25 us on. DIR is a falling-edge register and
+* holds UP with bypass off, so the change came from the skipped device evaluation, as in the channel runs.
+.option klu trtol=1 bypass=0
 
 * Start VDD, the shifters and the drivers idle, and let VDDL rise, as the channel fixture does
 .ic v(xdrv1.y)={vdd} v(xdrv1.x)=0 v(G1B)={vdd} v(G1)=0
