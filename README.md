@@ -78,28 +78,26 @@ VDD is up, or keep its current small through series resistance. A host ratio two
 ### No-load power by block
 
 The idle-power block bench (`benches/blocks/idle_power.sp`) clocks every block at 2 MHz with no fire, each
-loaded by its next stage, and reads each block's supply. The table comes from its runs on the block
-schematics before the comparator's resize for offset and without the power-on clamp (`make block
-BENCH=idle_power` at tt, ss and ff on 2026-12-22, nominal passives at every corner). The resized comparator draws 2.36 uW at tt in its own
-block bench, 0.6 uW more, and the released clamp draws about 7 nW.
+loaded by its next stage, and reads each block's supply. The table comes from `make block
+BENCH=idle_power` at tt, ss and ff on 2026-12-23, on the block schematics with the resized comparator and
+the power-on clamp, and nominal passives at every corner.
 
 | Block | tt | ss | ff |
 |---|---|---|---|
-| Comparator, VDD and VDDL | 1.76 uW | 1.31 uW | 2.32 uW |
+| Comparator, VDD and VDDL | 2.49 uW | 1.83 uW | 3.32 uW |
 | OUT sense string | 1.41 uW | 1.41 uW | 1.41 uW |
 | REF sense string | 1.40 uW | 1.40 uW | 1.40 uW |
 | NOCG, clocked | 0.59 uW | 0.46 uW | 0.76 uW |
-| Level shifters of CLK and CMP_CLK | 2.25 uW | 2.46 uW | 2.82 uW |
-| The other 31 level shifters | 0.01 uW | 0.00 uW | 0.22 uW |
-| Controller, kit cells at 1.8 V | 2.83 uW | 2.01 uW | 4.08 uW |
-| Gate drivers and power-stage leakage | 0.01 uW | 0.00 uW | 0.04 uW |
-| Sum | 10.3 uW | 9.1 uW | 13.1 uW |
+| Level shifters of CLK and CMP_CLK | 2.25 uW | 2.45 uW | 2.82 uW |
+| The other 31 level shifters | 0.04 uW | 0.00 uW | 0.22 uW |
+| Controller, kit cells at 1.8 V | 2.80 uW | 2.01 uW | 4.07 uW |
+| Gate drivers, power-on clamp and power-stage leakage | 0.00 uW | 0.00 uW | 0.04 uW |
+| Sum | 11.0 uW | 9.6 uW | 14.0 uW |
 
 The channel's no-load figure (12.3 uW at tt in the run above) is the idle power of the whole channel,
 less the power that the cell takes, plus the energy of one whole fire times the fire rate that the OUT
 string's load needs. The OUT string is thus paid through fires, at the fire's efficiency, rather than
-directly. With the current comparator and power-on clamp the bench no longer idles: the channel fires
-during the run and fails its two idle checks (listed in `signoff/pending`).
+directly.
 
 The drawn power stage passes `signoff run signoff/power_stage.toml` (SIGNOFF PASS, see
 [the layout page](doc/layout.md)).
@@ -120,6 +118,7 @@ below). `.ci/run` installs the Python packages and checks the rest.
 | `make synth`, `make cosim` | Synthesise `rtl/controller.sv` into kit cells, and compile that netlist into the Icarus image that the co-simulated benches load. |
 | `make gears` | Writes the start ratio of every bench point (`benches/points.csv`) from the analysis. |
 | `make block BENCH=name` | Runs one block testbench of `benches/blocks/` at one corner. |
+| `make long-run` | Runs +2.0 V at +50 uA and -2.0 V at -50 uA at ff for 200 us each with the co-simulated controller, and writes every RATIO and DIR change and the fires, wrong-way fires, flips, ripple and error of each 20 us slice to `build/long_run/`. |
 
 `make effmap` is not built yet (see `signoff/pending`).
 
@@ -132,7 +131,9 @@ means that everything that failed is listed in `signoff/pending`, which CI print
 The host gives the start ratio on GEAR[2:0], from the charge-flow analysis in `analysis/` (see
 [the analysis page](doc/analysis.md)). The controller loads it when it leaves reset and when it accepts a
 POL change. GEAR carries no direction, so the controller first takes one comparator sample with both
-band offsets switched in, where they cancel, and sets DIR from it without a gear step. From then on it
+band offsets switched in, where they cancel, and sets DIR from it without a gear step. Ratio 1 can only
+raise OUT and ratio 0 can only lower it, so with those two the direction is taken from the ratio (UP and
+DOWN) and the sample is not used. From then on it
 fires when a regulation sample shows OUT on the firing side, at most every other cycle.
 
 The gear stays at this home ratio while it carries the load. After fifteen judged fires in a row that
@@ -149,7 +150,9 @@ the ratio's parallel phase, which sets every capacitor from a rail and OUT. The 
 follows then starts from charges that keep every plate inside the rails.
 
 The RET switches are decoded from one 'closed' register and the polarity register, so both can never be
-on. RST_N must stay low until VDDL is valid.
+on. The power-on clamp holds both RET drivers off until VDD passes about 2.3 V, and it also holds the
+controller in reset until then. If VDD comes up before VDDL, the clamp has released by the time the
+registers are powered, so RST_N must then stay low until VDDL is valid.
 
 To take the cell through zero, you move POL and GEAR while the channel still tracks a reference within
 0.1 V of zero, and you take Vref through zero only after RET has moved. Give GEAR for the move that
@@ -187,17 +190,20 @@ GEAR is set to the analysis's ratio for the point and corner (`build/analysis/ge
 2 mV from its target on the side that the load pushes it, and the flying capacitors start discharged.
 Reset is released at 0.1 us, the direction is set at about 2.5 us and the precondition fire follows.
 The windows open once the fires have pulled OUT in from that start: at 4.5 us for tran, tracking,
-compliance and psr, 5.5 us for q1, 6.5 us for the ripple points, and 9.5 us for q2 and the quadrants,
+compliance and psr, 5.5 us for q1, 7 us for the ripple points (which run 17.5 us, so that each window
+holds a whole burst period of ratio 0 and 1 at their largest headroom), and 9.5 us for q2 and the quadrants,
 whose DOWN points pull in at about 1 mV/us (at ss the threshold sits about 2 mV lower while the fires
 come every other cycle than after a pause, so q2 pulls in to -2.7 mV and then drifts back for 5 us). `scripts/run_points.py` runs each point of a bench
 in its own ngspice process, because an Icarus image cannot be restarted inside one process, and prints
 the bench's CPU-seconds as `cpu_s`.
 
 Three benches leave steady state on purpose. `power_up` ramps VDD and VDDL from zero in both orders
-with a charged cell on OUT and the controller as kit transistor cells. `pol_change` moves POL and GEAR
-while the channel tracks +0.05 V and then takes the reference through zero. `settle` starts the host's
-GEAR two codes away from the analysis's, weak in UP and strong in DOWN, and times the return to within
-30 mV. The power-on clamp that holds both RET drivers off until VDD passes about 2.3 V has its own block
+with RST_N low, and with VDDL first and RST_N high from every register at 0 and at 1 (preset by `.ic`
+lines that `make synth` writes to `build/synth/register_presets.inc`), with a charged cell on OUT and the
+controller as kit transistor cells. `pol_change` moves POL and GEAR while the channel tracks +0.05 V and
+then takes the reference through zero. `settle` starts the host's GEAR two codes away from the analysis's,
+weak in UP and strong in DOWN, and a third point on ratio 1 with OUT 2 mV on the side away from the load,
+and times the return to within 30 mV. The power-on clamp that holds both RET drivers off until VDD passes about 2.3 V has its own block
 bench (`benches/blocks/power_on_clamp.sp`).
 
 | Figure | Definition |

@@ -70,6 +70,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **Both RET switches turned on while VDD ramped.** The power-up bench (kit-cell controller, both supply orders, RST_N low until VDDL is valid) drove both RET gates to VDD for about 100 ns of a 1 us VDD ramp, while VDD passed 1.2 to 1.6 V, and drew 8.5 mA at tt and 15.2 mA at ss into the VDD pin. Below about 1.6 V the level shifter's cross-coupled pair has no defined state: its complement node is too low to turn on the pull-down of the other side, so RETN_HV and RETP_HV sat at 0.5 to 0.7 V even with IN held low, and the RET drivers, whose phase inputs were tied to VDD, read that level as enabled. A power-on clamp (`cells/power_on_clamp.spice`) now drives the phase inputs of both RET drivers and holds them off until VDD passes 2.34 V at tt (2.64 V at ss, 2.03 V at ff on a 100 us ramp). A PMOS diode senses VDD against a long sink that the held state switches on, so the release snaps and the released clamp draws only leakage (2.2 nA at tt). The power-up bench now reads 0.007 V of overlap at tt (was 1.61 V) and 2.5 mA of peak supply current (was 8.5 mA), and RET still closes after release (`signoff sim ... power_up --corner tt`, schematic). The release sits near 2.3 V rather than 2 V because on a 100 us ramp with VDDL absent the RET shifter first latches the wrong way at 1.15 V and is forced right only at 2.02 V. The clamp does not re-arm on a falling supply (a defined falling trip needs a bias current that the no-load budget cannot pay), and after VDD collapses at ff and 85 C, SENSE keeps about 0.4 V through the diode's junction, so a restart within 20 us releases at once; after 200 us off it is clean.
 - **First cuts of the clamp failed.** A keeper NMOS on the shifter's RESET node (gate on SET) made the shifter latch the wrong state at 1.1 V, because SET carries more capacitance and RESET leads at power-up. A clamp of plain inverters with no capacitors started released, since SENSE followed VDD through the wide diode while HOLD sat at 0 V; a strong decision PMOS, a weak NMOS and MIM capacitors on SENSE and HOLD fixed it. READY then followed VDD up to about 0.5 V on 1 us ramps, and at ss on slow ramps, before HOLD rose; a larger capacitor on HOLD and one on READY fixed that. A weaker decision NMOS (0.42/8) meant to ride out the restart residual pushed the release to 3.1 to 3.6 V and still failed the ff restart, so it was taken back.
 - **OUT and the plates go above VDD at power-up.** At ff with VDD first, the RET PMOS conduction above drags the floating OUT and RET pair up to VDD + 0.94 V. At tt with VDDL first, the charged cell holds OUT 0.55 V above the unpowered VDD through the switches' drain-to-well junctions for 1.5 us, and the plates follow. The second is what any cell wired to an unpowered chip does, limited by the cell's 600 ohm.
+- **With RST_N held high the channel started wrong.** The power-up bench presets every kit flip-flop to 0 or to 1 by `.ic` on its latches (VDDL first, RST_N high, the presets written by `synth/register_presets.py`). From all 1, closed and polarity put RET on VDD with POL low once the clamp released, OUT sat 0.96 V above VDD and the plates 0.93 V above it, and a run to 30 us showed no recovery, because only the POL acceptance rule can open the switch. From all 0, the logic left its synchroniser while VDD was absent, its direction sample set DOWN, and OUT inside the band never fired (-628 mV of plate margin and no fire, `signoff sim ... power_up --corner tt`). The controller's reset is now the host's RST_N and the clamp's release together: a thick-oxide inverter brings SUPPLY_READY into the VDDL domain and a NOR gate holds the controller in reset until VDD has passed the release. With VDD first and RST_N high the clamp releases before VDDL brings the registers up, so that order still needs RST_N low until VDDL is valid, or a power-on detector on VDDL.
 - **A POL change through zero never completed.** The first POL-change bench moved POL at the zero crossing of a 1 us ramp of Vref from +0.05 V to -0.05 V. OUT lags such a ramp by about 50 mV, so no band sample showed it near REF, and once REF lay below VSS ratio-0 fires held OUT at or above about 0 V and the change was never accepted. Holding the reference at -5 mV still left OUT 9 mV away after 24 us, because near 0 V a ratio-0 fire moves OUT by only about 0.25 mV/us. An acceptance on fires pinned at the end ratio was considered and dropped: near its target a ratio-0 fire moves OUT by about a thousandth of its voltage, so fifteen fires cannot tell a cell near zero from one still 0.3 V away. The host protocol settles it instead: the host moves POL and GEAR while the channel still tracks a reference inside 0.1 V of zero, and takes Vref through zero once RET has moved, with GEAR set for the move (3/4 in DOWN for a move down on RET at VDD). The bench moves POL at 4 us and starts its ramp at 9 us. In its tt run (schematic blocks, extracted power stage) two 1/4 fires of 3.3 mV had left OUT 6.5 mV above REF, near the top of the band, so the change was accepted only at 10.5 us: the BAND_UP sample at 8.5 us found OUT inside the band and the BAND_DN sample after the ramp found it above REF less the band. RET moved to VDD with the cell at +0.055 V, OUT rose to VDD + 0.055 V, and 3/4 then took OUT down at about 5 mV/us, 54 mV from the new target at the end of the run. A host that moves POL in the middle of a fast ramp still has its change held until OUT is in the band of REF.
 
 ## Channel simulation
@@ -79,8 +80,12 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **A host ratio two codes off.** The settle bench starts +2.0 V at +50 uA two codes weak (1/3 at tt and ff, 1/2 at ss, all below OUT) and +2.0 V at -50 uA two codes strong (1/4). The UP point fires the wrong way until fifteen judged firing-side fires step it to ratio 1 at 20.5 us, and it is back within 30 mV of its target at 30 us at tt (20 us at ss, 26 us at ff), with up to 64 mV of error on the way. It never reaches the analysis's 2/3: an 84 us run at tt showed the probe return to 1/3 at 65.5 us, fire three times the wrong way (a 10 mV dip) and go back to ratio 1 at 74.5 us, which repeats every nine windows. The DOWN point keeps 1/4, which carries the load, but every 1/4 fire from 2.0 V (1.175 V of headroom) lifts plate t1 0.35 V above VDD at tt and 0.37 V at ff. Not fixed: the controller does not know V(OUT), so it cannot refuse a host's ratio whose stack does not fit, and the row `settle_plates` stays open. These runs (`signoff sim ... settle`, schematic blocks with the extracted power stage) cost 13 CPU-seconds a channel microsecond, so the bench runs at tt only.
 - **The idle-power deck stopped at 2.3 ns, then collapsed its time step.** Under `uic` the OUT string's pin behind an ammeter started at 0 V; an `.ic` on that pin and supplies through board impedance fixed the first. With ten zero-volt ammeters KLU cut its step to nothing within 60 ns, whichever way the step was set; one-ohm resistors as ammeters run cleanly.
 
-- **The idle-power deck stopped idling after the comparator's resize.** With the resized comparator and the power-on clamp, `make block BENCH=idle_power CORNER=tt` ended with DIR at DOWN and FIRE rising at 12.75 us, so two of its idle checks failed and its per-block figures included fires. The deck steps OUT from 5 mV below its target to 4 mV above at 2.3 to 2.4 us, around the seek sample, and the seek then read OUT above REF. The cause was not traced, and it is not fixed; the deck is listed in `signoff/pending`.
-- **The controller block deck fell behind the controller.** `benches/blocks/controller.sp` had no GEAR pins, so ngspice stopped with too few parameters. GEAR is now wired to 1/2, but three of its five checks still expect the first controller's start (first fire at 3 us, DIR flip by 6.2 us). Not fixed; listed in `signoff/pending`.
+- **The idle-power deck stopped idling after the comparator's resize.** `make block BENCH=idle_power CORNER=tt` ended with DIR at DOWN and FIRE rising, so two of its idle checks failed. The seek had set UP correctly at 2.25 us (the taps 1.64 mV apart, the comparator's offset there -0.06 mV), but at 6.586 us DIR fell to DOWN as DEC rose on a band sample, off any clock edge, and the channel fired from 7.25 us. With `bypass=0` DIR holds UP at tt, ss and ff and no fire falls in the window, so the change came from the simulator's skipped evaluation of a kit register, as in q1 at ff. The deck runs without bypass, at about the same cost, and meets its checks at all three corners.
+- **The controller block deck fell behind the controller.** `benches/blocks/controller.sp` had no GEAR pins, and its kit cells ran at the default truncation error tolerance, which left the RTL's path (no flip by 6.2 us, and an end at 2/3 instead of 1/2). With GEAR wired to 1/2 and `trtol=1` the cells follow the RTL edge for edge. The deck now checks reset, the GEAR load when RET closes, the seek with both bands armed, DIR without a gear step, the first fire at 4.5 us, both flips and the parallel-only first fire at 1/3, and meets all nine checks at tt, ss and ff.
+- **The ripple points at ratios 0 and 1 read a pull-in fire.** In the CI run of the first power-on clamp the ripple windows (6.5 to 13 us) held one fire at the points on ratio 0 and 1, and at most corners that fire was the last of the pull-in, at 6.5 us. At their largest headroom these ratios move 2.2 to 2.4 mV a fire, and at ff a sample half a cycle after a fire still sees the taps before they settle, so a burst can hold two fires; the idle between bursts then lasts 8 to 10 us. A window that holds no steady burst read 0 fires at tt with a trial start (row `ripple_fires`). The ripple points now run 17.5 us with their window from 7 us. With whole bursts in the window, ratio 0 at +0.24 VDD read 5.01 mV and +1.0 V at -50 uA (ratio 0 at ff) 5.15 mV at ff, both over 5 mV, while 1/2 and 1/4 at their headroom read 1.97 and 4.39 mV (`signoff sim ... ripple --corner ff`, extracted power stage). The headroom row now reads the two points it names, and the other four have their own row, `ripple_range`, listed as unmet. The deep trough that each window starts in is the pull-in's double fire, so a longer window or a start without it would tell the steady figure; neither fits the budget here.
+- **A smaller start preset was tried for steadier windows.** OUT placed 1.5 mV out at the direction sample, less the load's drift until then (0.5 mV at 50 uA, 1.1 mV at 20 uA), shortened the pull-in: the +1.0 V point at -50 uA regulated from 4 us and the +1.5 V tracking point skipped 75 % of its cycles. The -1.5 V tracking point still fired in every free cycle through its window, because its ratio pulls in only 0.5 mV a fire, and at ff the ratio-1 ripple point read OUT 0.5 mV below REF as above it and ran away (the seek change in the controller notes). The presets stay at 2 mV.
+- **A longer maximum time step saves no CPU time.** The ripple deck at 1/4 took 184 CPU-seconds with a 10 ns step and 187 with 5 ns, run side by side, and 141 with 20 ns; the accepted steps follow the switching events, not the limit. With a 10 ns step the delivered energy matched the 5 ns run to 0.01 % until the first comparator decision that fell the other way. The deck took 118 CPU-seconds (10 ns step) with about four cores busy, 170 (5 ns) in CI with five jobs, and 184 to 187 with eight cores busy, so the CPU-minutes of a sign-off depend on how many jobs share the machine.
+
 
 - **Eight kit-cell channel runs at once ran out of memory.** A channel run with the controller as kit transistor cells holds about 2.8 GB. With seven of them and the co-simulated runs in parallel, the kernel killed runs, which read as failed points. `make signoff` now gives signoff one job for each 4 GB of memory, at most one a core.
 
