@@ -16,6 +16,7 @@ CORNER ?= tt
 VDD ?= $(if $(filter ss,$(CORNER)),3.0,$(if $(filter ff,$(CORNER)),3.6,3.3))
 VDDL ?= $(if $(filter ss,$(CORNER)),1.6,$(if $(filter ff,$(CORNER)),1.95,1.8))
 TEMP ?= $(if $(filter ss,$(CORNER)),-40,$(if $(filter ff,$(CORNER)),85,27))
+PASSIVES ?= nominal
 VOUT ?= -2.0
 IOUT ?= -50u
 RIPPLE ?= 100m
@@ -85,7 +86,7 @@ block: $(EXTRACTED_STAGE)
 	@test -n "$(BENCH)" || { echo "give BENCH=name of a deck in benches/blocks"; exit 1; }
 	mkdir -p build/block/$(BENCH)-$(CORNER)
 	$(PYTHON) scripts/wrap_deck.py --corner $(CORNER) --vdd $(VDD) --vddl $(VDDL) --temp $(TEMP) \
-	    --deck benches/blocks/$(BENCH).sp --out build/block/$(BENCH)-$(CORNER)/run.sp $(wildcard $(CELL_FILES) $(CONTROLLER_NETLIST) $(COSIM_NETLIST))
+	    --passives $(PASSIVES) --deck benches/blocks/$(BENCH).sp --out build/block/$(BENCH)-$(CORNER)/run.sp $(wildcard $(CELL_FILES) $(CONTROLLER_NETLIST) $(COSIM_NETLIST))
 	cd build/block/$(BENCH)-$(CORNER) && ngspice -b run.sp > run.log 2>&1; status=$$?; \
 	    grep -E '^[a-z_0-9]+ *= ' run.log; exit $$status
 

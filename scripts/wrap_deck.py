@@ -34,18 +34,64 @@ def deck_body(deck, params, title=True):
     return kept
 
 
-def wrap(deck, corner, vdd, vddl, temp, cells, params):
+PASSIVES = ("nominal", "high", "low")
+
+
+def corner_section(kit_lib, corner, passives):
+    """The corner's .lib section from the kit, with its resistor and capacitor corner set to passives."""
+    if passives == "nominal":
+        return [f".lib {kit_lib} {corner}"]
+    kit_lib = Path(kit_lib)
+    lines = kit_lib.read_text().split("\n")
+    try:
+        start = next(i for i, line in enumerate(lines) if line.split() == [".lib", corner])
+        end = next(i for i in range(start, len(lines)) if lines[i].split() == [".endl", corner])
+    except StopIteration:
+        raise SystemExit(f"wrap_deck: no section {corner} in {kit_lib}") from None
+
+    # Swap every nominal passive file for the chosen one, and refuse a section that lacks one of them
+    swaps = {"parameters_res_nom.spice": f"parameters_res_{passives}.spice",
+             "parameters_cap_nom.spice": f"parameters_cap_{passives}.spice",
+             "res_typical__cap_typical.spice": f"res_{passives}__cap_{passives}.spice",
+             "res_typical__cap_typical__lin.spice": f"res_{passives}__cap_{passives}__lin.spice"}
+    found = set()
+    section = [f"* {corner} devices, {passives} resistors and capacitors"]
+    for line in lines[start + 1:end]:
+        match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if not match:
+            section.append(line)
+            continue
+        path = Path(match[1])
+        if path.name in swaps:
+            found.add(path.name)
+            path = path.with_name(swaps[path.name])
+        path = kit_lib.parent / path
+        if not path.is_file():
+            raise SystemExit(f"wrap_deck: missing file {path}")
+        section.append(f".include {path}")
+    missing = sorted(set(swaps) - found)
+    if missing:
+        raise SystemExit(f"wrap_deck: section {corner} of {kit_lib} has no {', '.join(missing)}")
+    return section
+
+
+def wrap(deck, corner, vdd, vddl, temp, cells, params, passives="nominal"):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     kit_lib = Path(pdk, "sky130A/libs.tech/combined/sky130.lib.spice")
     hd_cells = Path(pdk, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     for needed in (kit_lib, hd_cells, deck, *cells):
         if not Path(needed).is_file():
             raise SystemExit(f"wrap_deck: missing file {needed}")
+    if passives not in PASSIVES:
+        raise SystemExit(f"wrap_deck: passives must be one of {', '.join(PASSIVES)}, not {passives!r}")
 
-    # The corner's passives stay nominal here; sign-off swaps them in its own runs.
-    lines = [f"* {Path(deck).stem} at {corner}, VDD {vdd} V, VDDL {vddl} V, {temp} C",
-             f".lib {kit_lib} {corner}",
-             f".include {hd_cells}"]
+    # Load the kit section whole when the passives are nominal, else compose it as sign-off does
+    title = f"* {Path(deck).stem} at {corner}, VDD {vdd} V, VDDL {vddl} V, {temp} C"
+    if passives != "nominal":
+        title += f", {passives} R and C"
+    lines = [title]
+    lines += corner_section(kit_lib, corner, passives)
+    lines += [f".include {hd_cells}"]
     lines += [f".include {Path(cell).resolve()}" for cell in cells]
     lines += [f".temp {temp}", f".param vdd={vdd} vddl={vddl}"]
 
@@ -65,6 +111,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=3.3)
     parser.add_argument("--vddl", type=float, default=1.8)
     parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--passives", default="nominal", choices=PASSIVES,
+                        help="resistor and capacitor corner, nominal unless given")
     parser.add_argument("--param", action="append", default=[], help="name=value, after the deck's own")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
@@ -74,7 +122,7 @@ def main(argv=None):
         if not sep or not name or not value:
             raise SystemExit(f"wrap_deck: --param needs name=value, not {item!r}")
         params.append((name, value))
-    text = wrap(args.deck, args.corner, args.vdd, args.vddl, args.temp, args.cells, params)
+    text = wrap(args.deck, args.corner, args.vdd, args.vddl, args.temp, args.cells, params, args.passives)
     Path(args.out).write_text(text)
     print(f"wrap_deck: wrote {args.out}", file=sys.stderr)
 

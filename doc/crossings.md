@@ -1,37 +1,182 @@
 # Crossings outside CI
 
-The corners of CI pair slow devices with cold and low supply, and fast devices with hot and high supply.
-The specification's ranges also allow the crossings below, which were run once on the block testbenches
-in `benches/blocks/` (plain ngspice through `make block`, passives at their nominal corner). Figures are
-from the schematic unless a row says otherwise.
+The corners of CI tie each device corner to one end of every other range. At ss the channel runs on
+VDD 3.0 V and VDDL 1.6 V at -40 C with high resistors and capacitors, and at ff on 3.6 V and 1.95 V at
+85 C with low ones. The specification's ranges also allow the four crossings below. Each was run once
+on the shortest testbench of each block in `benches/blocks/`, outside CI.
 
-| Block testbench | ff, VDD 3.0 V, 85 C | ss, VDD 3.6 V, -40 C |
+| Crossing | Devices | VDD, VDDL | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| Device, fast | ff | 3.0 V, 1.6 V | 85 C | nominal |
+| Device, slow | ss | 3.6 V, 1.95 V | -40 C | nominal |
+| Passive, slow | ss | 3.0 V, 1.6 V | -40 C | low |
+| Passive, fast | ff | 3.6 V, 1.95 V | 85 C | high |
+
+VDDL always sits at the same end of its range as VDD. Every testbench that holds the power stage
+(`fire`, `fire_capacity`, `power_stage_fire` and `ratio_change`) simulates the extracted layout
+(capacitance only), and every other block is its schematic.
+
+## Running a crossing
+
+`make block` runs one testbench in plain ngspice. `PASSIVES` sets the resistor and capacitor corner. With
+`nominal`, the default, the wrapper loads the kit's own section for the device corner, whose passives are
+nominal. With `high` or `low` it composes that section from the kit's parameter and rescap files, as
+sign-off does for its corners.
+
+```
+make block BENCH=comparator CORNER=ff VDD=3.0 VDDL=1.6 TEMP=85
+make block BENCH=comparator CORNER=ss VDD=3.6 VDDL=1.95 TEMP=-40
+make block BENCH=comparator CORNER=ss VDD=3.0 VDDL=1.6 TEMP=-40 PASSIVES=low
+make block BENCH=comparator CORNER=ff VDD=3.6 VDDL=1.95 TEMP=85 PASSIVES=high
+```
+
+The run folder is `build/block/BENCH-CORNER` whatever the supply and passives, so copy its `run.log`
+before you run the same testbench at the same device corner again. The columns marked as CI corners
+below were run the same way with the passives that sign-off pairs with the devices (`PASSIVES=high` at
+ss, `PASSIVES=low` at ff), so that each crossing can be compared with the corner it departs from.
+
+Note that sign-off runs ngspice with `ngbehavior=hsa`, and `make block` does not. `fire_capacity` at ss
+with low R and C gave the same charges both ways (within 0.1%), but `ratio_change` at ss does not (see
+below). Its hsa figures were taken by running the wrapped deck (`run.sp`) again with `ngspice -b run.sp` in a
+folder whose `.spiceinit` holds `set ngbehavior=hsa`. The other testbenches were run plain only.
+
+## Device crossings
+
+The device crossings were run as `make block BENCH=name CORNER=ff VDD=3.0 VDDL=1.6 TEMP=85` and
+`make block BENCH=name CORNER=ss VDD=3.6 VDDL=1.95 TEMP=-40`. Every block meets its targets at both,
+apart from the open points of `fire` and the divider's tap time constant, which stays open (0.62 us
+with nominal passives against 0.23 us aimed).
+
+| Testbench | ff, 3.0 V, 85 C | ss, 3.6 V, -40 C | Target |
+|---|---|---|---|
+| `level_shifter` | rise 0.52 ns, fall 3.7 ns, OUT 0 V with VDDL absent | rise 0.39 ns, fall 4.1 ns, OUT 0 V with VDDL absent | OUT low with VDDL absent |
+| `nocg` | dead time 26.6 ns, nesting 4.6 and 6.6 ns, 0.15 pC an idle cycle | dead time 15.4 ns, nesting 2.4 and 4.0 ns, 0.16 pC | phase checks |
+| `divider` | ratio error 372 ppm, string 2.85 Mohm, tap time constant 0.62 us | the same | |
+| `comparator` | decision 108 ns (common mode 0.3 V) and 145 ns (1.2 V), band 3.16 to 3.29 mV, offset -0.06 mV, supply shift under 0.001 mV, 0.67 uA on VDD and 0.12 uA on VDDL | decision 65 ns and 82 ns, band 2.77 to 3.13 mV, offset -0.06 mV, supply shift under 0.001 mV, 0.64 uA and 0.14 uA | decision within 250 ns, band 2.1 to 3.9 mV |
+| `comparator_offset` | -0.03 mV at 0.5 V and +0.03 mV at 1.1 V common mode | the same | 4 mV at 3 sigma over mismatch |
+| `power_on_clamp` | both RET gates on together at most 0.100 V, release at 2.03 V (100 us ramp) and 2.37 V (1 us ramp), RET closes after release, 1.7 nA held | 0.111 V, release at 2.64 V and 2.94 V, RET closes, 3.3 nA held | at most 0.5 V, release below VDD |
+| `fire_capacity` | 3/4 from +2.0 V moves 105.8 pC on its last fire, 1/4 from 0.8 V 21.7 pC | 3/4 from +2.0 V 304 pC (0.7 V of headroom, not a capacity point) | 100 pC for 3/4 at +2.0 V on 3.0 V |
+| `fire` | largest fire 344 pC (3/4 from VDD) and 333 pC (1/4 from 0 V), the rest at most 216 pC, plates 0.263 V above VDD and 0.20 V below VSS at most | 416 pC (3/4), 401 pC (1/4), 351 pC (ratio 0), 337 pC (ratio 1), the rest at most 268 pC, plate of 3/4 0.333 V above VDD, 0.22 V below VSS | 300 pC where the analysis chooses the ratio, plates within 0.3 V of the rails |
+| `power_stage_fire` | 1/2 from VDD/3 moves 179 pC | 239 pC | |
+
+The decision time is for 1 mV at the taps, and the band is the BAND_UP and BAND_DN offset at both common
+modes. A plain run holds no mismatch, so `comparator_offset` gives only the systematic offset, which is
+within one step (0.03 mV) of its search. The offset row of the specification is a mismatch statistic at
+tt and is checked by sign-off.
+
+At the device crossings `fire` exceeds 300 pC only at the full VDD/4 headroom of 1/4 and 3/4, which the
+analysis never chooses, and at ss with VDD 3.6 V also at the end ratios 0 and 1. The 3/4 plate at ss is
+33 mV beyond the 0.3 V allowed above VDD. Both stand in `signoff/pending`. The clamp releases on a fast
+ramp within 0.11 V of a 3.0 V supply at ss (see below), which is still a release below VDD.
+
+## Passive crossings
+
+| Testbench | ss, low R and C | ss, CI corner | ff, high R and C | ff, CI corner | Result |
+|---|---|---|---|---|---|
+| `level_shifter` | rise 0.59 ns, fall 11.4 ns, OUT 0 V with VDDL absent | the same | rise 0.26 ns, fall 2.6 ns, OUT 0 V with VDDL absent | the same | met |
+| `nocg` | dead time 18.5 ns, nesting 3.0 and 5.1 ns, 0.10 pC an idle cycle | 22.8 ns, 3.6 and 5.9 ns, 0.10 pC | 23.0 ns, 3.9 and 5.6 ns, 0.22 pC | 18.7 ns, 3.3 and 4.8 ns, 0.22 pC | met |
+| `divider` | 372 ppm, 2.42 Mohm, tap time constant 0.47 us | 372 ppm, 3.27 Mohm, 0.80 us | 372 ppm, 3.27 Mohm, 0.80 us | 372 ppm, 2.42 Mohm, 0.47 us | ratio met, time constant open |
+| `comparator` | decision 102 ns and 159 ns, band 1.82 to 2.05 mV, offset -0.06 mV, 0.53 uA and 0.11 uA | decision 102 ns and 159 ns, band 3.18 to 3.53 mV | decision 75 ns and 89 ns, band 4.42 to 4.55 mV, offset -0.06 mV, 0.80 uA and 0.15 uA | decision 75 ns and 89 ns, band 2.54 to 2.67 mV | band missed |
+| `power_on_clamp` | 0.113 V, release at 2.64 V and 2.89 V, RET closes, 2.9 nA | 0.110 V, 2.64 V and 2.95 V, 3.6 nA | 0.088 V, 2.04 V and 2.46 V, 1.8 nA | 0.094 V, 2.03 V and 2.39 V, 1.5 nA | met |
+| `fire_capacity` | 3/4 from +2.0 V moves 96.0 pC on its last fire, 1/4 from 0.8 V 19.5 pC | 117 pC and 24.2 pC | 3/4 from +2.0 V 336 pC (353 pC on the first fire) | 273 pC (286 pC) | 3/4 capacity missed |
+| `fire` | largest 309 pC (3/4 from VDD) and 298 pC (1/4 from 0 V), the rest at most 252 pC, plates 0.296 V above VDD and 0.18 V below VSS | 385 pC and 372 pC, 0.296 V and 0.18 V | 461 pC (3/4) and 446 pC (1/4), then 295 pC (1/3), 291 pC (2/3), 265 pC (ratio 1), 258 pC (1/2), 256 pC (ratio 0), plates 0.309 V above VDD and 0.25 V below VSS | 370 pC and 358 pC, the rest at most 272 pC, 0.313 V and 0.25 V | open points only |
+| `power_stage_fire` | 1/2 from VDD/3 moves 169 pC | 193 pC | 254 pC | 213 pC | met |
+| `ratio_change` | plate margin 129 mV (hsa), fails its own check in a plain run | 138 mV (sign-off) | 111 mV (hsa), 115 mV in a plain run | 127 mV (sign-off) | met |
+| `sense_loop` | 44 wrong decisions, band search fails at 1.2 V | 50 wrong decisions, band search fails at 1.2 V | 4 wrong decisions, band search fails at both common modes | 10 wrong decisions | fails at the CI corners too |
+
+The passive crossings were run as
+`make block BENCH=name CORNER=ss VDD=3.0 VDDL=1.6 TEMP=-40 PASSIVES=low` and
+`make block BENCH=name CORNER=ff VDD=3.6 VDDL=1.95 TEMP=85 PASSIVES=high`, and the CI corners with
+`PASSIVES=high` at ss and `PASSIVES=low` at ff. The sign-off figures of `ratio_change` are those of the
+README's results table. The level shifter and the gate drivers contain no kit resistor or capacitor, so
+their figures do not move with the passives.
+
+### Comparator band
+
+The band misses its 3 mV aim at both passive crossings, while it stays within 30% at the CI corners. At
+ss with low R and C it is 1.82 to 2.05 mV, up to 0.28 mV below the 2.1 mV allowed (39% under the aim,
+BAND_DN at 1.2 V). At ff with high R and C it is 4.42 to 4.55 mV, up to 0.65 mV above the 3.9 mV allowed
+(52% over). The band comes from XCBP and XCBN, 1 x 1.5 um MIM capacitors of about 3.8 fF, and the kit
+moves such a small capacitor by -23% and +27% between its low and high corners, because the edge term
+(0.055 um against 0.245 um added to each side) weighs as much as the area term. The DI node's own
+capacitance that the band works against is MOS capacitance, which follows the devices and not the
+passives, so the band follows the MIM corner almost one for one. The band spreads 2.5 to 1 over the four
+corners, more than the 1.86 to 1 that plus and minus 30% allow, so no size of XCBP and XCBN alone can
+meet it.
+
+The proposed fix is to make the band a ratio of like capacitors. Either the band capacitors become MOS
+gate capacitors, or each DI node gets a fixed MIM capacitor of the same unit shape that dominates its MOS
+capacitance, with the band capacitor scaled to keep 3 mV. Both change the integrator's speed and kick,
+so the comparator testbench must then be run again at all four passive pairings and both device
+crossings.
+
+### Capacity of 3/4 at +2.0 V
+
+At ss with low R and C the last of four 3/4 fires from +2.0 V on 3.0 V moves 96.0 pC, 4.0 pC (4%) short of
+the 100 pC that twice the 50 uA load needs at 1 MHz of fires. It still carries the load itself. The CI
+corner gives 117 pC. The flying capacitors are 50 x 50 um MIM units, which the low corner lowers by 11%,
+and the charge of a series fire follows them. The 1/4 fire from 0.8 V (the -2.2 V compliance point) drops
+to 19.5 pC, 0.5 pC below the 20 pC that the 20 uA load itself needs, where the CI corner gives 24.2 pC.
+Twice the load (40 pC) is already missed at every corner.
+
+The proposed fix is a larger C3, which only 1/4 and 3/4 use. From 60 pF to 70 pF raises Ceff from 79 pF
+to 85 pF (7%), which would bring 3/4 to about 103 pC and 1/4 at 0.8 V to about 21 pC, for 5,000 um2 of
+MIM. It also raises every 1/4 and 3/4 fire at ff by about 7%, which makes the next item worse.
+
+### Charge a fire at ff with high R and C
+
+In `fire` only the full VDD/4 headroom of 1/4 and 3/4, which the analysis never chooses, exceeds 300 pC,
+and 1/3 and 2/3 come within 5 and 9 pC of the limit. The analysis does choose 1/4 in UP on 3.6 V at ff
+from +0.1 V upwards (`python3 -m analysis gear --vout 0.1 --iout 50u --vdd 3.6 --corner ff` estimates
+298 pC a fire there). Two copies of the `fire_capacity` deck with its 1/4 point moved to +0.2 V and to
++0.1 V, run on the wrapped decks of the runs above, give these largest fires.
+
+| 1/4 in UP on 3.6 V at ff | low R and C (CI corner) | high R and C |
 |---|---|---|
-| `level_shifter` | rise 0.25 ns, fall 4.0 ns, OUT low with VDDL absent | rise 0.52 ns, fall 3.6 ns, OUT low with VDDL absent |
-| `nocg` (reworked NOCG) | dead time 26.6 ns, nesting 4.6 / 6.6 ns, idle 0.15 pC a cycle | dead time 15.4 ns, nesting 2.4 / 4.0 ns, idle 0.16 pC a cycle |
-| `fire_capacity` | 3/4 from +2.0 V moves 119.5 pC a fire (at least 100 needed) | 3/4 from +2.0 V moves 359 pC a fire (0.7 V of headroom) |
-| `comparator` (first comparator) | decision 23 / 31 ns, band 2.5 to 2.9 mV | decision 12 / 14 ns, band 3.5 to 4.2 mV |
-| `comparator` (reworked comparator), VDDL 1.6 V at ff and 1.95 V at ss | decision 66 / 89 ns, band 3.07 to 3.23 mV, offset -0.05 mV, supply shift 0.002 mV, 0.49 uA on VDD and 0.065 uA on VDDL | decision 42 / 52 ns, band 2.82 to 3.06 mV, offset -0.05 mV, supply shift 0.001 mV, 0.48 uA on VDD and 0.072 uA on VDDL |
-| `divider` | ratio error 372 ppm, string 2.85 Mohm, tap time constant 0.62 us, both taps alike | the same figures to four digits |
-| `fire`, extracted power stage, VDDL 1.6 V at ff and 1.95 V at ss | largest fire 344 pC (3/4 from VDD) and 333 pC (1/4 from 0 V) against 300 pC, plates 0.26 V above VDD and 0.20 V below VSS at most | largest fire 416 pC (3/4 from VDD), 401 pC (1/4 from 0 V), 351 pC (ratio 0) and 337 pC (ratio 1) against 300 pC, plates 0.33 V above VDD (3/4) and 0.22 V below VSS at most |
+| from +0.2 V | 278 pC | 347 pC |
+| from +0.1 V | 318 pC | 396 pC |
 
-The rows for the reworked comparator, the divider and `fire` were run as
-`make block BENCH=name CORNER=ff VDD=3.0 VDDL=1.6 TEMP=85` and
-`make block BENCH=name CORNER=ss VDD=3.6 VDDL=1.95 TEMP=-40`, so VDDL sits at the same end of its range
-as VDD. The comparator's decision times are for 1 mV at a tap common mode of 0.3 V and 1.2 V, and its band is
-the BAND_UP and BAND_DN offset at both common modes (3 mV aimed, 30% allowed). Every comparator figure
-is within its target at both crossings.
+These copies are not testbenches of the project. At the crossing the chosen 1/4 exceeds 300 pC by up to
+96 pC (32%), and at the CI corner by 18 pC at +0.1 V, where the analysis's estimate runs 6% under the
+extracted stage. Into the 100 nF output capacitor 396 pC is a 4.0 mV step, and the ripple row at the
+largest headroom (read at +0.2 V) gave 4.8 mV at the ff CI corner, so the ripple at ff with high R and C
+must be checked on the whole channel, at +0.1 V as well. The remedy listed for the open VDD/4 points (a
+shorter phase or weaker end-ratio switches) applies here too, or the analysis must apply its 300 pC rule
+with the high capacitor corner and the extracted stage at ff.
 
-`fire` misses its 300 pC limit at both crossings. At the ff crossing only 1/4 from 0 V and 3/4 from VDD
-miss, the two points at the full VDD/4 headroom that are already open at the corners of CI. At the ss
-crossing the 3.6 V supply widens every headroom, so ratio 0 and ratio 1 miss as well, and the plate of
-3/4 rises 0.33 V above VDD, which is 33 mV beyond the 0.3 V allowed. The power stage in these runs is
-the extracted layout (capacitance only), and the drivers and NOCG are schematics.
+The 3/4 plate from VDD rises 0.309 V above VDD at ff with high R and C and 0.313 V at the ff CI corner.
+This is the open VDD/4 point, not an effect of the crossing.
 
-The divider's figures do not move with the crossing, so its row shows nothing new. The divider contains
-only `res_xhigh_po` units and fixed capacitors, ngspice drops that resistor's temperature coefficient,
-and `scripts/wrap_deck.py` loads the passives of the device corner's `.lib` section, which are nominal.
-The passive crossing (resistor and capacitor corners taken opposite to the devices) could therefore not
-be run for the divider or any other block, because `scripts/wrap_deck.py` has no setting for the passive
-corner. The sense dividers see their own high and low resistor corners only in sign-off, where ss takes
-high and ff low.
+### Ratio change at ss
+
+In a plain run at ss and 3.0 V, `ratio_change` stops with "moved no charge through OUT" in its run of 1/4
+and 1/3, and it does so with high R and C as well, so the cause is not the passive corner. PH2 never rises
+in that run. The deck changes FIRE on the same CLK falling edge, with no clock-to-output delay, and the
+NOCG's capture flip-flop has both its master and its slave open for one inverter delay after CLK_HV
+falls. The falling FIRE_HV passes through in that window, the captured fire drops at the end of phase 1,
+and phase 2 never starts. With `ngbehavior=hsa` the race resolves the other way and the deck passes,
+with 129 mV of margin with low R and C. In the channel the controller's flip-flops give FIRE a
+clock-to-output delay, so the hold margin is that delay less the skew of the two level shifters, whose
+fall delay is 11.4 ns at ss and 3.0 V.
+
+The proposed fix is a hold margin in the NOCG itself, for example a slow inverter pair between FIRE_HV and
+the master, since FIRE only changes 250 ns before the capturing edge. The testbench should also delay
+FIRE by a controller's clock-to-output delay. `make block` should run with `ngbehavior=hsa` as sign-off
+does.
+
+### Sense loop
+
+`sense_loop` fails at both CI corners as well as at both crossings, so it no longer measures the
+comparator that is drawn. It reads DEC 100 ns after the clock edge, while the resized comparator decides
+in up to 159 ns at ss and 3.0 V. At the ff CI corner the bit registered on the falling edge is wrong in 10
+samples where DEC is right. With high R and C (the ss CI corner and the ff crossing) the first sample
+after the deck's 6 mV step reads the tap before it has crossed, because the tap time constant grows to
+0.80 us. At ff with high R and C the band also exceeds the 4.5 mV that the deck searches, so neither
+band threshold is found. The testbench needs rework before its crossings mean anything. One run costs
+640 CPU-seconds.
+
+## Not run
+
+`controller` and `idle_power` were left out, because they are being reworked. `comparator_offset` was not
+run at the passive crossings, because its strings are ideal resistors and its band controls stay low, so
+the passive corner only moves its idle band capacitors. The crossings were run without mismatch.
