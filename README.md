@@ -117,7 +117,7 @@ below). `.ci/run` installs the Python packages and checks the rest.
 | `make test` | Builds everything from source, runs the project's own tests and the controller testbench, and runs `signoff run` whole on every configuration in `signoff/`. |
 | `make synth`, `make cosim` | Synthesise `rtl/controller.sv` into kit cells, and compile that netlist into the Icarus image that the co-simulated benches load. |
 | `make gears` | Writes the start ratio of every bench point (`benches/points.csv`) from the analysis. |
-| `make block BENCH=name` | Runs one block testbench of `benches/blocks/` at one corner. |
+| `make block BENCH=name` | Runs one block testbench of `benches/blocks/` at one corner. Set `CORNER VDD VDDL TEMP` and `PASSIVES` (`nominal`, `high` or `low` resistors and capacitors), for example `make block BENCH=comparator CORNER=ss VDD=3.0 VDDL=1.6 TEMP=-40 PASSIVES=low`. |
 | `make long-run` | Runs +2.0 V at +50 uA and -2.0 V at -50 uA at ff for 200 us each with the co-simulated controller, and writes every RATIO and DIR change and the fires, wrong-way fires, flips, ripple and error of each 20 us slice to `build/long_run/`. |
 
 `make effmap` is not built yet (see `signoff/pending`).
