@@ -37,7 +37,9 @@ it is named in ``signoff/pending``.
      - serious
      - A weak shift is a probe that returns at its first firing-side fire and blocks weak shifts for
        256 cycles.
-     - Rows ``ripple_q1``, ``ripple_q3`` and ``q1_wrong_way_fires``. The long logged run is pending.
+     - Rows ``ripple_q1``, ``ripple_q3`` and ``q1_wrong_way_fires``; ``make long-run``, whose 200 us
+       runs at ff keep 2/3 at +2.0 V and 1/3 at -2.0 V with 57 and 60 fires, none the wrong way and no
+       flip. The home ratio carries the load there, so no probe runs in either.
    * - R4
      - noload at tt hunts: a count-based direction flip fires both ways, 30 to 40 uW.
      - serious
@@ -113,9 +115,12 @@ it is named in ``signoff/pending``.
      - The host gives the start ratio on GEAR, loaded on leaving reset and on a POL change. The
        controller then seeks with both bands armed, so their offsets cancel, and takes DIR from that
        first sample without a gear step. Benches start OUT 2 mV to the side that the load pushes it.
+       A first sample on the wrong side of REF with the host's ratio 1 ran away at ff (OUT 22 mV up
+       in 17 us), so ratios 1 and 0 now take their direction from the ratio.
      - Rows ``*_fires`` (right-way fires only) and ``*_wrong_way_fires`` on every channel bench; the
-       controller testbench (reset scenarios); the ``settle`` bench, which starts two ratios away from
-       the analysis's in each direction.
+       controller testbench (reset scenarios, including ratio 1 and 0 started on the wrong side); the
+       ``settle`` bench, which starts two ratios away from the analysis's in each direction and a
+       third point on ratio 1 with OUT on the side away from the load.
    * - S2
      - Compliance at +2.2 V, 20 uA, VDD 3.0 V: 3/4 has 50 mV of headroom and cannot carry the load, so
        a search that keeps ratio 1 out never regulates.
@@ -138,10 +143,14 @@ it is named in ``signoff/pending``.
      - One 'closed' register decoded with the polarity register, whose value moves only while the
        switch is open. RST_N must stay low until VDDL is valid.
      - The controller testbench (polarity scenario); the ``power_up`` bench on kit transistors in both
-       supply orders (starting from both register states with RST_N high is pending). That bench showed
-       a second fault: below about 1.6 V the RET level shifters have no defined state and both RET
-       drivers read them as enabled (1.61 V of overlap at tt). A power-on clamp now holds both RET
-       drivers off until VDD passes about 2.3 V; rows ``power_up_ret`` and ``power_on_clamp_overlap``.
+       supply orders with RST_N low and, with VDDL first and RST_N high, from every register at 0 and
+       at 1. That bench showed a second fault: below about 1.6 V the RET level shifters have no defined
+       state and both RET drivers read them as enabled (1.61 V of overlap at tt). A power-on clamp now
+       holds both RET drivers off until VDD passes about 2.3 V; rows ``power_up_ret`` and
+       ``power_on_clamp_overlap``. From all registers at 1 with RST_N high, RET then closed on VDD with
+       POL low and never reopened; the clamp's release now also holds the controller in reset, and all
+       four points fire the right way (row ``power_up_fires``). VDD first with RST_N high still needs
+       RST_N low until VDDL is valid (pending).
    * - S5
      - Kit-transistor q1 and q2 at 24 us and the other benches came to about 230 CPU-minutes.
      - moderate
@@ -159,7 +168,10 @@ it is named in ``signoff/pending``.
      - serious
      - Runs start at the analysis's ratio with OUT 2 mV from its target, and windows open after the
        pull-in from that start: 9.5 us for q2 and the quadrants, whose DOWN points pull in at about
-       1 mV/us, and 6.5 us for the ripple points.
+       1 mV/us, and 7 us for the ripple points, which run 17.5 us so that ratios 0 and 1 at their
+       largest headroom show a whole burst period (their 13 us windows had held only the pull-in's
+       last fire). With whole bursts, the points away from the headroom row read up to 5.15 mV at ff
+       (row ``ripple_range``, pending).
      - Every channel row.
    * - D3
      - The sign-off cost about 490 CPU-minutes, 84 minutes on 8 cores.

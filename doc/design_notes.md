@@ -88,6 +88,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **The ripple points at ratios 0 and 1 read a pull-in fire.** In the CI run of the first power-on clamp the ripple windows (6.5 to 13 us) held one fire at the points on ratio 0 and 1, and at most corners that fire was the last of the pull-in, at 6.5 us. At their largest headroom these ratios move 2.2 to 2.4 mV a fire, and at ff a sample half a cycle after a fire still sees the taps before they settle, so a burst can hold two fires; the idle between bursts then lasts 8 to 10 us. A window that holds no steady burst read 0 fires at tt with a trial start (row `ripple_fires`). The ripple points now run 17.5 us with their window from 7 us. With whole bursts in the window, ratio 0 at +0.24 VDD read 5.01 mV and +1.0 V at -50 uA (ratio 0 at ff) 5.15 mV at ff, both over 5 mV, while 1/2 and 1/4 at their headroom read 1.97 and 4.39 mV (`signoff sim ... ripple --corner ff`, extracted power stage). The headroom row now reads the two points it names, and the other four have their own row, `ripple_range`, listed as unmet. The deep trough that each window starts in is the pull-in's double fire, so a longer window or a start without it would tell the steady figure; neither fits the budget here.
 - **A smaller start preset was tried for steadier windows.** OUT placed 1.5 mV out at the direction sample, less the load's drift until then (0.5 mV at 50 uA, 1.1 mV at 20 uA), shortened the pull-in: the +1.0 V point at -50 uA regulated from 4 us and the +1.5 V tracking point skipped 75 % of its cycles. The -1.5 V tracking point still fired in every free cycle through its window, because its ratio pulls in only 0.5 mV a fire, and at ff the ratio-1 ripple point read OUT 0.5 mV below REF as above it and ran away (the seek change in the controller notes). The presets stay at 2 mV.
 - **A longer maximum time step saves no CPU time.** The ripple deck at 1/4 took 184 CPU-seconds with a 10 ns step and 187 with 5 ns, run side by side, and 141 with 20 ns; the accepted steps follow the switching events, not the limit. With a 10 ns step the delivered energy matched the 5 ns run to 0.01 % until the first comparator decision that fell the other way. The deck took 118 CPU-seconds (10 ns step) with about four cores busy, 170 (5 ns) in CI with five jobs, and 184 to 187 with eight cores busy, so the CPU-minutes of a sign-off depend on how many jobs share the machine.
+- **A 200 us run at ff neither probes nor hunts.** `make long-run` holds 2/3 at +2.0 V and +50 uA and 1/3 at -2.0 V and -50 uA for 200 us at ff (co-simulated controller, extracted power stage), with 57 and 60 fires, none the wrong way, no flip and no ratio change; ripple per 20 us slice from 20 us on 2.5 to 4.3 mV and 2.8 to 4.2 mV (the first slice, from 4.5 us, holds the pull-in and reads 4.19 and 5.29 mV). The home ratio carries the load at both points, so the gear never leaves it and no probe runs; the probe itself is exercised by the settle bench and the controller testbench.
 
 
 - **Eight kit-cell channel runs at once ran out of memory.** A channel run with the controller as kit transistor cells holds about 2.8 GB. With seven of them and the co-simulated runs in parallel, the kernel killed runs, which read as failed points. `make signoff` now gives signoff one job for each 4 GB of memory, at most one a core.
