@@ -27,9 +27,10 @@ whether to fire a charge-transfer cycle and at which ratio.
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit e1fca6b on 2026-12-22 (its
-`signoff run signoff/himquadcycler.toml`, five jobs on 8 cores). A `signoff run` of the same sources outside
-CI gave the same figures, since the runs are deterministic.
+The figures below come from `bash .ci/run` on a clean clone of commit dbd7630 on 2026-12-23 (its
+`signoff run signoff/himquadcycler.toml`, five jobs on 8 cores). That run failed on one row,
+`ripple_headroom` at ss, which was then added to `signoff/pending`; the sources of the benches, cells and
+logic did not change after it, and the runs are deterministic.
 Every channel bench simulates the drawn power stage as extracted by Magic (capacitance only) and every other
 analog block as its schematic. q1, q2, noload and power_up run the controller as kit transistor cells, the
 others co-simulate its gate-level netlist. Rows that are not met stand in `signoff/pending` with their
@@ -37,27 +38,30 @@ reasons, which CI prints.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Quadrant I efficiency, +2.0 V, +50 uA (control included) | at least 55 % | 70.6 % | 72.3 % | 73.7 % | met (stretch 70 % met) |
-| Quadrant II efficiency, +2.0 V, -50 uA (control included) | at least 35 % | 62.5 % | 52.8 % | 54.2 % | met |
+| Quadrant I efficiency, +2.0 V, +50 uA (control included) | at least 55 % | 69.9 % | 74.0 % | 67.9 % | met (stretch 70 % missed at tt and ff) |
+| Quadrant II efficiency, +2.0 V, -50 uA (control included) | at least 35 % | 62.3 % | 52.8 % | 54.2 % | met |
 | Tracking error, +1.5 V and -1.5 V, 20 uA | at most 30 mV | 3.9 mV | 2.6 mV | 3.1 mV | met |
-| Tracking error with mismatch, 10 samples at tt | at most 30 mV | 4.7 mV (worst sample) | | | met, see below |
-| Compliance error, +2.2 V and -2.2 V, 20 uA, VDD 3.0 V | at most 30 mV | 2.9 mV | 1.8 mV | 1.9 mV | met |
-| Skipped free cycles at compliance | at least 5 % | 60 % | 60 % | 25 % | met |
-| Ripple, +2.0 V, +50 uA | at most 5 mV | 1.9 mV | 2.3 mV | 4.0 mV | met |
+| Tracking error with mismatch, 10 samples at tt | at most 30 mV | 4.2 mV (worst sample) | | | met, see below |
+| Compliance error, +2.2 V and -2.2 V, 20 uA, VDD 3.0 V | at most 30 mV | 1.5 mV | 3.2 mV | 1.4 mV | met |
+| Skipped free cycles at compliance | at least 5 % | 60 % | 60 % | 60 % | met |
+| Ripple, +2.0 V, +50 uA | at most 5 mV | 1.3 mV | 2.5 mV | 3.5 mV | met |
 | Ripple, +2.0 V, -50 uA | at most 5 mV | 2.7 mV | 2.6 mV | 2.0 mV | met |
-| Ripple, -2.0 V, -50 uA | at most 5 mV | 2.7 mV | 3.9 mV | 4.6 mV | met |
-| Ripple at the largest headroom, 50 uA | at most 5 mV | 3.3 mV | 3.6 mV | 4.8 mV | met |
-| Added deviation, 100 mV at 100 kHz on VDD | at most 4 mV | 0.26 mV | 1.53 mV | 0.42 mV | met |
-| No-load control power | at most 30 uW | 12.3 uW | | | met |
-| Error, -2.0 V, -50 uA (quadrant III) | at most 30 mV | 1.2 mV | 0.05 mV | 0.29 mV | met |
+| Ripple, -2.0 V, -50 uA | at most 5 mV | 2.7 mV | 3.9 mV | 4.1 mV | met |
+| Ripple at the largest headroom of 1/2 and 1/4, 50 uA | at most 5 mV | 3.4 mV | 5.09 mV | 4.8 mV | pending (ss) |
+| Ripple at 50 uA on ratio 0 and 1 at their headroom and near 1 V in quadrants II and IV (own row) | at most 5 mV | 4.7 mV | 5.22 mV | 5.08 mV | pending (ss, ff) |
+| Added deviation, 100 mV at 100 kHz on VDD | at most 4 mV | 0.12 mV | 1.53 mV | 0.63 mV | met |
+| No-load control power | at most 30 uW | 12.2 uW | | | met |
+| Error, -2.0 V, -50 uA (quadrant III) | at most 30 mV | 1.2 mV | 0.05 mV | 0.05 mV | met |
 | Quadrants regulating within 30 mV while skipping | 4 | 4 | | | met |
 | Comparator offset, mean -/+ 3 sigma at the taps, 25 seeds (own row) | within 4 mV | -3.83 / +3.38 mV | | | met |
 | Plate margin over every adjacent ratio change (own row) | at least 0 mV | 117 mV | 138 mV | 127 mV | met |
-| Both RET gates on during power-up (own row) | at most 0.5 V | 0.006 V | | | met |
+| Peak VDD current during power-up, four points (own row) | at most 10 mA | 0.59 mA | | | met |
+| Both RET gates on during power-up, four points (own row) | at most 0.5 V | 0.015 V | | | met |
 | Both RET gates on, power-on clamp block bench (own row) | at most 0.5 V | 0.106 V | 0.110 V | 0.094 V | met |
+| Right-way fires after power-up, four points (own row) | at least 1 | 1 | | | met |
 | Plate margin during power-up (own row) | at least 0 mV | -252 mV | | | pending |
 | RET moved after a POL change, then OUT through zero (own row) | 1 | 1 | | | met |
-| Settled from a host ratio two codes off (own row, tt) | within 36 us | 30.0 us | | | met |
+| Settled from a host ratio two codes off or a start on the wrong side (own row, tt) | within 36 us | 30.0 us | | | met |
 | Plate margin while settling (own row, tt) | at least 0 mV | -51.7 mV | | | pending |
 
 Every channel bench also met its own rows at every corner it ran: right-way fires in the window, no
@@ -65,9 +69,15 @@ wrong-way, back-to-back or off-ratio fire, no direction flip, and plates at leas
 VDD + 0.3 V. The model, its agreement with the transistors, the controller's sign-off bench and OpenROAD
 flow, and the circuit and logic faults are not built yet.
 
-The mismatch row is met on runs that do not all regulate. In 3 of the 10 samples the +1.5 V point sets
-DOWN at its first sample, and in 2 the -1.5 V point sets UP, because the comparator's mismatch offset (up to
-about 11 mV at the output at 3 sigma) is larger than the 2 mV start preset. At 20 uA both points are still
+The two ripple rows that stay open are read in windows (7 to 17.5 us) that start where the pull-in from
+the start ends. At their largest headroom ratios 0, 1 and 1/4 move 2.2 to 2.4 mV a fire, and a comparator
+sample half a cycle after a fire still sees the sense taps unsettled, so the last burst of the pull-in can
+overshoot by a second fire. The steady bursts later in the windows hold one fire. Earlier 13 us runs read
+these points under 5 mV, but their windows held only the pull-in's tail.
+
+The mismatch row is met on runs that do not all regulate. In some samples the +1.5 V point sets DOWN at
+its first sample, or the -1.5 V point sets UP, because the comparator's mismatch offset (up to about
+11 mV at the output at 3 sigma) is larger than the 2 mV start preset. At 20 uA both points are still
 pulling in, firing in every free cycle, through the 4 us window.
 
 The plate rows that stay open are outside normal operation. A charged cell on a chip whose VDD is not up
@@ -94,7 +104,7 @@ the power-on clamp, and nominal passives at every corner.
 | Gate drivers, power-on clamp and power-stage leakage | 0.00 uW | 0.00 uW | 0.04 uW |
 | Sum | 11.0 uW | 9.6 uW | 14.0 uW |
 
-The channel's no-load figure (12.3 uW at tt in the run above) is the idle power of the whole channel,
+The channel's no-load figure (12.2 uW at tt in the run above) is the idle power of the whole channel,
 less the power that the cell takes, plus the energy of one whole fire times the fire rate that the OUT
 string's load needs. The OUT string is thus paid through fires, at the fire's efficiency, rather than
 directly.
@@ -220,18 +230,20 @@ bench (`benches/blocks/power_on_clamp.sp`).
 
 ## Simulation budget
 
-A channel microsecond costs about 50 CPU-seconds with the controller as kit transistor cells and 12 to 17
-with it co-simulated, with five runs in parallel. In the CI run named above, the 36 channel runs took 272
-CPU-minutes, as `scripts/cpu_budget.py` prints at the end of `make signoff`, and the whole `.ci/run` took 61
-minutes on 8 cores. The largest shares are the ripple points, tracking with its ten mismatch samples, q2
-and q1. The longest single ngspice run is q2 at ff with the kit-cell controller (13.0 CPU-minutes for
-15 us), and the longest bench is ripple at tt (17.9 CPU-minutes in six runs). That is over the budget of
-about 200 CPU-minutes (listed in `signoff/pending`). `make signoff` gives signoff one job for each 4 GB of
-memory, at most one a core, because a kit-cell channel run holds about 2.8 GB and eight of them at once ran
-out of memory here. On a machine with 2 cores the run would take well over 2 hours, past CI's limit. The
-windows of q2, the quadrants and the ripple points moved after their pull-in, which added about 30
-CPU-minutes, and the settle bench about 14; the next cuts are a start closer to steady state (a smaller
-preset where the comparator's offset allows it) and fewer microseconds before each window.
+A channel microsecond costs about 50 CPU-seconds with the controller as kit transistor cells and 13 to 17
+with it co-simulated, with five runs in parallel. In the CI run named above, the 36 channel runs took 312
+CPU-minutes, as `scripts/cpu_budget.py` prints at the end of `make signoff`, and the `signoff run` of the
+channel took 67 minutes on 8 cores. The largest shares are the ripple points (six points of 17.5 us at
+three corners, 75 CPU-minutes), tracking with its ten mismatch samples, and q2 and q1. The longest single
+ngspice run is q2 at ff with the kit-cell controller (14.1 CPU-minutes for 15 us), and the longest bench
+is ripple at tt (25.7 CPU-minutes in six runs). That is well over the budget of about 200 CPU-minutes
+(listed in `signoff/pending`). The same deck costs less CPU time on a less loaded machine (118 against
+170 CPU-seconds for one ripple point, see the design notes), but the whole sign-off was not measured that
+way. `make signoff` gives signoff one job for each 4 GB of memory, at most one a core, because a kit-cell
+channel run holds about 2.8 GB and eight of them at once ran out of memory here. On a machine with 2 cores
+the run would take about 2.5 hours, past CI's limit. The ripple windows grew to hold whole burst periods,
+and the power-up and settle benches gained points, which added about 40 CPU-minutes; the cut that remains
+is a start without the pull-in's overshoot, so that short windows hold steady state.
 
 ## Changes from the 0.35 um original
 
