@@ -114,6 +114,15 @@ def code_at(table, prefix, times, threshold):
     return sum((at(table, f"{prefix}_{bit}", times) > threshold).astype(int) << bit for bit in range(3))
 
 
+def cycle_samples(table):
+    """Rising clock edges, the instants a quarter period after them, and the VDDL logic threshold."""
+    threshold = float(np.median(table["vddl_pin"])) / 2
+    edges = rising_edges(table["time"], table["clk"], threshold)
+    if len(edges) < 4:
+        raise FigureError(f"the clock has {len(edges)} rising edges")
+    return edges, edges + PERIOD / 4, threshold
+
+
 def rising_edges(time, signal, threshold):
     high = signal > threshold
     index = np.nonzero(~high[:-1] & high[1:])[0]

@@ -33,13 +33,9 @@ def direction_name(up):
 
 def cycle_states(table):
     """The clock edges and the RATIO code and DIR that each cycle shows, sampled as the figures sample them."""
-    vddl = float(np.median(table["vddl_pin"]))
-    edges = figures.rising_edges(table["time"], table["clk"], vddl / 2)
-    if len(edges) < 4:
-        raise figures.FigureError(f"the clock has {len(edges)} rising edges")
-    sample = edges + figures.PERIOD / 4
-    code = figures.code_at(table, "ratio", sample, vddl / 2)
-    up = figures.at(table, "dir", sample) > vddl / 2
+    edges, sample, threshold = figures.cycle_samples(table)
+    code = figures.code_at(table, "ratio", sample, threshold)
+    up = figures.at(table, "dir", sample) > threshold
     return edges, code, up
 
 

@@ -20,16 +20,11 @@ FigureError = channel_figures.FigureError
 
 def ratio_track(table):
     """Clock edges and the status ratio code one quarter period after each."""
-    time = table["time"]
-    vddl = float(np.median(table["vddl_pin"]))
-    edges = channel_figures.rising_edges(time, table["clk"], vddl / 2)
-    if len(edges) < 4:
-        raise FigureError(f"the clock has {len(edges)} rising edges")
-    sampled = edges + PERIOD / 4
-    keep = sampled <= time[-1]
+    edges, sampled, threshold = channel_figures.cycle_samples(table)
+    keep = sampled <= table["time"][-1]
     edges, sampled = edges[keep], sampled[keep]
-    code = channel_figures.code_at(table, "ratio", sampled, vddl / 2)
-    host = channel_figures.code_at(table, "gear", sampled, vddl / 2)
+    code = channel_figures.code_at(table, "ratio", sampled, threshold)
+    host = channel_figures.code_at(table, "gear", sampled, threshold)
     return edges, code, host
 
 

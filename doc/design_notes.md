@@ -74,6 +74,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **First cuts of the clamp failed.** A keeper NMOS on the shifter's RESET node (gate on SET) made the shifter latch the wrong state at 1.1 V, because SET carries more capacitance and RESET leads at power-up. A clamp of plain inverters with no capacitors started released, since SENSE followed VDD through the wide diode while HOLD sat at 0 V; a strong decision PMOS, a weak NMOS and MIM capacitors on SENSE and HOLD fixed it. READY then followed VDD up to about 0.5 V on 1 us ramps, and at ss on slow ramps, before HOLD rose; a larger capacitor on HOLD and one on READY fixed that. A weaker decision NMOS (0.42/8) meant to ride out the restart residual pushed the release to 3.1 to 3.6 V and still failed the ff restart, so it was taken back.
 - **OUT and the plates go above VDD at power-up.** At ff with VDD first, the RET PMOS conduction above drags the floating OUT and RET pair up to VDD + 0.94 V. At tt with VDDL first, the charged cell holds OUT 0.55 V above the unpowered VDD through the switches' drain-to-well junctions for 1.5 us, and the plates follow. The second is what any cell wired to an unpowered chip does, limited by the cell's 600 ohm.
 - **With RST_N held high the channel started wrong.** The power-up bench presets every kit flip-flop to 0 or to 1 by `.ic` on its latches (VDDL first, RST_N high, the presets written by `synth/register_presets.py`). From all 1, closed and polarity put RET on VDD with POL low once the clamp released, OUT sat 0.96 V above VDD and the plates 0.93 V above it, and a run to 30 us showed no recovery, because only the POL acceptance rule can open the switch. From all 0, the logic left its synchroniser while VDD was absent, its direction sample set DOWN, and OUT inside the band never fired (-628 mV of plate margin and no fire, `signoff sim ... power_up --corner tt`). The controller's reset is now the host's RST_N and the clamp's release together: a thick-oxide inverter brings SUPPLY_READY into the VDDL domain and a NOR gate holds the controller in reset until VDD has passed the release. With the gate, all four power-up points fire the right way after release, both RET gates overlap by 0.015 V at most, the peak supply current is 0.59 mA (2.7 mA before, with VDDL first), and the plate margin is -252 mV in the three VDDL-first points, the charged-cell case below (`signoff sim ... power_up --corner tt`, extracted power stage). With VDD first and RST_N high the clamp releases before VDDL brings the registers up, so that order still needs RST_N low until VDDL is valid, or a power-on detector on VDDL.
+- **The first reset gate was a kit cell that the channel netlists do not carry.** An `sky130_fd_sc_hd__and2b_1` in the core stopped every channel run with "unknown subckt", because the runs load only the kit cells that the controller's netlist or the co-simulation boundary uses. The gate is now an inverter and a NOR of thick-oxide devices in `cells/himquadcycler.spice`.
 - **A POL change through zero never completed.** The first POL-change bench moved POL at the zero crossing of a 1 us ramp of Vref from +0.05 V to -0.05 V. OUT lags such a ramp by about 50 mV, so no band sample showed it near REF, and once REF lay below VSS ratio-0 fires held OUT at or above about 0 V and the change was never accepted. Holding the reference at -5 mV still left OUT 9 mV away after 24 us, because near 0 V a ratio-0 fire moves OUT by only about 0.25 mV/us. An acceptance on fires pinned at the end ratio was considered and dropped: near its target a ratio-0 fire moves OUT by about a thousandth of its voltage, so fifteen fires cannot tell a cell near zero from one still 0.3 V away. The host protocol settles it instead: the host moves POL and GEAR while the channel still tracks a reference inside 0.1 V of zero, and takes Vref through zero once RET has moved, with GEAR set for the move (3/4 in DOWN for a move down on RET at VDD). The bench moves POL at 4 us and starts its ramp at 9 us. In its tt run (schematic blocks, extracted power stage) two 1/4 fires of 3.3 mV had left OUT 6.5 mV above REF, near the top of the band, so the change was accepted only at 10.5 us: the BAND_UP sample at 8.5 us found OUT inside the band and the BAND_DN sample after the ramp found it above REF less the band. RET moved to VDD with the cell at +0.055 V, OUT rose to VDD + 0.055 V, and 3/4 then took OUT down at about 5 mV/us, 54 mV from the new target at the end of the run. A host that moves POL in the middle of a fast ramp still has its change held until OUT is in the band of REF.
 
 ## Channel simulation
