@@ -49,6 +49,12 @@ def main(argv=None):
     gear.add_argument("--vdd", type=number, help="supply, the corner's own by default")
     gear.add_argument("--corner", type=corner_name, default="tt")
 
+    period = commands.add_parser("period", help="steady fire period and charge a fire of one point")
+    period.add_argument("--vout", type=number, required=True, help="cell voltage V(OUT)-V(RET)")
+    period.add_argument("--iout", type=number, required=True, help="current out of OUT into the cell")
+    period.add_argument("--vdd", type=number, help="supply, the corner's own by default")
+    period.add_argument("--corner", type=corner_name, default="tt")
+
     table = commands.add_parser("table", help="per-ratio table at a corner")
     table.add_argument("--corner", type=corner_name, default="tt")
     table.add_argument("--vdd", type=number)
@@ -64,6 +70,11 @@ def main(argv=None):
     listing.add_argument("--corner", type=corner_name, default="tt")
     listing.add_argument("--vdd", type=number, help="force VDD for every point")
 
+    timing = commands.add_parser("periods", help="predicted fire period of every bench point at a corner")
+    timing.add_argument("--points", required=True)
+    timing.add_argument("--corner", type=corner_name, default="tt")
+    timing.add_argument("--vdd", type=number, help="force VDD for every point")
+
     # Join negative values to their options, since argparse reads -50u as an option
     argv = list(sys.argv[1:] if argv is None else argv)
     for index in range(len(argv) - 2, -1, -1):
@@ -75,6 +86,10 @@ def main(argv=None):
             choice = model.gear(args.vout, args.iout, args.vdd, args.corner)
             print(f"gear = {choice.code}")
             print(("flagged, " if choice.flagged else "") + choice.reason)
+        elif args.command == "period":
+            choice = model.gear(args.vout, args.iout, args.vdd, args.corner)
+            print(f"period_us = {model.fire_period(args.vout, args.iout, args.vdd, args.corner) * 1e6:.3f}")
+            print(f"charge_pc = {choice.charge_per_fire * 1e12:.1f}")
         elif args.command == "table":
             print_table(args.corner, args.vdd)
         elif args.command == "size":
@@ -85,6 +100,9 @@ def main(argv=None):
         elif args.command == "points":
             for label, code in points.gears(points.read_points(args.points), args.corner, args.vdd).items():
                 print(f"{label} = {code}")
+        elif args.command == "periods":
+            for label, period in points.periods(points.read_points(args.points), args.corner, args.vdd).items():
+                print(f"{label}_period_us = {period * 1e6:.3f}")
     except model.AnalysisError as error:
         print(f"python3 -m analysis {args.command}: error: {error}", file=sys.stderr)
         return 2

@@ -21,9 +21,21 @@ FIRE_RATE = 1e6
 PHASE_TIME = 220e-9
 CHARGE_LIMIT = 300e-12
 LOAD_FLOOR = 2e-6
-MARGIN = 2.0
 RATED_LOAD = 50e-6
+COUT = 100e-9
 PLATE_MARGIN = 0.3
+
+# Capacity margin of the gear rule
+# A ratio of k times the load pulls a deficit back at (k - 1) I / COUT while it fires every other cycle,
+# and the controller steps to the end ratio after STRONG_FIRES judged firing-side fires in a row
+# (rtl/controller.sv). The deficit of a full load step (two cycles of the rated load before the first
+# fire) and of the comparator's ripple (its threshold sits up to 2 mV lower while fires come every other
+# cycle) must therefore come back within one fire fewer than the count, at the rated load.
+STRONG_FIRES = 15
+LOAD_STEP_DROOP = RATED_LOAD / (FIRE_RATE * COUT)
+COMPARATOR_RIPPLE = 2e-3
+PULL_IN_DEFICIT = LOAD_STEP_DROOP + COMPARATOR_RIPPLE
+MARGIN = 1 + COUT * PULL_IN_DEFICIT * FIRE_RATE / ((STRONG_FIRES - 1) * RATED_LOAD)
 END_CODES = (0, 6)
 
 
@@ -254,7 +266,7 @@ def gear(vout, iout, vdd=None, corner="tt", capacitance=None):
     need = MARGIN * max(abs(iout), LOAD_FLOOR)
     figures = (f"{ratio} of {vdd} V is {headroom:.3f} V from OUT at {level:.3f} V, carries {capacity * 1e6:.1f} uA "
                f"at 1 MHz of fires (need {need * 1e6:.1f} uA), {charge * 1e12:.0f} pC a fire")
-    lead = ["", "no ratio carries twice the load: ", "no ratio carries the load within 300 pC a fire: ",
+    lead = ["", f"no ratio carries {MARGIN:.2f} times the load: ", "no ratio carries the load within 300 pC a fire: ",
             "no ratio carries the load: strongest, "][found_by]
     reason = f"{direction}: {lead}{figures}"
     flagged = found_by > 0
@@ -263,6 +275,16 @@ def gear(vout, iout, vdd=None, corner="tt", capacitance=None):
 
 def best_ratio(vout, iout, vdd, corner):
     return gear(vout, iout, vdd, corner).code
+
+
+def fire_period(vout, iout, vdd=None, corner="tt", capacitance=None):
+    """Steady fire period of the chosen ratio, in seconds: its charge a fire over the load, at least 1 us.
+
+    A load under the 2 uA floor is taken at the floor, so at zero load this is the period at which the
+    divider and leakage need fires.
+    """
+    choice = gear(vout, iout, vdd, corner, capacitance)
+    return max(choice.charge_per_fire / max(abs(iout), LOAD_FLOOR), 1 / FIRE_RATE)
 
 
 def largest_headroom(corner, vdd=None, capacitance=None, step=1e-3, loads=None):

@@ -6,7 +6,7 @@ import operator
 import re
 from pathlib import Path
 
-from .model import CORNERS, AnalysisError, best_ratio, check_corner
+from .model import CORNERS, AnalysisError, best_ratio, check_corner, fire_period
 
 COLUMNS = ["label", "vout", "iout", "vdd"]
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -97,15 +97,24 @@ def resolve(point, corner, forced_vdd=None, where=None):
     return vout, iout, vdd
 
 
-def gears(points, corner, forced_vdd=None):
-    """Gear code of every point at one corner."""
+def per_point(points, corner, forced_vdd, figure):
     found = {}
     for point in points:
         try:
-            found[point["label"]] = best_ratio(*resolve(point, corner, forced_vdd), corner)
+            found[point["label"]] = figure(*resolve(point, corner, forced_vdd), corner)
         except AnalysisError as error:
             raise AnalysisError(f"point {point['label']} at {corner}: {error}") from None
     return found
+
+
+def gears(points, corner, forced_vdd=None):
+    """Gear code of every point at one corner."""
+    return per_point(points, corner, forced_vdd, best_ratio)
+
+
+def periods(points, corner, forced_vdd=None):
+    """Predicted steady fire period of every point at one corner, in seconds."""
+    return per_point(points, corner, forced_vdd, fire_period)
 
 
 def include_lines(points):

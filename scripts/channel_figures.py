@@ -20,6 +20,12 @@ WINDOW = (3.5e-6, 11e-6)
 COUT = 100e-9
 REGULATION_BAND_MV = 30.0
 PLATE_LIMIT = 0.3
+MIN_PERIODS = 2
+
+# Benches read without the period rule
+# The no-load point fires too seldom for a window to hold a period, and its power figure is built
+# from one fire and the idle stretch after it instead.
+PERIOD_EXEMPT = ("noload",)
 
 
 class FigureError(Exception):
@@ -44,6 +50,7 @@ class Point:
     supply_tone_mv: float = math.nan
     off_ratio_fires: int = 0
     steady_power_uw: float = math.nan
+    periods: int = 0
 
 
 def read_table(path):
@@ -185,7 +192,31 @@ def steady_power_uw(table, edges, fired, window, idle_min=2.5e-6):
     return 1e6 * (idle_power + fire_energy * fire_rate)
 
 
-def point_figures(label, table, extremes, window=WINDOW, ripple_frequency=None):
+def burst_starts(fired, skipped):
+    """The cycles whose fire starts a burst.
+
+    A burst is a run of fires with no skipped sample between them. At 50 uA its fires come every
+    other cycle, or three cycles apart around a band sample, because every free sample still shows
+    OUT on the firing side. The first skipped sample shows OUT back on the idle side, so the next fire
+    starts the next fire period.
+    """
+    starts = np.zeros_like(fired)
+    open_burst = False
+    for index in range(len(fired)):
+        if fired[index]:
+            starts[index] = not open_burst
+            open_burst = True
+        elif skipped[index]:
+            open_burst = False
+    return starts
+
+
+def point_figures(label, table, extremes, window=WINDOW, ripple_frequency=None, periods_needed=0):
+    """The figures of one point over a window.
+
+    With periods_needed the window must hold that many whole fire periods, from one burst start to
+    another, or a FigureError is raised.
+    """
     start, stop = window
     time = table["time"]
     if time[0] > start or time[-1] < stop * (1 - 1e-6):
@@ -239,6 +270,13 @@ def point_figures(label, table, extremes, window=WINDOW, ripple_frequency=None):
     back_to_back = int(np.sum(fired & previous & counted))
     flips = int(np.sum((direction[1:] != direction[:-1]) & counted[1:]))
 
+    # whole fire periods between burst starts
+    periods = max(int(np.sum(burst_starts(fired, skipped) & counted)) - 1, 0)
+    if periods < periods_needed:
+        plural = "period" if periods == 1 else "periods"
+        raise FigureError(f"{label}: the window {start * 1e6:.1f} to {stop * 1e6:.1f} us holds {periods} whole fire "
+                          f"{plural}; {periods_needed} are needed")
+
     # wrong-way fires: the ratio's open-circuit voltage lies on the wrong side of OUT
     # A fire while the status shows no valid ratio counts as wrong too.
     gear = code_at(table, "gear", edges, vddl / 2)
@@ -264,7 +302,7 @@ def point_figures(label, table, extremes, window=WINDOW, ripple_frequency=None):
 
     return Point(label, error_mv, ripple_mv, efficiency_pct, loss_uw, skipped_pct, fires - wrong, wrong, back_to_back,
                  flips, plate_margin_mv, peak_error_mv, cell_power_uw, tone_mv, off_ratio,
-                 steady_power_uw(table, edges, fired, window))
+                 steady_power_uw(table, edges, fired, window), periods)
 
 
 # Largest headroom of 1/2 and of 1/4 at 50 uA, which the headroom ripple row names
@@ -274,6 +312,7 @@ HEADROOM_POINTS = ("half", "quarter")
 def common(points):
     return {
         "fires": min(point.fires for point in points),
+        "periods": min(point.periods for point in points),
         "wrong_way_fires": sum(point.wrong_way_fires for point in points),
         "off_ratio_fires": sum(point.off_ratio_fires for point in points),
         "back_to_back_fires": sum(point.back_to_back_fires for point in points),
@@ -292,7 +331,8 @@ def bench_figures(bench, points):
     for point in points:
         figures |= {f"{point.label}_error_mv": point.error_mv, f"{point.label}_ripple_mv": point.ripple_mv,
                     f"{point.label}_skipped_pct": point.skipped_pct,
-                    f"{point.label}_efficiency_pct": point.efficiency_pct, f"{point.label}_fires": point.fires}
+                    f"{point.label}_efficiency_pct": point.efficiency_pct, f"{point.label}_fires": point.fires,
+                    f"{point.label}_periods": point.periods}
 
     if bench in ("q1", "q2", "tran"):
         (point,) = points
@@ -358,6 +398,7 @@ def main(argv=None):
     if not 0 <= args.window[0] < args.window[1]:
         print(f"channel_figures: error: the window {args.window} is empty", file=sys.stderr)
         return 1
+    needed = 0 if args.bench in PERIOD_EXEMPT else MIN_PERIODS
     try:
         points = []
         for label in args.labels:
@@ -365,7 +406,7 @@ def main(argv=None):
             table = read_table(Path(args.dir, f"{label}.txt"))
             extremes = read_extremes(Path(args.dir, f"{label}.ext"))
             frequency = args.ripple_frequency if label.endswith("_ripple") else None
-            points.append(point_figures(label, table, extremes, tuple(args.window), frequency))
+            points.append(point_figures(label, table, extremes, tuple(args.window), frequency, needed))
         figures = bench_figures(args.bench, points)
     except FigureError as error:
         print(f"channel_figures: error: {error}", file=sys.stderr)

@@ -52,6 +52,9 @@ def make_table(fired_cycles=(), band_cycles=(), code=3, up=True, vcell=None, vou
     return table
 
 
+# One fire every 6 cycles, three of them starting bursts in the default window (two whole periods)
+STEADY = range(2, 52, 6)
+
 EXTREMES = {f"{kind}_{plate}": value for kind, value in (("over", -0.2), ("under", 0.0))
             for plate in ("t1", "t2", "t3", "b1", "b2", "b3")}
 
@@ -64,31 +67,32 @@ def write_table(path, table):
 
 def test_error_and_ripple_known():
     print("checking error and ripple on a known sine")
-    table = make_table(vcell=lambda t: 2.004 + 0.001 * np.sin(2 * np.pi * 2e6 * t))
-    point = figures.point_figures("p", table, EXTREMES)
+    table = make_table(fired_cycles=STEADY, vcell=lambda t: 2.004 + 0.001 * np.sin(2 * np.pi * 2e6 * t))
+    point = figures.point_figures("p", table, EXTREMES, periods_needed=2)
     assert point.error_mv == pytest.approx(4.0, abs=0.02)
     assert point.ripple_mv == pytest.approx(2.0, abs=0.02)
 
 
 def test_peak_error_ignores_target_spikes():
-    table = make_table(vcell=lambda t: 2.003 + 0 * t)
+    table = make_table(fired_cycles=STEADY, vcell=lambda t: 2.003 + 0 * t)
     table["vtarget"] = table["vtarget"].copy()
     table["vtarget"][len(table["time"]) // 2] += 0.04
-    point = figures.point_figures("p", table, EXTREMES)
+    point = figures.point_figures("p", table, EXTREMES, periods_needed=2)
     assert point.peak_error_mv == pytest.approx(3.0, abs=0.01)
 
 
 def test_negative_error_keeps_sign():
-    table = make_table(vcell=lambda t: 1.99 + 0 * t)
-    assert figures.point_figures("p", table, EXTREMES).error_mv == pytest.approx(-10.0, abs=1e-6)
+    table = make_table(fired_cycles=STEADY, vcell=lambda t: 1.99 + 0 * t)
+    assert figures.point_figures("p", table, EXTREMES, periods_needed=2).error_mv == pytest.approx(-10.0, abs=1e-6)
 
 
 def test_efficiency_feeding_and_returning():
     print("checking efficiency in both directions of energy")
-    feeding = figures.point_figures("p", make_table(p_vdd=100e-6, p_cell=60e-6), EXTREMES)
+    feeding = figures.point_figures("p", make_table(STEADY, p_vdd=100e-6, p_cell=60e-6), EXTREMES, periods_needed=2)
     assert feeding.efficiency_pct == pytest.approx(60.0, rel=1e-6)
     assert feeding.loss_uw == pytest.approx(40.0, rel=1e-6)
-    returning = figures.point_figures("p", make_table(p_vdd=-40e-6, p_cell=-100e-6), EXTREMES)
+    returning = figures.point_figures("p", make_table(STEADY, p_vdd=-40e-6, p_cell=-100e-6), EXTREMES,
+                                      periods_needed=2)
     assert returning.efficiency_pct == pytest.approx(40.0, rel=1e-6)
 
 
@@ -96,43 +100,51 @@ def test_efficiency_counts_output_capacitor():
     # the output capacitor rises by 10 mV over the window: 0.5 C (2.01^2 - 2.0^2) = 2.005 nJ
     start, stop = figures.WINDOW
     ramp = lambda t: 2.0 + 0.01 * np.clip((t - start) / (stop - start), 0, 1)
-    point = figures.point_figures("p", make_table(p_vdd=100e-6, p_cell=0.0, vcell=ramp), EXTREMES)
+    point = figures.point_figures("p", make_table(STEADY, p_vdd=100e-6, p_cell=0.0, vcell=ramp), EXTREMES,
+                                  periods_needed=2)
     stored = 0.5 * figures.COUT * (2.01 ** 2 - 2.0 ** 2)
     assert point.efficiency_pct == pytest.approx(100 * stored / (100e-6 * (stop - start)), rel=1e-3)
 
 
 def test_skipped_only_over_free_cycles():
     print("checking skipped cycles against saturation and every fourth fire")
-    saturated = make_table(fired_cycles=range(0, 90, 2))
     # a 30-cycle window, long enough that the count's edges move the share by under 3 points
+    # A channel that fires in every free cycle is one burst, so it holds no whole period.
+    saturated = make_table(fired_cycles=range(0, 90, 2))
     window = (10e-6, 25e-6)
     assert figures.point_figures("p", saturated, EXTREMES, window).skipped_pct == pytest.approx(0.0)
+    assert figures.point_figures("p", saturated, EXTREMES, window).periods == 0
+    with pytest.raises(figures.FigureError, match="holds 0 whole fire periods"):
+        figures.point_figures("p", saturated, EXTREMES, window, periods_needed=2)
     sparse = make_table(fired_cycles=range(0, 90, 4))
-    point = figures.point_figures("p", sparse, EXTREMES, window)
+    point = figures.point_figures("p", sparse, EXTREMES, window, periods_needed=2)
     assert point.skipped_pct == pytest.approx(100 * 2 / 3, abs=3)
     banded = make_table(fired_cycles=range(0, 90, 4), band_cycles=range(1, 90, 4))
-    assert figures.point_figures("p", banded, EXTREMES, window).skipped_pct == pytest.approx(50.0, abs=3)
+    assert figures.point_figures("p", banded, EXTREMES, window, periods_needed=2).skipped_pct == \
+        pytest.approx(50.0, abs=3)
 
 
 def test_fires_back_to_back_and_wrong_way():
     print("checking fire counts")
-    cycles = [10, 11, 18]
-    point = figures.point_figures("p", make_table(fired_cycles=cycles, code=3, up=True, vout_abs=2.0), EXTREMES)
+    cycles = [10, 11, 15, 20]
+    point = figures.point_figures("p", make_table(fired_cycles=cycles, code=3, up=True, vout_abs=2.0), EXTREMES,
+                                  periods_needed=2)
     assert point.back_to_back_fires == 1
+    assert point.periods == 2
     # UP at 1/2 of 3.3 V below OUT at 2.0 V fires the wrong way, at 3/4 it does not
-    assert point.wrong_way_fires == 3
+    assert point.wrong_way_fires == 4
     assert point.fires == 0
     right = figures.point_figures("p", make_table(fired_cycles=cycles, code=5, up=True, vout_abs=2.0), EXTREMES)
     assert right.wrong_way_fires == 0
-    assert right.fires == 3
+    assert right.fires == 4
     down = figures.point_figures("p", make_table(fired_cycles=cycles, code=5, up=False, vout_abs=2.0), EXTREMES)
-    assert down.wrong_way_fires == 3
+    assert down.wrong_way_fires == 4
 
 
 def test_fires_off_the_start_ratio():
     print("checking fires at a ratio other than the host's gear")
     cycles = [10, 14, 18]
-    same = figures.point_figures("p", make_table(fired_cycles=cycles, code=5, gear=5), EXTREMES)
+    same = figures.point_figures("p", make_table(fired_cycles=cycles, code=5, gear=5), EXTREMES, periods_needed=2)
     assert same.off_ratio_fires == 0
     other = figures.point_figures("p", make_table(fired_cycles=cycles, code=6, gear=5), EXTREMES)
     assert other.off_ratio_fires == 3
@@ -163,20 +175,24 @@ def test_steady_power_needs_a_fire():
 
 
 def test_fire_without_valid_ratio_is_wrong():
-    point = figures.point_figures("p", make_table(fired_cycles=[10, 18], code=7), EXTREMES)
-    assert point.wrong_way_fires == 2
+    point = figures.point_figures("p", make_table(fired_cycles=[10, 14, 18], code=7), EXTREMES, periods_needed=2)
+    assert point.wrong_way_fires == 3
 
 
 def test_fires_before_window_not_counted():
-    point = figures.point_figures("p", make_table(fired_cycles=[2, 4, 6]), EXTREMES)
-    assert point.fires == 0
+    # 3/4 in UP below OUT fires the right way, so only the three fires inside the window count
+    point = figures.point_figures("p", make_table(fired_cycles=[2, 4, 6, 10, 14, 18], code=5), EXTREMES,
+                                  periods_needed=2)
+    assert point.fires == 3
+    assert point.periods == 2
 
 
 def test_plate_margin():
+    table = make_table(STEADY)
     extremes = dict(EXTREMES, over_t2=0.1, under_b3=-0.35)
-    assert figures.point_figures("p", make_table(), extremes).plate_margin_mv == pytest.approx(-50.0)
+    assert figures.point_figures("p", table, extremes, periods_needed=2).plate_margin_mv == pytest.approx(-50.0)
     extremes = dict(EXTREMES, over_t2=0.1)
-    assert figures.point_figures("p", make_table(), extremes).plate_margin_mv == pytest.approx(200.0)
+    assert figures.point_figures("p", table, extremes, periods_needed=2).plate_margin_mv == pytest.approx(200.0)
 
 
 def point_with(error_mv, skipped_pct, label="p"):
@@ -227,14 +243,14 @@ def test_psr_takes_the_worse_ripple_point(order):
 
 def test_psr_point_from_a_table():
     table = make_table(fired_cycles=range(11, 30, 4), vcell=lambda t: 1.5 + 1e-3 * np.sin(2 * np.pi * 100e3 * t))
-    point = figures.point_figures("pos_ripple", table, EXTREMES, (5e-6, 15e-6), 100e3)
+    point = figures.point_figures("pos_ripple", table, EXTREMES, (5e-6, 15e-6), 100e3, periods_needed=2)
     assert point.supply_tone_mv == pytest.approx(1.0, rel=0.05)
     assert figures.bench_figures("psr", [point])["deviation_mv"] == pytest.approx(1.0, rel=0.05)
 
 
 def test_table_round_trip_and_garbled_input(tmp_path):
     print("checking the file readers")
-    table = make_table(fired_cycles=range(31, 80, 2))
+    table = make_table(fired_cycles=range(1, 52, 4))
     write_table(tmp_path / "q1.txt", table)
     (tmp_path / "q1.ext").write_text("\n".join(f"{name} = {value}" for name, value in EXTREMES.items()) + "\n")
     assert figures.main(["q1", "q1", "--dir", str(tmp_path)]) == 0
@@ -256,7 +272,7 @@ def test_window_not_covered(tmp_path):
         figures.point_figures("p", make_table(stop=10e-6), EXTREMES)
     with pytest.raises(figures.FigureError):
         figures.point_figures("p", make_table(stop=12e-6), EXTREMES, (2e-6, 14e-6))
-    table = make_table(fired_cycles=range(11, 30, 2), stop=16e-6)
+    table = make_table(fired_cycles=range(11, 30, 4), stop=16e-6)
     write_table(tmp_path / "q1.txt", table)
     (tmp_path / "q1.ext").write_text("\n".join(f"{name} = {value}" for name, value in EXTREMES.items()) + "\n")
     assert figures.main(["q1", "q1", "--dir", str(tmp_path), "--window", "4e-6", "14e-6"]) == 0
@@ -285,3 +301,158 @@ def test_ripple_splits_headroom_and_range_points():
     assert result["range_ripple_mv"] == pytest.approx(5.2)
     with pytest.raises(figures.FigureError):
         figures.bench_figures("ripple", [ripple_point("half", 2.0), ripple_point("zero", 5.2)])
+
+
+# Sawtooth of known period, ripple and efficiency
+FIRE_CYCLES = 6
+STEP_MV = 1.5
+IDLE_W = 10e-6
+CELL_W = 100e-6
+
+
+def sawtooth_table(feeding, fire_energy, stop=26e-6):
+    """Fires every 3 us from 1 us, each moving OUT by 1.5 mV and drawing (or returning) fire_energy in its
+    PH1 half, with the load taking the step back by the next fire."""
+    fires = range(2, int(stop / PERIOD), FIRE_CYCLES)
+    table = make_table(fired_cycles=fires, code=5 if feeding else 3, up=feeding, p_vdd=IDLE_W,
+                       p_cell=CELL_W if feeding else -CELL_W, stop=stop)
+    table["vcell"] = sawtooth_out(table["time"], feeding)
+    table["e_vdd"] = table["e_vdd"] + fire_energy * fire_count(table["time"])
+    return table
+
+
+def sawtooth_out(time, feeding):
+    fire_period = FIRE_CYCLES * PERIOD
+    phase = np.mod(time - 2 * PERIOD, fire_period)
+    rise = PERIOD / 2
+    shape = np.where(phase < rise, phase / rise, 1 - (phase - rise) / (fire_period - rise))
+    shape = np.where(time < 2 * PERIOD, 0.0, shape)
+    return 2.0 + (1 if feeding else -1) * 1e-3 * STEP_MV * shape
+
+
+def fire_count(time):
+    """Fires begun by each time, each counted in proportion over its PH1 half."""
+    fire_period = FIRE_CYCLES * PERIOD
+    elapsed = np.maximum(time - 2 * PERIOD, 0)
+    return np.floor(elapsed / fire_period) + np.clip(np.mod(elapsed, fire_period) / (PERIOD / 2), 0, 1)
+
+
+@pytest.mark.parametrize("feeding, fire_energy", [(True, 450e-12), (False, -200e-12)])
+def test_sawtooth_ripple_and_efficiency(feeding, fire_energy):
+    print(f"checking a sawtooth {'feeding' if feeding else 'returning'} energy, fires every 3 us")
+    # The window opens 0.3 us after the fire of 4 us and closes 1.2 us after the fire of 16 us, so its
+    # ends sit at different heights of the sawtooth and the output capacitor's energy change counts.
+    window = (4.3e-6, 17.2e-6)
+    table = sawtooth_table(feeding, fire_energy)
+    point = figures.point_figures("p", table, EXTREMES, window, periods_needed=2)
+    assert point.ripple_mv == pytest.approx(STEP_MV, rel=1e-3)
+    assert point.fires == 4 and point.wrong_way_fires == 0
+    assert point.periods == 3
+
+    # Four whole fires and the idle power come in, the cell's power and the capacitor's change go out
+    duration = window[1] - window[0]
+    energy_in = IDLE_W * duration + 4 * fire_energy
+    begin, end = sawtooth_out(np.array(window), feeding)
+    stored = 0.5 * figures.COUT * (end ** 2 - begin ** 2)
+    energy_pins = (CELL_W if feeding else -CELL_W) * duration + stored
+    expected = 100 * (energy_pins / energy_in if feeding else energy_in / energy_pins)
+    print(f"stored {stored * 1e12:+.1f} pJ, efficiency {point.efficiency_pct:.2f} % against {expected:.2f} %")
+    assert abs(stored) > 0.05 * abs(energy_pins)
+    assert point.efficiency_pct == pytest.approx(expected, rel=1e-3)
+    assert point.efficiency_pct == pytest.approx(61.8 if feeding else 56.3, abs=0.1)
+
+
+def test_sawtooth_with_one_period_fails(tmp_path):
+    print("a window with one whole fire period")
+    table = sawtooth_table(True, 450e-12)
+    with pytest.raises(figures.FigureError, match=r"p: the window 4\.3 to 10\.6 us holds 1 whole fire period; 2 are needed"):
+        figures.point_figures("p", table, EXTREMES, (4.3e-6, 10.6e-6), periods_needed=2)
+    assert figures.point_figures("p", table, EXTREMES, (4.3e-6, 10.6e-6)).periods == 1
+    with pytest.raises(figures.FigureError, match="holds 0 whole fire periods"):
+        figures.point_figures("p", table, EXTREMES, (4.3e-6, 7.2e-6), periods_needed=2)
+
+
+def test_period_rule_in_the_command(tmp_path, capsys):
+    print("the command refuses a short window except on the no-load bench")
+    write_table(tmp_path / "q1.txt", sawtooth_table(True, 450e-12))
+    (tmp_path / "q1.ext").write_text("\n".join(f"{name} = {value}" for name, value in EXTREMES.items()) + "\n")
+    assert figures.main(["q1", "q1", "--dir", str(tmp_path), "--window", "4.3e-6", "10.6e-6"]) == 1
+    assert "q1: the window 4.3 to 10.6 us holds 1 whole fire period; 2 are needed" in capsys.readouterr().err
+    assert figures.main(["q1", "q1", "--dir", str(tmp_path), "--window", "4.3e-6", "17.2e-6"]) == 0
+    printed = capsys.readouterr().out
+    assert "q1_periods = 3\n" in printed and "\nperiods = 3\n" in printed
+
+    # noload reads its power from the last fire and the idle stretch after it
+    write_table(tmp_path / "noload.txt", make_table(fired_cycles=[12], code=4, p_vdd=10e-6))
+    (tmp_path / "noload.ext").write_text((tmp_path / "q1.ext").read_text())
+    assert figures.main(["noload", "noload", "--dir", str(tmp_path), "--window", "4.5e-6", "25e-6"]) == 0
+    assert "noload_periods = 0\n" in capsys.readouterr().out
+
+
+def burst_table(bursts, band=True, stop=40e-6):
+    """Bursts of three fires (two cycles, then three around a band sample) every 16 cycles from cycle 4."""
+    fires = [start + offset for start in range(4, bursts * 16, 16) for offset in (0, 2, 5)]
+    bands = range(3, int(stop / PERIOD), 4) if band else ()
+    return make_table(fired_cycles=fires, band_cycles=bands, code=6, stop=stop)
+
+
+def test_bursts_count_as_one_period():
+    print("end-ratio bursts: one period a burst, not a fire")
+    point = figures.point_figures("p", burst_table(5), EXTREMES, (1.5e-6, 37.5e-6), periods_needed=2)
+    assert point.fires == 15 and point.back_to_back_fires == 0
+    assert point.periods == 4
+
+    # A window that opens inside a burst does not count its start
+    assert figures.point_figures("p", burst_table(5), EXTREMES, (10.5e-6, 36e-6)).periods == 2
+    with pytest.raises(figures.FigureError, match="holds 1 whole fire period"):
+        figures.point_figures("p", burst_table(5), EXTREMES, (10.5e-6, 27e-6), periods_needed=2)
+
+    # Without the band sample the free sample before the third fire is skipped, which splits the burst
+    assert figures.point_figures("p", burst_table(5, band=False), EXTREMES, (1.5e-6, 37.5e-6)).periods == 9
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no such table"),
+    ("", "empty table"),
+    ("time e_vdd\n0 1\n", "columns"),
+    ("HEADER\n" + "0 " * 22 + "\n", "rows of the wrong width"),
+    ("HEADER\n" + "\n".join(f"{index}e-9 " + "1 " * 21 for index in range(12)) + "\n1e-8 1 1\n", "unparsed row"),
+    ("HEADER\n" + "\n".join(f"{index}e-9 " + "1 " * 20 + "nan" for index in range(12)) + "\n", "not finite"),
+    ("HEADER\n" + "\n".join(f"{index % 6}e-9 " + "1 " * 21 for index in range(12)) + "\n", "does not increase"),
+    ("HEADER\n" + "\n".join(f"{index}e-9 " + "1 " * 20 + "1.0.0" for index in range(12)) + "\n", "unparsed row"),
+])
+def test_missing_or_garbled_table_fails(tmp_path, text, message):
+    path = tmp_path / "p.txt"
+    if text is not None:
+        path.write_text(text.replace("HEADER", " ".join(figures.COLUMNS)))
+    with pytest.raises(figures.FigureError, match=message):
+        figures.read_table(path)
+
+
+def listed_point(label, fires, periods, plate_margin_mv):
+    return figures.Point(label, 1.0, 2.0, 50.0, 10.0, 5.0, fires, 0, 0, 0, plate_margin_mv, 1.0, 1.0, periods=periods)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fewest_fires_and_periods_in_both_orders(order):
+    points = [listed_point("a", 9, 2, 40.0), listed_point("b", 4, 6, 120.0)][::order]
+    result = figures.bench_figures("tracking", points)
+    assert (result["fires"], result["periods"], result["plate_margin_mv"]) == (4, 2, 40.0)
+    assert (result["a_periods"], result["b_periods"]) == (2, 6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ripple_worst_in_both_orders(order):
+    headroom = [ripple_point("half", 2.0), ripple_point("quarter", 3.5)][::order]
+    others = [ripple_point("zero", 5.2), ripple_point("q4", 1.0)][::order]
+    result = figures.bench_figures("ripple", headroom + others)
+    assert result["ripple_mv"] == pytest.approx(3.5)
+    assert result["range_ripple_mv"] == pytest.approx(5.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("values, worst", [((3.0, -12.0), 12.0), ((12.0, -3.0), 12.0), ((-2.0, -7.5), 7.5)])
+def test_worst_abs_error_in_both_orders(order, values, worst):
+    points = [point_with(values[0], 20.0, "first"), point_with(values[1], 10.0, "second")][::order]
+    assert figures.bench_figures("tracking", points)["error_mv"] == pytest.approx(worst)
+    assert figures.bench_figures("compliance", points)["error_mv"] == pytest.approx(worst)

@@ -117,3 +117,39 @@ def test_command_line_failures(tmp_path):
 
     result = run("points", "--points", str(tmp_path / "none.csv"), "--corner", "tt")
     assert result.returncode != 0 and "not found" in result.stderr
+
+
+def test_periods_of_the_points(tmp_path):
+    print("predicted fire periods of the points")
+    rows = points.read_points(write(tmp_path, GOOD))
+    found = points.periods(rows, "tt")
+    print({label: round(period * 1e6, 3) for label, period in found.items()})
+    assert list(found) == ["q1", "q2", "compliance_pos", "ripple_half"]
+
+    # q1 at tt: 2/3 moves 76.2 pC, q2: 1/2 moves 114.3 pC, both at 50 uA
+    assert found["q1"] == pytest.approx(1.525e-6, rel=2e-3)
+    assert found["q2"] == pytest.approx(2.285e-6, rel=2e-3)
+
+    # Forcing 3.0 V moves q1 to 3/4 at 0.25 V, which moves 97.0 pC
+    assert points.periods(rows, "tt", forced_vdd=3.0)["q1"] == pytest.approx(1.940e-6, rel=2e-3)
+
+    far = points.read_points(write(tmp_path, "label,vout,iout,vdd\nfar,4.0,50u,\n", "far.csv"))
+    with pytest.raises(AnalysisError, match="point far at ff"):
+        points.periods(far, "ff")
+
+
+def test_period_command_line(tmp_path):
+    result = run("period", "--vout", "2.0", "--iout", "-50u", "--vdd", "3.3", "--corner", "tt")
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[:2] == ["period_us = 2.285", "charge_pc = 114.3"]
+
+    result = run("period", "--vout", "2.0", "--iout", "-50u", "--corner", "xx")
+    assert result.returncode != 0 and "unknown corner" in result.stderr
+
+    result = run("periods", "--points", str(write(tmp_path, GOOD)), "--corner", "tt")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[:2] == ["q1_period_us = 1.525", "q2_period_us = 2.285"]
+
+    result = run("periods", "--points", str(tmp_path / "none.csv"), "--corner", "tt")
+    assert result.returncode != 0 and "not found" in result.stderr

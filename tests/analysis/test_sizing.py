@@ -16,7 +16,7 @@ def test_area_at_two_femtofarads_a_square_micron():
 def test_margin_of_the_tightest_case():
     choice = model.gear(2.0, 50e-6, 3.0, "ss")
     assert choice.code == 5
-    assert sizing.margin(DRAWN) == pytest.approx(choice.capacity / 100e-6 - 1)
+    assert sizing.margin(DRAWN) == pytest.approx(choice.capacity / (model.MARGIN * 50e-6) - 1)
 
     # Larger capacitors carry more, never twice as much for a third more capacitance
     larger = sizing.margin(tuple(value * 4 / 3 for value in DRAWN))
