@@ -198,7 +198,7 @@ def burst_starts(fired, skipped):
     A burst is a run of fires with no skipped sample between them. At 50 uA its fires come every
     other cycle, or three cycles apart around a band sample, because every free sample still shows
     OUT on the firing side. The first skipped sample shows OUT back on the idle side, so the next fire
-    starts the next fire period.
+    starts the next fire period, and fires four or more cycles apart always fall in two bursts.
     """
     starts = np.zeros_like(fired)
     open_burst = False

@@ -42,7 +42,7 @@ The MIM capacitance follows the kit's cap_mim_m3_1 parameters, with 2.00 fF/um2 
 
 In UP the analysis takes the lowest ratio with r x VDD above V(OUT) that meets all of these rules, and in DOWN the highest ratio below V(OUT):
 
-- It carries at least twice |iout| at 1 MHz of fires, with a floor of 2 uA for the divider and leakage load.
+- It carries at least 1.36 times |iout| at 1 MHz of fires (the capacity margin below), with a floor of 2 uA for the divider and leakage load.
 - Its series stack fits (below).
 - One fire moves at most 300 pC, which is 3 mV on the 100 nF output capacitor.
 
@@ -57,21 +57,48 @@ Ratios 0 and 1 are tried only after every other ratio on the firing side has fai
 
 When no ratio meets the rules the choice is flagged, and the rules are relaxed in this order: a ratio that carries the load without the margin, then such a ratio above 300 pC a fire, then the firing-side ratio of most capacity whose stack fits. The reason names the rule that gave way.
 
+### Capacity margin
+
+The margin lets a ratio pull OUT back from a disturbance before the controller gives up on it. After 15 judged fires in a row that leave OUT on the firing side (STRONG_FIRES in the controller), the gear steps to the end ratio. While a ratio that carries k times the load I pulls in, it fires every other cycle and takes back (k - 1) I / 100 nF of the deficit. It must take the deficit back within 14 fires, one fewer than the count, so that a band sample can delay one fire. At the rated 50 uA the deficit has two parts.
+
+| Part | Deficit |
+|---|---|
+| Load step from 0 to 50 uA, for the two cycles before the first fire | 0.5 mV |
+| Comparator ripple, the shift of the threshold while fires come every other cycle | 2.0 mV |
+| Sum | 2.5 mV |
+
+The margin is therefore k = 1 + 100 nF x 2.5 mV x 1 MHz / (14 x 50 uA) = 1.36 (`model.MARGIN`, built from `STRONG_FIRES`, `LOAD_STEP_DROOP` and `COMPARATOR_RIPPLE`). The 2.0 mV is the shift that the q2 runs showed at ss with the present sense taps, and faster taps can only lower it. The earlier rule of twice the load also covered the slow pull-in from the 2 mV start preset of the benches, which a bench that starts in steady state does not need.
+
+At a lighter load the same multiple pulls in less, in proportion to the load. Every unflagged bench point under 50 uA carries at least 2.5 times its load, so its excess still takes back 2.5 mV within 14 fires at every corner, and the analysis tests check this for every point. If you move STRONG_FIRES in the controller, change the constant in `analysis/model.py` too (a test compares the two).
+
+With the margin of 1.36 no bench point changes its gear at its corner's own supply. The flags of q1, q3, ripple_q2 and ripple_q4 at tt and of ripple_q4 at ss clear. With VDD forced to 3.0 V the gears below change, and every other point keeps its gear.
+
+| Point | Corner | Margin 2 | Margin 1.36 | Capacity of the new gear |
+|---|---|---|---|---|
+| q1, +2.0 V, +50 uA | tt | 1 | 3/4 | 97.0 uA |
+| q1, +2.0 V, +50 uA | ff | 1 | 3/4 | 87.7 uA |
+| ripple_q4, -1.0 V, +50 uA | tt | 1 | 3/4 | 97.0 uA |
+| ripple_q4, -1.0 V, +50 uA | ff | 1 | 3/4 | 87.7 uA |
+| q3, -2.0 V, -50 uA | ff | 0 | 1/4 | 90.2 uA |
+| ripple_q2, +1.0 V, -50 uA | ff | 0 | 1/4 | 90.2 uA |
+
+At the ff crossing with VDD at 3.0 V, +2.0 V at -50 uA keeps 1/2, which carries 143 uA.
+
 ## Per-ratio figures
 
 The largest headroom of a ratio is the largest distance between r x VDD and V(OUT) at which the selection, without its charge rule, picks that ratio anywhere in 0..VDD in either direction at loads up to 50 uA. R_FSL is given at the no-load point V(OUT) = r x VDD, and the charge is computed at the largest headroom. These figures come from the model (`python3 -m analysis table --corner CORNER`) with the drawn capacitors.
 
 | Ratio | R_SSL tt / ss / ff | R_FSL tt / ss / ff | Largest headroom tt / ss / ff | Charge a fire tt / ss / ff |
 |---|---|---|---|---|
-| 0 | 0 | 2.26 / 2.00 / 2.45 kohm | 1.95 / 1.85 / 2.11 V | 597 / 432 / 784 pC |
+| 0 | 0 | 2.26 / 2.00 / 2.45 kohm | 1.85 / 1.76 / 2.01 V | 558 / 344 / 739 pC |
 | 1/4 | 2.35 / 2.10 / 2.65 kohm | 0.57 / 0.58 / 0.57 kohm | 0.83 / 0.75 / 0.90 V | 346 / 352 / 335 pC |
 | 1/3 | 2.33 / 2.08 / 2.63 kohm | 0.82 / 0.81 / 0.80 kohm | 0.70 / 0.65 / 0.75 V | 273 / 225 / 270 pC |
-| 1/2 | 2.49 / 2.22 / 2.80 kohm | 1.55 / 2.68 / 1.28 kohm | 0.81 / 0.73 / 0.88 V | 277 / 270 / 279 pC |
+| 1/2 | 2.49 / 2.22 / 2.80 kohm | 1.55 / 2.68 / 1.28 kohm | 0.72 / 0.66 / 0.79 V | 245 / 237 / 248 pC |
 | 2/3 | 2.33 / 2.08 / 2.63 kohm | 1.22 / 1.36 / 1.04 kohm | 0.70 / 0.65 / 0.75 V | 274 / 263 / 270 pC |
 | 3/4 | 2.35 / 2.10 / 2.65 kohm | 0.78 / 0.84 / 0.75 kohm | 0.83 / 0.75 / 0.90 V | 342 / 347 / 333 pC |
-| 1 | 0 | 2.55 / 2.41 / 2.59 kohm | 1.94 / 1.78 / 2.11 V | 474 / 401 / 560 pC |
+| 1 | 0 | 2.55 / 2.41 / 2.59 kohm | 1.85 / 1.70 / 2.01 V | 467 / 401 / 539 pC |
 
-Note that 1/4 (in UP from 0 V) and 3/4 (in DOWN up to VDD) exceed 300 pC at every corner, worst at ss, where the high capacitors meet the headroom of VDD/4. The largest headroom of ratios 0 and 1 comes from gaps in which the next ratio is short of twice the load while the stacks beyond it do not fit (for example DOWN at 1.95 V on 3.3 V with 50 uA). The selection itself never picks them there, because its charge rule rejects them.
+Note that 1/4 (in UP from 0 V) and 3/4 (in DOWN up to VDD) exceed 300 pC at every corner, worst at ss, where the high capacitors meet the headroom of VDD/4. The largest headroom of ratios 0 and 1 comes from gaps in which the next ratio is short of the margin while the stacks beyond it do not fit (for example DOWN at 1.85 V on 3.3 V with 50 uA). The selection itself never picks them there, because its charge rule rejects them.
 
 The one-fire block benches on the schematic agree with the model within 10 %. The figures below are the last of four fires from `benches/blocks/fire.sp` at ff and `benches/blocks/fire_capacity.sp` at ss, run on the power stage without its estimated plate loads and with the kit's nominal MIM at both corners, and the model is run with the same nominal MIM. The model is low in the region between the two limits (1/2, and 3/4 at 0.25 V) and high for ratios 0 and 1.
 
@@ -93,9 +120,9 @@ The one-fire block benches on the schematic agree with the model within 10 %. Th
 
 | Point | Cell voltage, current | tt | ss | ff |
 |---|---|---|---|---|
-| q1 | +2.0 V, +50 uA | 2/3 * | 3/4 | 2/3 |
+| q1 | +2.0 V, +50 uA | 2/3 | 3/4 | 2/3 |
 | q2 | +2.0 V, -50 uA | 1/2 | 1/2 | 1/2 * |
-| q3 | -2.0 V, -50 uA | 1/3 * | 1/4 | 1/3 |
+| q3 | -2.0 V, -50 uA | 1/3 | 1/4 | 1/3 |
 | q4 | -2.0 V, +50 uA | 1/2 | 1/2 | 1/2 * |
 | noload | +2.0 V, 0 | 2/3 | 3/4 | 2/3 |
 | tracking_pos | +1.5 V, +20 uA | 1/2 | 2/3 | 1/2 |
@@ -106,27 +133,56 @@ The one-fire block benches on the schematic agree with the model within 10 %. Th
 | ripple_quarter | +0.2 V, +50 uA | 1/4 | 1/4 | 1/4 |
 | ripple_zero | 0.24 VDD, -50 uA | 0 | 0 | 0 |
 | ripple_one | -0.24 VDD, +50 uA | 1 | 1 | 1 |
-| ripple_q2 | +1.0 V, -50 uA | 1/4 * | 1/4 | 0 * |
-| ripple_q4 | -1.0 V, +50 uA | 3/4 * | 3/4 * | 1 * |
+| ripple_q2 | +1.0 V, -50 uA | 1/4 | 1/4 | 0 * |
+| ripple_q4 | -1.0 V, +50 uA | 3/4 | 3/4 | 1 * |
+| pol_change_pos | +0.05 V, +5 uA | 1/4 * | 1/4 * | 1/4 * |
+| pol_change_neg | -0.05 V, -5 uA | 3/4 * | 3/4 * | 3/4 * |
 
-Every flagged choice at the +-2.0 V points carries the load but not twice the load. At tt 2/3 has 0.2 V of headroom at q1 and carries 76 uA, and 3/4 does not fit there (3 x 1.3 V against 3.6 V). At ff 1/2 carries 65 uA at q2 and q4. At ss 3/4 carries 107 uA at q1 on the high capacitors. It would carry only 97.7 uA on typical ones, and at tt with VDD forced to 3.0 V the analysis picks ratio 1 for q1.
+The flagged choices at q2 and q4 at ff carry the load but not 1.36 times the load, because 1/2 has only 0.2 V of headroom there and carries 65 uA. At ripple_q2 and ripple_q4 at ff, and at the pol_change points, no ratio carries the load within 300 pC a fire. At tt 2/3 carries 76 uA at q1, 1.52 times the load, because 3/4 does not fit there (3 x 1.3 V against 3.6 V). At ss 3/4 carries 107 uA at q1 on the high capacitors.
+
+## Fire period
+
+A ratio that fires from its steady state moves the charge q of one fire into OUT, and the load takes it away again in T = q / |iout|, which is the steady fire period. The controller fires at most every other cycle, so T is never under 1 us. A load under the 2 uA floor is taken at the floor, so at zero load T is the period at which the divider and leakage need fires. `model.fire_period(vout, iout, vdd, corner)` gives T for the chosen ratio, and `points.periods()` gives it for every point of a points file.
+
+Ratios 0 and 1 at their largest headroom can fire in bursts of two, because a comparator sample half a cycle after a fire can still see OUT on the firing side, and a burst of n fires then lasts n times T. The figures script counts the whole fire periods of every window from one burst start to the next, and every channel bench except noload must hold at least two.
+
+| Point | tt | ss | ff |
+|---|---|---|---|
+| q1 | 1.52 us | 2.15 us | 2.88 us |
+| q2 | 2.29 us | 3.30 us | 1.29 us |
+| q3 | 1.60 us | 2.27 us | 2.90 us |
+| q4 | 2.39 us | 3.88 us | 1.29 us |
+| noload | 38.1 us | 53.6 us | 72.0 us |
+| tracking_pos | 2.55 us | 9.30 us | 4.84 us |
+| tracking_neg | 2.54 us | 9.81 us | 4.84 us |
+| compliance_pos | 12.0 us | 13.6 us | 11.3 us |
+| compliance_neg | 11.6 us | 14.0 us | 10.3 us |
+| ripple_half | 3.49 us | 3.45 us | 3.51 us |
+| ripple_quarter | 5.24 us | 5.16 us | 5.21 us |
+| ripple_zero | 5.32 us | 5.31 us | 5.48 us |
+| ripple_one | 5.36 us | 5.02 us | 5.85 us |
+| ripple_q2 | 1.44 us | 2.27 us | 6.00 us |
+| ripple_q4 | 1.40 us | 2.15 us | 6.62 us |
+| pol_change_pos | 65.0 us | 65.7 us | 63.3 us |
+| pol_change_neg | 64.2 us | 64.7 us | 62.8 us |
+
+A window of length W holds at least two whole periods from any phase of the fires when W is at least 3 T plus the 0.5 us cycle of its last fire. With 2 T it holds two only when a burst starts at its opening edge.
 
 ## Capacitor sizing
 
-`python3 -m analysis size` chooses C1, C2 and C3 with scipy.optimize (differential evolution with a fixed seed, then a COBYLA polish). It maximises the capacity margin of 3/4 at +2.0 V on 3.0 V at ss (0.25 V of headroom, 50 uA, twice the load, FSL included), subject to every capacitor ratio's charge at its largest headroom staying at or under 300 pC at every corner and the MIM area staying under 0.15 mm2 at 2 fF/um2. The 3/4 margin depends only on 1/C1 + 1/C2 + 1/C3, so a small weight on the mean margin of the other +-2.0 V, 50 uA cases sets the split. Where the best margin is negative the command also holds the margin at zero and minimises the 1/4 and 3/4 charge. Ratios 0 and 1 have no capacitor and are left out of the constraints.
+`python3 -m analysis size` chooses C1, C2 and C3 with scipy.optimize (differential evolution with a fixed seed, then a COBYLA polish). It maximises the capacity margin of 3/4 at +2.0 V on 3.0 V at ss (0.25 V of headroom, 50 uA, 1.36 times the load, FSL included), subject to every capacitor ratio's charge at its largest headroom staying at or under 300 pC at every corner and the MIM area staying under 0.15 mm2 at 2 fF/um2. The 3/4 margin depends only on 1/C1 + 1/C2 + 1/C3, so a small weight on the mean margin of the other +-2.0 V, 50 uA cases sets the split. Where the best margin is negative the command also holds the margin at zero and minimises the 1/4 and 3/4 charge (the capacity-first set). Ratios 0 and 1 have no capacitor and are left out of the constraints.
 
 | Set (typical values) | C1 | C2 | C3 | Area | 3/4 margin at ss | Worst charge a fire |
 |---|---|---|---|---|---|---|
-| Drawn | 100.6 pF | 90.5 pF | 60.4 pF | 0.126 mm2 | +7.3 % | 1/4 352 pC and 3/4 347 pC (ss), 1/2 279 pC (ff), 2/3 274 pC (tt) |
-| Margin first | 115.4 pF | 98.5 pF | 39.3 pF | 0.127 mm2 | -6.5 % | at most 300 pC for every ratio |
-| Capacity first | 115.4 pF | 98.5 pF | 45.3 pF | 0.130 mm2 | 0.0 % | 1/4 324 pC and 3/4 320 pC (ss), others at most 300 pC |
+| Drawn | 100.6 pF | 90.5 pF | 60.4 pF | 0.126 mm2 | +58.1 % | 1/4 352 pC and 3/4 347 pC (ss), 2/3 274 pC and 1/3 273 pC (tt), 1/2 248 pC (ff) |
+| Margin first | 135.4 pF | 87.5 pF | 39.3 pF | 0.131 mm2 | +37.8 % | at most 300 pC for every ratio |
 
-No capacitor set meets both limits. The 1/4 and 3/4 charge at their full VDD/4 headroom and the 3/4 capacity at ss both depend on 1/C1 + 1/C2 + 1/C3 alone, and only the switches or the phase time can separate them. With 300 pC held everywhere, 3/4 carries 93.5 uA at the ss point. The optimum differs from the drawn set in two ways:
+With the margin of 1.36 the margin-first set meets both limits, so the command does not run the capacity-first search. The 1/4 and 3/4 charge at their full VDD/4 headroom and the 3/4 capacity at ss both depend on 1/C1 + 1/C2 + 1/C3 alone. With 300 pC held everywhere, 3/4 carries 93.5 uA at the ss point, 1.87 times the load. The optimum differs from the drawn set in two ways:
 
-- C1 and C2 can grow by 15 pF and 8 pF. Their limits are the 1/2 charge at ff and the 1/3 and 2/3 charge at tt, and the drawn values leave 21 to 27 pC of room under 300 pC. The larger values raise the 0.2 V cases at tt and ff (2/3 at q1 tt from -24 % to -17 % margin).
-- C3 must fall from 60 pF to 39 pF to hold 1/4 and 3/4 at 300 pC at ss, which costs the 3/4 margin 14 points.
+- C1 can grow by 35 pF. The smaller margin lowers the largest headroom at which the selection picks 1/2, so the 1/2 charge at ff leaves room, and the optimum sits at 300 pC for 1/3, 1/2 and 2/3. The larger C1 raises 2/3 at q1 tt from +12.3 % to +22.2 % margin.
+- C3 must fall from 60 pF to 39 pF, and C2 by 3 pF, to hold 1/4 and 3/4 at 300 pC at ss, which costs the 3/4 margin 20 points.
 
-The drawn cells stay as they are. The drawn set favours the 3/4 capacity at ss and leaves 1/4 and 3/4 about 17 % over the charge limit at their largest headroom.
+The drawn cells stay as they are. The drawn set favours the 3/4 capacity at ss and leaves 1/4 and 3/4 about 17 % over the charge limit at their largest headroom. Note that the last table of the command still names its figures the margin over twice the load, although they are the margin over 1.36 times the load.
 
 ## Using the analysis in the benches
 
@@ -146,6 +202,8 @@ Each corner's gear is evaluated at that corner's VDD, unless the point's vdd col
 | `python3 -m analysis table --corner tt` | the per-ratio table |
 | `python3 -m analysis size` | the sizing (about two minutes) |
 | `python3 -m analysis points --points benches/points.csv --corner tt [--vdd 3.0]` | `LABEL = code` for every point |
+| `python3 -m analysis period --vout 2.0 --iout -50u --vdd 3.3 --corner tt` | `period_us = 2.285` and `charge_pc = 114.3` |
+| `python3 -m analysis periods --points benches/points.csv --corner tt [--vdd 3.0]` | `LABEL_period_us = T` for every point |
 | `python3 -m analysis.measure_switches --write-table` | the switch table, from 9 ngspice runs |
 
 The tests in `tests/analysis/` run without ngspice (`python3 -m pytest tests/analysis`).

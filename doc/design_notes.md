@@ -16,9 +16,10 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 ## Charge-flow analysis
 
-- **The +/-2.0 V points fall short of twice the load.** At q1 and q3 at tt, and q2 and q4 at ff, the nearest ratio on the firing side has 0.2 V of headroom and carries 65 to 80 uA at 1 MHz of fires against the 100 uA of the rule. The rule had been checked only for 3/4 at ss. The analysis flags these points and still chooses that ratio, because it carries the load itself and the next ratio's stack does not fit. Not fixed: the sizing shows that a larger C1 and C2 would bring q1 at tt only from -24 % to -17 % of margin.
-- **1/4 and 3/4 move 333 to 352 pC a fire at VDD/4 of headroom.** Their charge and the capacity of 3/4 at ss both follow 1/C1 + 1/C2 + 1/C3, so no choice of capacitors meets both the 300 pC limit and the capacity rule. Not fixed: it needs a shorter phase or weaker end-ratio switches. The analysis never chooses them at that headroom.
+- **The +/-2.0 V points fall short of twice the load.** At q1 and q3 at tt, and q2 and q4 at ff, the nearest ratio on the firing side has 0.2 V of headroom and carries 65 to 80 uA at 1 MHz of fires against the 100 uA of the rule. The rule had been checked only for 3/4 at ss. The analysis flags these points and still chooses that ratio, because it carries the load itself and the next ratio's stack does not fit. Not fixed: the sizing shows that a larger C1 and C2 would bring q1 at tt only from -24 % to -17 % of margin. With the margin of 1.36 (below) only q2 and q4 at ff still fall short.
+- **1/4 and 3/4 move 333 to 352 pC a fire at VDD/4 of headroom.** Their charge and the capacity of 3/4 at ss both follow 1/C1 + 1/C2 + 1/C3, so no choice of capacitors meets both the 300 pC limit and the capacity rule. Not fixed: it needs a shorter phase or weaker end-ratio switches. The analysis never chooses them at that headroom. That holds for the margin of two. With the margin of 1.36 (below) the sizing's margin-first set meets both, and the drawn cells stay as they are.
 - **The usual FSL formula understated the switch loss 2.27 times.** 2 sum(R a_r^2) assumes phases that fill the fire period, but each phase lasts about 220 ns of the 1 us between fires. The analysis uses the phase time.
+- **Twice the load refused 3/4 at +2.0 V and +50 uA on 3.0 V at ff.** 3/4 carries 87.7 uA there, so the analysis gave ratio 1, which moves 268 pC a fire at 1.0 V of headroom. The factor of two had been set for the slow pull-in from the start preset, not from what the controller needs. A ratio must pull back a deficit before fifteen judged firing-side fires in a row step the gear to the end ratio, and a full load step (0.5 mV) and the comparator's ripple (2 mV) take 14 fires at 50 uA when the ratio carries 1.36 times the load. The margin is now 1.36. No bench point changes its gear at its own corner, q1, q3, ripple_q2 and ripple_q4 at tt and ripple_q4 at ss are no longer flagged, and with VDD at 3.0 V q1 takes 3/4 at tt and ff. With this margin the sizing's margin-first set (135.4, 87.5 and 39.3 pF) meets both the 300 pC limit and the capacity rule.
 
 ## Power stage layout
 
