@@ -70,12 +70,16 @@ $(EXTRACTED_STAGE): layout/power_stage.py cells/power_stage.spice
 	$(MAKE) layout-gds
 	$(SIGNOFF) extract signoff/power_stage.toml power_stage
 
-# Start ratio of every bench point from the charge-flow analysis
+# Start ratio of every bench point and the plates' start potentials from the charge-flow analysis
 GEARS := build/analysis/gears.inc
-gears: $(GEARS)
+STARTS := build/analysis/starts.inc
+gears: $(GEARS) $(STARTS)
 
 $(GEARS): benches/points.csv $(wildcard analysis/*.py)
 	$(PYTHON) -m analysis include --points benches/points.csv --out $@
+
+$(STARTS): $(wildcard analysis/*.py) rtl/controller.sv cells/power_stage.spice
+	$(PYTHON) -m analysis.steady --out $@
 
 # Controller testbench on the RTL and on the synthesised cells
 HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -97,20 +101,23 @@ block: $(EXTRACTED_STAGE)
 	    grep -E '^[a-z_0-9]+ *= ' run.log; exit $$status
 
 # Whole channel at one point, outside sign-off
-# The windows are those of the sign-off configuration.
-TRAN_WINDOW := 4.5e-6 11e-6
-PSR_WINDOW := 4.5e-6 14.5e-6
+# The run and its window are sized from the analysis's fire period, as in sign-off.
 TRAN_DIR = build/tran/$(CORNER)_$(VDD)V_$(TEMP)C_$(VOUT)V_$(IOUT)A
-tran: $(COSIM_NETLIST) $(GEARS) $(EXTRACTED_STAGE)
+tran: $(COSIM_NETLIST) $(GEARS) $(STARTS) $(EXTRACTED_STAGE)
 	mkdir -p $(TRAN_DIR)
 	gear=$$($(PYTHON) -m analysis gear --vout $(VOUT) --iout $(IOUT) --vdd $(VDD) --corner $(CORNER) | sed -n 's/^gear = //p'); \
-	    test -n "$$gear" && echo "start ratio code $$gear" && \
+	    window=$$($(PYTHON) scripts/run_points.py window --vout=$(VOUT) --iout=$(IOUT) --vdd=$(VDD) --corner $(CORNER) | sed -n 's/^window = //p'); \
+	    test -n "$$gear" && test -n "$$window" && echo "start ratio code $$gear, window $$window s" && \
+	    echo "$$window" > $(TRAN_DIR)/window && set -- $$window && \
 	    $(PYTHON) scripts/wrap_deck.py --corner $(CORNER) --vdd $(VDD) --vddl $(VDDL) --temp $(TEMP) \
-	    --param vout=$(VOUT) --param iout=$(IOUT) --param gear=$$gear \
-	    --deck benches/tran.sp --out $(TRAN_DIR)/run.sp $(CELL_FILES) $(COSIM_NETLIST)
+	    --param vout=$(VOUT) --param iout=$(IOUT) --param gear=$$gear --param tload=$$1 \
+	    --deck benches/tran.sp --out $(TRAN_DIR)/run.sp $(CELL_FILES) $(COSIM_NETLIST) && \
+	    sed -i "s/^tran 2n 11u 0 5n uic$$/tran 2n $$2 0 5n uic/" $(TRAN_DIR)/run.sp && \
+	    grep -q "^tran 2n $$2 0 5n uic$$" $(TRAN_DIR)/run.sp || \
+	    { echo "tran: benches/tran.sp no longer has the stop time to replace"; exit 1; }
 	cd $(TRAN_DIR) && ngspice -b run.sp > run.log 2>&1
-	$(PYTHON) scripts/channel_figures.py tran q3 --window $(TRAN_WINDOW) --dir $(TRAN_DIR) | \
-	    grep -E '^(efficiency_pct|ripple_mv|error_mv|q3_error_mv|fires|wrong_way_fires|direction_flips) '
+	$(PYTHON) scripts/channel_figures.py tran q3 --window $$(cat $(TRAN_DIR)/window) --dir $(TRAN_DIR) | \
+	    grep -E '^(efficiency_pct|ripple_mv|error_mv|q3_error_mv|periods|fires|wrong_way_fires|direction_flips) '
 
 # Long run of q1 and the tran point at ff, with every RATIO and DIR change logged
 # The deck is benches/tran.sp with its stop time and label replaced in the wrapped copy.
@@ -119,7 +126,7 @@ LONG_RUN_SLICE ?= 20u
 LONG_RUN_POINTS := q1:2.0:50u q3:-2.0:-50u
 LONG_RUN_DIR = build/long_run/$(CORNER)_$(VDD)V_$(TEMP)C_$(LONG_RUN_STOP)
 long-run: CORNER = ff
-long-run: $(COSIM_NETLIST) $(GEARS) $(EXTRACTED_STAGE)
+long-run: $(COSIM_NETLIST) $(GEARS) $(STARTS) $(EXTRACTED_STAGE)
 	mkdir -p $(LONG_RUN_DIR)
 	for point in $(LONG_RUN_POINTS); do \
 	    label=$${point%%:*}; rest=$${point#*:}; vout=$${rest%%:*}; iout=$${rest#*:}; \
@@ -142,19 +149,29 @@ long-run: $(COSIM_NETLIST) $(GEARS) $(EXTRACTED_STAGE)
 	    > $(LONG_RUN_DIR)/summary.txt; status=$$?; cat $(LONG_RUN_DIR)/summary.txt; exit $$status
 
 PSR_DIR = build/psr/$(CORNER)_$(RIPPLE)_$(FREQ)
-psr: $(COSIM_NETLIST) $(GEARS) $(EXTRACTED_STAGE)
+PSR_POINTS := pos_ripple:1.5:20u neg_ripple:-1.5:-20u
+psr: $(COSIM_NETLIST) $(GEARS) $(STARTS) $(EXTRACTED_STAGE)
 	mkdir -p $(PSR_DIR)
-	for point in 1 2; do \
+	rm -f $(PSR_DIR)/windows
+	index=0; for point in $(PSR_POINTS); do \
+	    index=$$((index + 1)); label=$${point%%:*}; rest=$${point#*:}; vout=$${rest%%:*}; iout=$${rest#*:}; \
+	    window=$$($(PYTHON) scripts/run_points.py window --vout=$$vout --iout=$$iout --vdd=$(VDD) --corner $(CORNER) \
+	        --ripple-frequency $(FREQ) | sed -n 's/^window = //p'); \
+	    test -n "$$window" || exit 1; set -- $$window; echo "$$label: window $$1 to $$2 s"; \
+	    echo "$$label=$$1:$$2" >> $(PSR_DIR)/windows; \
 	    $(PYTHON) scripts/wrap_deck.py --corner $(CORNER) --vdd $(VDD) --vddl $(VDDL) --temp $(TEMP) \
-	        --param ripple_pp=$(RIPPLE) --param freq=$(FREQ) --param point=$$point \
-	        --deck benches/psr.sp --out $(PSR_DIR)/run_$$point.sp $(CELL_FILES) $(COSIM_NETLIST) || exit 1; \
+	        --param ripple_pp=$(RIPPLE) --param freq=$(FREQ) --param point=$$index --param tload=$$1 \
+	        --deck benches/psr.sp --out $(PSR_DIR)/run_$$index.sp $(CELL_FILES) $(COSIM_NETLIST) || exit 1; \
+	    sed -i -e "s/^tran 2n 14.5u 0 5n uic$$/tran 2n $$2 0 5n uic/" -e "s/^set label = pos_ripple$$/set label = $$label/" \
+	        $(PSR_DIR)/run_$$index.sp; \
+	    grep -q "^tran 2n $$2 0 5n uic$$" $(PSR_DIR)/run_$$index.sp && grep -q "^set label = $$label$$" $(PSR_DIR)/run_$$index.sp || \
+	        { echo "psr: benches/psr.sp no longer has the stop time or label to replace"; exit 1; }; \
 	done
-	sed -i 's/^set label = pos_ripple$$/set label = neg_ripple/' $(PSR_DIR)/run_2.sp
 	# Run each point in its own ngspice process, because an Icarus image cannot be restarted
 	cd $(PSR_DIR) && (ngspice -b run_1.sp > run_1.log 2>&1 & ngspice -b run_2.sp > run_2.log 2>&1; \
 	    status=$$?; wait $$! && exit $$status)
-	$(PYTHON) scripts/channel_figures.py psr pos_ripple neg_ripple --window $(PSR_WINDOW) --ripple-frequency $(FREQ) --dir $(PSR_DIR) | \
-	    grep -E '^(deviation_mv|[a-z_]+_error_mv) '
+	$(PYTHON) scripts/channel_figures.py psr pos_ripple neg_ripple --windows $$(cat $(PSR_DIR)/windows) \
+	    --ripple-frequency $(FREQ) --dir $(PSR_DIR) | grep -E '^(deviation_mv|[a-z_]+_error_mv) '
 
 # Everything from source, then sign-off on every configuration
 pytest:

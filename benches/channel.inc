@@ -7,9 +7,18 @@
 .param ripple_on=0 ripple_pp=100m freq=100k
 .param trelease=0.1u
 .param ret0={pol*vdd}
-* OUT starts 2 mV to the side that the load pushes it, so the first sample sets the direction
-.param preset={iout >= 0 ? -2m : 2m}
+* OUT starts 0.5 mV to the side that the load pushes it, and the load starts with the first whole fire
+* The seek samples on the CLK rising edge at 2.0 us, or 2.5 us when RET closes on VDD a cycle later, the
+* first regulation sample follows one cycle after it, and a series ratio spends that sample's fire on its
+* precondition, so its first whole fire is decided a cycle later again. A load drawn from the start would
+* move OUT 1.25 mV further at 50 uA by then, which the channel pulls in for several microseconds.
+.param tload={3u + pol*0.5u + (gear == 1 || gear == 2 || gear == 4 || gear == 5 ? 1u : 0)}
+.param preset={iout >= 0 ? -0.5m : 0.5m}
+* The REF pin sits below its source by the REF string's current (about 2.84 Mohm) through 1 kohm.
+.param vref_pin={(ret0 + vout)*(1 - 1k/2.84meg)}
+.param vstart={vref_pin + preset}
 .param emf={vout - iout*600}
+.include ../build/analysis/starts.inc
 
 * Supplies through board and package impedance
 VVDD vdd_src 0 dc {vdd} sin({vdd} {ripple_on*ripple_pp/2} {freq})
@@ -46,7 +55,7 @@ VIREF ref_pin REF 0
 * Cell: EMF behind R_AE and R_WE
 VIAE OUT cell_ae 0
 RAE cell_ae cell_p 100
-VEMF cell_p cell_n dc {emf}
+VEMF cell_p cell_n pwl(0 {vout} {tload} {vout} {tload + 10n} {emf})
 RWE cell_n RET 500
 
 * Output capacitor with ESR
@@ -68,8 +77,20 @@ CDIR DIR 0 10f
 * benches with the controller as kit cells carry flip and wrong-way rows that such an upset fails.
 .option klu trtol=1 bypass=1
 
-* Output preset near its target, flying capacitors discharged
-.ic v(OUT)={ret0 + vout + preset} v(cout_esr)={ret0} v(RET)={ret0} v(REF)={ret0 + vout}
+* Output, flying capacitors and sense strings at their steady values
+* A start from discharged capacitors pulls OUT in over several fires, and the taps' compensation
+* capacitors under uic would start at 0 V and settle for microseconds.
+.ic v(OUT)={vstart} v(cout_esr)={ret0} v(RET)={ret0} v(REF)={vref_pin}
+.ic v(xdut.xcore.xps.t1)={t1_start} v(xdut.xcore.xps.b1)={b1_start} v(xdut.xcore.xps.t2)={t2_start}
+.ic v(xdut.xcore.xps.b2)={b2_start} v(xdut.xcore.xps.t3)={t3_start} v(xdut.xcore.xps.b3)={b3_start}
+.ic v(xdut.xcore.xdiv.out1)={vstart/12} v(xdut.xcore.xdiv.out2)={2*vstart/12} v(xdut.xcore.xdiv.out3)={3*vstart/12}
+.ic v(xdut.xcore.out_div)={4*vstart/12} v(xdut.xcore.xdiv.out5)={5*vstart/12} v(xdut.xcore.xdiv.out6)={6*vstart/12}
+.ic v(xdut.xcore.xdiv.out7)={7*vstart/12} v(xdut.xcore.xdiv.out8)={8*vstart/12} v(xdut.xcore.xdiv.out9)={9*vstart/12}
+.ic v(xdut.xcore.xdiv.out10)={10*vstart/12} v(xdut.xcore.xdiv.out11)={11*vstart/12}
+.ic v(xdut.xcore.xdiv.ref1)={vref_pin/12} v(xdut.xcore.xdiv.ref2)={2*vref_pin/12} v(xdut.xcore.xdiv.ref3)={3*vref_pin/12}
+.ic v(xdut.xcore.ref_div)={4*vref_pin/12} v(xdut.xcore.xdiv.ref5)={5*vref_pin/12} v(xdut.xcore.xdiv.ref6)={6*vref_pin/12}
+.ic v(xdut.xcore.xdiv.ref7)={7*vref_pin/12} v(xdut.xcore.xdiv.ref8)={8*vref_pin/12} v(xdut.xcore.xdiv.ref9)={9*vref_pin/12}
+.ic v(xdut.xcore.xdiv.ref10)={10*vref_pin/12} v(xdut.xcore.xdiv.ref11)={11*vref_pin/12}
 * VDD, level shifters and gate drivers start in their idle states, VDDL rises through its board
 * With every node at 0 V the drivers would start wrong for a few ns, and with VDDL already up every kit
 * buffer of the controller glitches high at the start, which latches the RET level shifters on. Both

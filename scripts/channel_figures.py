@@ -385,6 +385,18 @@ def spice_number(text):
     return float(match[1]) * SUFFIXES.get(match[2] or "", 1.0)
 
 
+def window_item(text):
+    """A point's own window, LABEL=START:STOP in seconds."""
+    label, sep, span = text.partition("=")
+    start, colon, stop = span.partition(":")
+    try:
+        if not (sep and colon and label):
+            raise ValueError
+        return label, (float(start), float(stop))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not LABEL=START:STOP: {text!r}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of a channel bench from its stored points.")
     parser.add_argument("bench")
@@ -392,12 +404,19 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--window", nargs=2, type=float, metavar=("START", "STOP"), default=WINDOW,
                         help="the measuring window in seconds")
+    parser.add_argument("--windows", nargs="+", type=window_item, metavar="LABEL=START:STOP",
+                        help="each point's own window in seconds, in place of --window")
     parser.add_argument("--ripple-frequency", type=spice_number, default=100e3,
                         help="frequency of the supply ripple on the points whose label ends in _ripple")
     args = parser.parse_args(argv)
-    if not 0 <= args.window[0] < args.window[1]:
-        print(f"channel_figures: error: the window {args.window} is empty", file=sys.stderr)
+    windows = dict(args.windows) if args.windows else {label: tuple(args.window) for label in args.labels}
+    if missing := [label for label in args.labels if label not in windows]:
+        print(f"channel_figures: error: no window for {', '.join(missing)}", file=sys.stderr)
         return 1
+    for label, (start, stop) in windows.items():
+        if not 0 <= start < stop:
+            print(f"channel_figures: error: the window {start:g} to {stop:g} s of {label} is empty", file=sys.stderr)
+            return 1
     needed = 0 if args.bench in PERIOD_EXEMPT else MIN_PERIODS
     try:
         points = []
@@ -406,7 +425,7 @@ def main(argv=None):
             table = read_table(Path(args.dir, f"{label}.txt"))
             extremes = read_extremes(Path(args.dir, f"{label}.ext"))
             frequency = args.ripple_frequency if label.endswith("_ripple") else None
-            points.append(point_figures(label, table, extremes, tuple(args.window), frequency, needed))
+            points.append(point_figures(label, table, extremes, windows[label], frequency, needed))
         figures = bench_figures(args.bench, points)
     except FigureError as error:
         print(f"channel_figures: error: {error}", file=sys.stderr)

@@ -12,8 +12,31 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT))
 import channel_figures  # noqa: E402
 import wrap_deck  # noqa: E402
+from analysis import model, points  # noqa: E402
+
+POINTS = ROOT / "benches" / "points.csv"
+TRAN = re.compile(r"(?m)^tran 2n \S+ 0 5n uic\s*$")
+
+# Controller start of a steady-state run
+# Reset is released at 0.1 us and synchronised over two CLK falling edges, RET closes at 1.25 us (1.75 us
+# on VDD, where the polarity register moves first), the seek samples at 2.0 us (2.5 us) and the first
+# regulation sample comes one cycle later. A series ratio spends that sample's fire on its precondition,
+# so its first whole fire is decided one cycle later again. The benches start the load there, and the
+# window opens there.
+FIRST_SAMPLE = 3.0e-6
+POLARITY_DELAY = 0.5e-6
+PRECONDITION_DELAY = 1.0e-6
+SERIES_CODES = (1, 2, 4, 5)
+FIRE_DELAY = 0.5e-6
+
+# Window length in predicted fire periods
+# The figures need two whole periods. The measured period differs from the analysis's by the bottom-plate
+# loss and by the start's first fire, so the run holds 2.4, and the tail lets the last fire finish.
+PERIODS_HELD = 2.4
+TAIL = 0.75e-6
 
 # ngspice lines that void a run, on top of a non-zero exit
 # ngspice only warns of an initial condition on a node that it cannot find, and then drops it.
@@ -25,15 +48,57 @@ class RunError(Exception):
     pass
 
 
-def point_deck(deck, index, label, header, netlist):
-    """The bench deck for one point: its point parameter and label set, local includes read in."""
-    body = "\n".join(wrap_deck.deck_body(deck, {}))
+def point_deck(deck, index, label, header, netlist, window=None):
+    """The bench deck for one point: its point parameter and label set, local includes read in.
+
+    window, when given as (start, stop), sets the load's start time tload and the stop time of the
+    deck's one transient line.
+    """
+    wanted = {"tload": f"{window[0]:.6g}"} if window else {}
+    body = "\n".join(wrap_deck.deck_body(deck, wanted))
+    if window and wanted["tload"] is not None:
+        raise RunError(f"{deck}: has no tload parameter for the load's start")
+    stop = window[1] if window else None
     body = body.replace("$ROOT", str(ROOT))
-    body, points = re.subn(r"(?im)^\.param point=1\s*$", f".param point={index}", body)
+    body, found = re.subn(r"(?im)^\.param point=1\s*$", f".param point={index}", body)
     body, labels = re.subn(r"(?m)^set label = \w+\s*$", f"set label = {label}", body)
-    if labels != 1 or (index > 1 and points != 1):
+    if labels != 1 or (index > 1 and found != 1):
         raise RunError(f"{deck}: needs one 'set label' line and, for several points, one '.param point=1' line")
+    if stop is not None:
+        body, runs = TRAN.subn(f"tran 2n {stop * 1e6:.3f}u 0 5n uic", body)
+        if runs != 1:
+            raise RunError(f"{deck}: needs one 'tran 2n STOP 0 5n uic' line to set the stop time")
     return f"* {Path(deck).stem} point {label}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
+
+
+def point_window(point, corner, vdd=None, periods=PERIODS_HELD, tone=None):
+    """Window (start, stop) in seconds for a points.csv point at a corner, from the analysis's fire period.
+
+    The window opens at the first regulation sample and holds the given number of predicted periods after
+    the first fire, and at least one period of a supply tone of frequency tone.
+    """
+    try:
+        vout, iout, vdd = points.resolve(point, corner, vdd)
+        code = model.gear(vout, iout, vdd, corner).code
+        period = model.fire_period(vout, iout, vdd, corner)
+    except model.AnalysisError as error:
+        raise RunError(f"point {point['label']}: {error}") from None
+    start = FIRST_SAMPLE + (POLARITY_DELAY if vout < 0 else 0.0) + (PRECONDITION_DELAY if code in SERIES_CODES else 0.0)
+    stop = start + FIRE_DELAY + periods * period + TAIL
+    if tone:
+        stop = max(stop, start + 1.05 / tone)
+    return start, stop
+
+
+def bench_windows(pairs, corner, vdd=None, tone=None):
+    """Windows of a bench's points, given as (label, points.csv label) pairs."""
+    known = {point["label"]: point for point in points.read_points(POINTS)}
+    windows = {}
+    for label, name in pairs:
+        if name not in known:
+            raise RunError(f"point {label}: no point {name} in {POINTS}")
+        windows[label] = point_window(known[name], corner, vdd, tone=tone if label.endswith("_ripple") else None)
+    return windows
 
 
 def run_point(deck_text, label, folder):
@@ -55,18 +120,20 @@ def run_point(deck_text, label, folder):
     return cpu
 
 
-def run_bench(bench, labels, folder, header, netlist, written=None):
+def run_bench(bench, labels, folder, header, netlist, written=None, windows=None):
     """Run every point of benches/BENCH.sp in its own ngspice process and return the CPU-seconds.
 
     written, when given, is a suffix that every point must leave in the folder, for example ".trn".
+    windows, when given, maps each label to its window (start, stop).
     """
     deck = ROOT / "benches" / f"{bench}.sp"
     if not deck.is_file():
         raise RunError(f"{deck}: no such deck")
     total = 0.0
     for index, label in enumerate(labels, 1):
-        print(f"running {bench} point {label}", file=sys.stderr)
-        total += run_point(point_deck(deck, index, label, header, netlist), label, folder)
+        window = windows[label] if windows else None
+        print(f"running {bench} point {label}" + (f" to {window[1] * 1e6:.2f} us" if window else ""), file=sys.stderr)
+        total += run_point(point_deck(deck, index, label, header, netlist, window), label, folder)
         if written and not (Path(folder) / f"{label}{written}").is_file():
             raise RunError(f"point {label}: ngspice wrote no {label}{written}")
     return total
@@ -95,13 +162,43 @@ def bench_main(program, bench, labels, figures_only, read, written=None):
     return 0
 
 
+def window_main(argv):
+    """Print the window of one point, for plain runs: run_points.py window --vout V --iout I --corner C [--vdd V]."""
+    parser = argparse.ArgumentParser(prog="run_points.py window", description="Print one point's window in seconds")
+    parser.add_argument("--vout", required=True)
+    parser.add_argument("--iout", required=True)
+    parser.add_argument("--corner", required=True, choices=sorted(model.CORNERS))
+    parser.add_argument("--vdd")
+    parser.add_argument("--ripple-frequency", help="also hold one period of this supply tone")
+    args = parser.parse_args(argv)
+    point = {"label": "point", "vout": args.vout, "iout": args.iout, "vdd": args.vdd or ""}
+    try:
+        tone = channel_figures.spice_number(args.ripple_frequency) if args.ripple_frequency else None
+        start, stop = point_window(point, args.corner, tone=tone)
+    except (RunError, model.AnalysisError, argparse.ArgumentTypeError) as error:
+        print(f"run_points window: error: {error}", file=sys.stderr)
+        return 1
+    print(f"window = {start:.6g} {stop:.6g}")
+    return 0
+
+
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv[:1] == ["window"]:
+        return window_main(argv[1:])
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", help="name of the deck in benches/ and of the figures")
-    parser.add_argument("labels", nargs="+", help="the points' labels, in the order of their point index")
-    parser.add_argument("--window", nargs=2, required=True, metavar=("START", "STOP"))
+    parser.add_argument("labels", nargs="+", metavar="LABEL[=POINT]",
+                        help="the points' labels, in the order of their point index, each with its point in "
+                             "benches/points.csv when the windows come from the analysis")
+    how = parser.add_mutually_exclusive_group(required=True)
+    how.add_argument("--window", nargs=2, metavar=("START", "STOP"), help="one fixed window, the deck's stop time")
+    how.add_argument("--periods", action="store_true",
+                     help="size each point's run and window from the analysis's fire period at the corner")
     parser.add_argument("--ripple-frequency", default="100k")
     args = parser.parse_args(argv)
+    pairs = [tuple(item.split("=", 1)) if "=" in item else (item, item) for item in args.labels]
+    labels = [label for label, _ in pairs]
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -110,12 +207,26 @@ def main(argv=None):
         print(f"run_points: error: {missing} is not set; run this under signoff", file=sys.stderr)
         return 1
     try:
-        total = run_bench(args.bench, args.labels, folder, header, netlist)
-    except (RunError, OSError) as error:
+        windows = None
+        if args.periods:
+            corner = os.environ.get("SIGNOFF_CORNER")
+            if corner not in model.CORNERS:
+                raise RunError(f"SIGNOFF_CORNER is {corner!r}, not one of {', '.join(model.CORNERS)}")
+            vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None
+            tone = channel_figures.spice_number(args.ripple_frequency)
+            windows = bench_windows(pairs, corner, vdd, tone)
+            for label, (start, stop) in windows.items():
+                print(f"point {label}: window {start * 1e6:.2f} to {stop * 1e6:.2f} us", file=sys.stderr)
+        total = run_bench(args.bench, labels, folder, header, netlist, windows=windows)
+    except (RunError, OSError, ValueError) as error:
         print(f"run_points: error: {error}", file=sys.stderr)
         return 1
-    status = channel_figures.main([args.bench, *args.labels, "--dir", str(folder), "--window", *args.window,
-                                   "--ripple-frequency", args.ripple_frequency])
+    common = ["--dir", str(folder), "--ripple-frequency", args.ripple_frequency]
+    if windows:
+        status = channel_figures.main([args.bench, *labels, *common, "--windows",
+                                       *[f"{label}={start}:{stop}" for label, (start, stop) in windows.items()]])
+    else:
+        status = channel_figures.main([args.bench, *labels, *common, "--window", *args.window])
     print(f"cpu_s = {total:.1f}")
     return status
 

@@ -456,3 +456,16 @@ def test_worst_abs_error_in_both_orders(order, values, worst):
     points = [point_with(values[0], 20.0, "first"), point_with(values[1], 10.0, "second")][::order]
     assert figures.bench_figures("tracking", points)["error_mv"] == pytest.approx(worst)
     assert figures.bench_figures("compliance", points)["error_mv"] == pytest.approx(worst)
+
+
+def test_windows_of_each_point(tmp_path, capsys):
+    print("each point read over its own window")
+    write_table(tmp_path / "q1.txt", sawtooth_table(True, 450e-12))
+    (tmp_path / "q1.ext").write_text("\n".join(f"{name} = {value}" for name, value in EXTREMES.items()) + "\n")
+    assert figures.main(["q1", "q1", "--dir", str(tmp_path), "--windows", "q1=4.3e-6:17.2e-6"]) == 0
+    assert "q1_periods = 3\n" in capsys.readouterr().out
+    assert figures.main(["q1", "q1", "--dir", str(tmp_path), "--windows", "q1=4.3e-6:10.6e-6"]) == 1
+    assert figures.main(["q1", "q1", "--dir", str(tmp_path), "--windows", "other=4.3e-6:17.2e-6"]) == 1
+    assert figures.main(["q1", "q1", "--dir", str(tmp_path), "--windows", "q1=17.2e-6:4.3e-6"]) == 1
+    with pytest.raises(SystemExit):
+        figures.main(["q1", "q1", "--dir", str(tmp_path), "--windows", "q1=4.3e-6"])

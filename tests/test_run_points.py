@@ -59,3 +59,41 @@ def test_benign_lines(line):
 def test_runner_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert run_points.main(["tracking", "pos", "--window", "1e-6", "2e-6"]) == 1
+
+
+def test_point_deck_sets_load_start_and_stop(tmp_path):
+    print("checking the load start and the stop time of a sized window")
+    deck = tmp_path / "sized.sp"
+    deck.write_text("* sized\n.param tload=3u\n.control\ntran 2n 11u 0 5n uic\nset label = only\n.endc\n.end\n")
+    text = run_points.point_deck(deck, 1, "only", "/h", "/n", (4.5e-6, 9.25e-6))
+    assert ".param tload=4.5e-06" in text and "tran 2n 9.250u 0 5n uic" in text
+    bare = tmp_path / "bare.sp"
+    bare.write_text("* bare\n.control\ntran 2n 11u 0 5n uic\nset label = only\n.endc\n.end\n")
+    with pytest.raises(run_points.RunError):
+        run_points.point_deck(bare, 1, "only", "/h", "/n", (4.5e-6, 9.25e-6))
+
+
+def test_window_holds_the_predicted_periods():
+    print("checking windows against the analysis's fire period")
+    from analysis import model
+    points = {"q1": {"label": "q1", "vout": "2.0", "iout": "50u", "vdd": ""},
+              "q3": {"label": "q3", "vout": "-2.0", "iout": "-50u", "vdd": ""}}
+    for corner in ("tt", "ss", "ff"):
+        for name, point in points.items():
+            start, stop = run_points.point_window(point, corner)
+            vout = float(point["vout"])
+            code = model.gear(vout, float(point["iout"].rstrip("u")) * 1e-6, None, corner).code
+            expected = 3.0e-6 + (0.5e-6 if vout < 0 else 0) + (1e-6 if code in run_points.SERIES_CODES else 0)
+            assert start == pytest.approx(expected)
+            period = model.fire_period(vout, float(point["iout"].rstrip("u")) * 1e-6, None, corner)
+            assert stop - start == pytest.approx(0.5e-6 + 2.4 * period + 0.75e-6)
+    # a supply tone of 100 kHz needs ten microseconds
+    start, stop = run_points.point_window(points["q1"], "tt", tone=100e3)
+    assert stop - start >= 10.5e-6
+
+
+def test_window_command(capsys):
+    assert run_points.main(["window", "--vout=2.0", "--iout=50u", "--corner", "tt"]) == 0
+    words = capsys.readouterr().out.split()
+    assert words[:2] == ["window", "="] and 0 < float(words[2]) < float(words[3])
+    assert run_points.main(["window", "--vout=9", "--iout=50u", "--corner", "tt"]) == 1
