@@ -33,9 +33,10 @@ SERIES_CODES = (1, 2, 4, 5)
 FIRE_DELAY = 0.5e-6
 
 # Window length in predicted fire periods
-# The figures need two whole periods. The measured period differs from the analysis's by the bottom-plate
-# loss and by the start's first fire, so the run holds 2.4, and the tail lets the last fire finish.
-PERIODS_HELD = 2.4
+# The figures need two whole periods. The first whole fire can pull in a few tenths of a mV that the start
+# leaves, and takes the next fire into its burst, so the run holds three, and the tail lets the last fire
+# finish.
+PERIODS_HELD = 3.0
 TAIL = 0.75e-6
 
 # ngspice lines that void a run, on top of a non-zero exit
