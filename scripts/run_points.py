@@ -2,6 +2,7 @@
 """Run a channel bench one point per ngspice process, then print its figures."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -88,7 +89,9 @@ def point_window(point, corner, vdd=None, periods=PERIODS_HELD, tone=None):
     stop = start + FIRE_DELAY + periods * period + TAIL
     if tone:
         stop = max(stop, start + 1.05 / tone)
-    return start, stop
+
+    # Round the stop up to the nanosecond that the transient line carries
+    return start, math.ceil(stop * 1e9 - 1e-6) * 1e-9
 
 
 def bench_windows(pairs, corner, vdd=None, tone=None):
