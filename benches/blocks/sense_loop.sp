@@ -20,26 +20,32 @@ Cclk clk_hv vss 10f
 Vclk_reg clk_reg 0 pulse(0 {vddl} 249n 2n 2n 248n 500n)
 
 * Switch the band controls on clock falling, as the controller does
-Vband_up band_up_src 0 pwl(0 0 37010.0n 0 37011.0n {vddl} 43510.0n {vddl} 43511.0n 0)
-Vband_dn band_dn_src 0 pwl(0 0 43510.0n 0 43511.0n {vddl})
+Vband_up band_up_src 0 pwl(0 0 37010.0n 0 37011.0n {vddl} 46510.0n {vddl} 46511.0n 0)
+Vband_dn band_dn_src 0 pwl(0 0 46510.0n 0 46511.0n {vddl})
 Rband_up band_up_src band_up 1k
 Rband_dn band_dn_src band_dn 1k
 
-* Step the tap difference in mV, added to REF as three times its value
+* Step the tap difference in mV, added to REF as three times its value, on clock falling
+* The taps follow a step at once, so a change after a rising edge would reach that edge's decision.
 * REF is raised by its source resistor's drop at the string's nominal current.
-Vdiff diff_mv 0 pwl(0 -0.5 2760.0n -0.5 2761.0n 0.5 12760.0n 0.5 12761.0n -0.5 22760.0n -0.5 22761.0n 1 23260.0n 1 23261.0n -1
-+ 23760.0n -1 23761.0n 1 24260.0n 1 24261.0n -1 24760.0n -1 24761.0n 1 25260.0n 1 25261.0n -1
-+ 25760.0n -1 25761.0n 1 26260.0n 1 26261.0n -1 26760.0n -1 26761.0n 1 27260.0n 1 27261.0n -1
-+ 27760.0n -1 27761.0n 1 28260.0n 1 28261.0n -1 28760.0n -1 28761.0n 1 29260.0n 1 29261.0n -1
-+ 29760.0n -1 29761.0n 1 30260.0n 1 30261.0n -1 30760.0n -1 30761.0n 1 31260.0n 1 31261.0n -1
-+ 31760.0n -1 31761.0n 1 32260.0n 1 32261.0n -1 32760.0n -1 32761.0n 3 34760.0n 3 34761.0n -3
-+ 36760.0n -3 36761.0n -4.5 37260.0n -4.5 37261.0n -4.25 37760.0n -4.25 37761.0n -4 38260.0n -4 38261.0n -3.75
-+ 38760.0n -3.75 38761.0n -3.5 39260.0n -3.5 39261.0n -3.25 39760.0n -3.25 39761.0n -3
-+ 40260.0n -3 40261.0n -2.75 40760.0n -2.75 40761.0n -2.5 41260.0n -2.5 41261.0n -2.25
-+ 41760.0n -2.25 41761.0n -2 42260.0n -2 42261.0n -1.75 42760.0n -1.75 42761.0n -1.5 43260.0n -1.5 43261.0n 1.5
-+ 43760.0n 1.5 43761.0n 1.75 44260.0n 1.75 44261.0n 2 44760.0n 2 44761.0n 2.25 45260.0n 2.25 45261.0n 2.5
-+ 45760.0n 2.5 45761.0n 2.75 46260.0n 2.75 46261.0n 3 46760.0n 3 46761.0n 3.25 47260.0n 3.25 47261.0n 3.5
-+ 47760.0n 3.5 47761.0n 3.75 48260.0n 3.75 48261.0n 4 48760.0n 4 48761.0n 4.25 49260.0n 4.25 49261.0n 4.5)
+* Each band search runs from 6 mV to 1.5 mV in 0.25 mV steps, past the 4.5 mV band of ff with high capacitors.
+Vdiff diff_mv 0 pwl(0 -0.5 3010.0n -0.5 3011.0n 0.5 13010.0n 0.5 13011.0n -0.5 23010.0n -0.5 23011.0n 1
++ 23510.0n 1 23511.0n -1 24010.0n -1 24011.0n 1 24510.0n 1 24511.0n -1 25010.0n -1 25011.0n 1
++ 25510.0n 1 25511.0n -1 26010.0n -1 26011.0n 1 26510.0n 1 26511.0n -1 27010.0n -1 27011.0n 1
++ 27510.0n 1 27511.0n -1 28010.0n -1 28011.0n 1 28510.0n 1 28511.0n -1 29010.0n -1 29011.0n 1
++ 29510.0n 1 29511.0n -1 30010.0n -1 30011.0n 1 30510.0n 1 30511.0n -1 31010.0n -1 31011.0n 1
++ 31510.0n 1 31511.0n -1 32010.0n -1 32011.0n 1 32510.0n 1 32511.0n -1 33010.0n -1 33011.0n 3
++ 35010.0n 3 35011.0n -3 37010.0n -3 37011.0n -6 37510.0n -6 37511.0n -5.75 38010.0n -5.75 38011.0n -5.5
++ 38510.0n -5.5 38511.0n -5.25 39010.0n -5.25 39011.0n -5 39510.0n -5 39511.0n -4.75
++ 40010.0n -4.75 40011.0n -4.5 40510.0n -4.5 40511.0n -4.25 41010.0n -4.25 41011.0n -4
++ 41510.0n -4 41511.0n -3.75 42010.0n -3.75 42011.0n -3.5 42510.0n -3.5 42511.0n -3.25
++ 43010.0n -3.25 43011.0n -3 43510.0n -3 43511.0n -2.75 44010.0n -2.75 44011.0n -2.5
++ 44510.0n -2.5 44511.0n -2.25 45010.0n -2.25 45011.0n -2 45510.0n -2 45511.0n -1.75
++ 46010.0n -1.75 46011.0n -1.5 46510.0n -1.5 46511.0n 1.5 47010.0n 1.5 47011.0n 1.75 47510.0n 1.75 47511.0n 2
++ 48010.0n 2 48011.0n 2.25 48510.0n 2.25 48511.0n 2.5 49010.0n 2.5 49011.0n 2.75 49510.0n 2.75 49511.0n 3
++ 50010.0n 3 50011.0n 3.25 50510.0n 3.25 50511.0n 3.5 51010.0n 3.5 51011.0n 3.75 51510.0n 3.75 51511.0n 4
++ 52010.0n 4 52011.0n 4.25 52510.0n 4.25 52511.0n 4.5 53010.0n 4.5 53011.0n 4.75 53510.0n 4.75 53511.0n 5
++ 54010.0n 5 54011.0n 5.25 54510.0n 5.25 54511.0n 5.5 55010.0n 5.5 55011.0n 5.75 55510.0n 5.75 55511.0n 6)
 
 * Build the sense loop at the low common mode, OUT stiff and REF through 1 kohm
 Vout_low out_low 0 {3*cm_low}
@@ -76,14 +82,14 @@ save v(clk_hv) v(diff_mv) v(dec_low) v(dec_high) v(q_low) v(q_high) v(out_div_lo
 + v(xcmp_low.lclk) v(xcmp_high.lclk) i(vdd_meter_low) i(vddl_meter_low) i(vdd_meter_high) i(vddl_meter_high) v(vdd) v(vddl)
 
 * List the expected decisions, one entry a clock
-compose counted values 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-compose expected values 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1
-compose band_up_on values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0
-compose band_up_prev values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0
-compose band_dn_prev values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1
-compose band_dn_on values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1
+compose counted values 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose expected values 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
+compose band_up_on values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose band_up_prev values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose band_dn_prev values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
+compose band_dn_on values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
 let first = 2.5e-07
-let cycles = 100
+let cycles = 112
 let warm = 6
 let period = 500n
 let tstep = 0.5n
@@ -94,7 +100,7 @@ let failed = 0
 set steps = ( 1e-9 2e-10 )
 let run = 0
 foreach maxstep $steps
-  tran 0.5n 50.35u 0 $maxstep uic
+  tran 0.5n 56.35u 0 $maxstep uic
   linearize v(clk_hv) v(diff_mv) v(dec_low) v(dec_high) v(q_low) v(q_high) v(out_div_low) v(ref_div_low) v(out_div_high) v(ref_div_high) v(xcmp_low.lclk) v(xcmp_high.lclk) i(vdd_meter_low) i(vddl_meter_low) i(vdd_meter_high) i(vddl_meter_high) v(vdd) v(vddl)
   let lclk_low = v(xcmp_low.lclk)
   let lclk_high = v(xcmp_high.lclk)
@@ -118,7 +124,9 @@ foreach maxstep $steps
     let k = 0
     while k < cycles
       let at = (first + k*period)/tstep
-      let dec_bit = v(dec_$tag)[floor(at + 100n/tstep)] gt vddl_level/2
+
+      * Read DEC 200 ns after the edge, past the slowest decision (159 ns at ss) and before the register's edge
+      let dec_bit = v(dec_$tag)[floor(at + 200n/tstep)] gt vddl_level/2
       let q_bit = v(q_$tag)[floor(at + 300n/tstep)] gt vddl_level/2
       let tap = (v(ref_div_$tag)[floor(at) - 2] - v(out_div_$tag)[floor(at) - 2])*1e3
 

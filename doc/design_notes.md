@@ -60,6 +60,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **Tap time constant 0.62 us against 0.23 us.** The resistor body's own capacitance to substrate (about 0.92 pF a string for 8,700 um2) dominates the 0.35 pF load, so at their largest headroom ratios 0 and 1, which move OUT by up to 2.4 mV in phase 2, left the next regulation sample reading the old OUT, and the channel fired twice. Each leg of both strings is now bridged by MIM capacitance at about equal RC: three 30 x 30 um units (5.5 pF) from OUT or REF to the tap and six 30 x 27.5 um units (10.0 pF) from the tap to VSS, 15,300 um2 for the two strings. Every top plate sits on a tap and every bottom plate on OUT, REF or VSS, and the strings keep their length and width. A 3 mV step of OUT or REF that ends at the comparator's clock edge now shows 99.9 to 100.2 % of its DC share at the tap 159 ns later at tt, 100.0 to 100.6 % at ss and 99.7 to 99.9 % at ff (`signoff sim ... divider`, schematic), and the tap reads 103.6 % as the 20 ns edge ends, so its 63 % point falls within the edge. Note that a mismatch between the capacitor and resistor ratios now decays with the 10 us of R/3 and the 16 pF on the tap, so the capacitor ratio, not the resistors, sets what the comparator sees in the cycle after a fire.
 - **The first cut of the lower leg read 98.7 % at the decision.** Six 30 x 28 um units (10.2 pF) below the tap put the capacitive share 2.4 % above one third at the edge, but the upper leg's body (0.61 pF) then charges through the string for about 0.2 us and draws its charge from the tap. The units went to 30 x 27.5 um, so the tap starts 3.6 % high and has come down to the step when the comparator decides.
 - **The divider bench read a falling step 1.2 % larger than a rising one.** The comparator's input capacitance changes by about 0.2 pF between reset and integration, so its kick on a tap depends on the tap's level, and the falling step was read against a baseline half a cycle out of phase. Each reading is now taken against a held copy of the divider and comparator, and against the same clock phase a cycle earlier, and both directions agree within 0.01 %.
+- **The sense-loop deck failed at every corner.** It read DEC 100 ns after the clock edge, while the resized comparator decides in up to 159 ns at ss, and its band searches stopped at 4.5 mV. With the compensated divider a third fault showed: the deck changed the tap difference 10 ns after a rising edge, and since the taps now follow at once, that edge's decision already saw the change, so every alternating sample read the next value (94 wrong decisions at tt). DEC is now read 200 ns after the edge, the tap difference changes 10 ns after the falling edge, and the band searches start at 6 mV. At tt the deck then reads 2 wrong decisions, both at clock 7 (the first counted sample) at 1.2 V common mode, where DEC is still low at 200 ns and the register takes the right bit, bands of 2.39 to 2.64 mV and a common-mode kick of 12.6 mV with 0.05 mV between the taps. At ss it reads 34 wrong decisions, all in the first held run at 1.2 V common mode (clocks 7 to 23, +0.5 mV read low and registered low, in both the 1 ns and the 0.2 ns run), while both band searches find 2.13 to 2.39 mV. At ff the 1 ns run reads 14 wrong decisions, and in every one DEC is right at 200 ns while the register, clocked on the falling edge that also resets the comparator, keeps the previous bit. Its bands are 2.88 to 2.89 mV, and the 0.2 ns run at ff was not completed. Not fixed: the ss start and the ff register race lie in the comparator and the timing of its register, which were left as they are (`make block BENCH=sense_loop CORNER=tt`, `ss` and `ff`, schematic, about 25 minutes a corner).
 - **The offset bench lifted both taps to about 3.6 V at the start of every step.** Its `.ic` left out VDD and VDDL, so under `uic` the supplies started at 0 V and the pair's well capacitance lifted the taps, which were still 0.24 V high at the decision 550 ns later. The `.ic` now sets the supplies. The old sizes then read 6.97 mV at 3 sigma over the 25 seeds (-7.21 mV on the low side) instead of 6.37 mV.
 - **Untrimmed offset of 6.97 mV at 3 sigma at the taps against 4 mV.** A fit of each seed's offset against each device's threshold shift (within 0.25 mV on every seed) gave a weight of 1.0 for the input pair, 0.095 for the latch inputs XMLIP and XMLIN (a gain of about 10.5 ahead of the latch) and under 0.01 for every other device. The pair went from 60/2.8 to 90/2.8 (1.31 to 1.08 mV sigma) and the latch inputs from 1/0.5 to 4/2 (16.4 to 4.1 mV sigma, 0.40 mV at the taps). Latch inputs of 2/2 still left -4.07 mV. The bench now reads +3.38 and -3.83 mV (mean plus and minus 3 sigma, tt, schematic, `signoff sim ... comparator_offset --samples 25`), and the row holds both sides. The fit predicts about 3.5 mV at 3 sigma for the whole population, so the margin is small. The decision at 1 mV takes 87 to 113 ns at tt and up to 159 ns at ss (was 55 to 71 ns at tt), inside the 250 ns half period, and the comparator draws 2.4 uW at tt instead of 1.7 uW.
 - **The band offset fell to 1.6 to 1.9 mV after that resize.** The DI nodes carry about 70 % more capacitance. The band MIM caps went from 1 x 0.8 um to 1 x 1.5 um, which gives 2.45 to 3.61 mV over tt, ss and ff.
