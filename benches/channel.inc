@@ -83,14 +83,7 @@ CDIR DIR 0 10f
 .ic v(OUT)={vstart} v(cout_esr)={ret0} v(RET)={ret0} v(REF)={vref_pin}
 .ic v(xdut.xcore.xps.t1)={t1_start} v(xdut.xcore.xps.b1)={b1_start} v(xdut.xcore.xps.t2)={t2_start}
 .ic v(xdut.xcore.xps.b2)={b2_start} v(xdut.xcore.xps.t3)={t3_start} v(xdut.xcore.xps.b3)={b3_start}
-.ic v(xdut.xcore.xdiv.out1)={vstart/12} v(xdut.xcore.xdiv.out2)={2*vstart/12} v(xdut.xcore.xdiv.out3)={3*vstart/12}
-.ic v(xdut.xcore.out_div)={4*vstart/12} v(xdut.xcore.xdiv.out5)={5*vstart/12} v(xdut.xcore.xdiv.out6)={6*vstart/12}
-.ic v(xdut.xcore.xdiv.out7)={7*vstart/12} v(xdut.xcore.xdiv.out8)={8*vstart/12} v(xdut.xcore.xdiv.out9)={9*vstart/12}
-.ic v(xdut.xcore.xdiv.out10)={10*vstart/12} v(xdut.xcore.xdiv.out11)={11*vstart/12}
-.ic v(xdut.xcore.xdiv.ref1)={vref_pin/12} v(xdut.xcore.xdiv.ref2)={2*vref_pin/12} v(xdut.xcore.xdiv.ref3)={3*vref_pin/12}
-.ic v(xdut.xcore.ref_div)={4*vref_pin/12} v(xdut.xcore.xdiv.ref5)={5*vref_pin/12} v(xdut.xcore.xdiv.ref6)={6*vref_pin/12}
-.ic v(xdut.xcore.xdiv.ref7)={7*vref_pin/12} v(xdut.xcore.xdiv.ref8)={8*vref_pin/12} v(xdut.xcore.xdiv.ref9)={9*vref_pin/12}
-.ic v(xdut.xcore.xdiv.ref10)={10*vref_pin/12} v(xdut.xcore.xdiv.ref11)={11*vref_pin/12}
+.include strings.inc
 * VDD, level shifters and gate drivers start in their idle states, VDDL rises through its board
 * With every node at 0 V the drivers would start wrong for a few ns, and with VDDL already up every kit
 * buffer of the controller glitches high at the start, which latches the RET level shifters on. Both

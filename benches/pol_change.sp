@@ -73,6 +73,8 @@ XDUT VDD 0 VDDL CLK RST_N POL GEAR_0 GEAR_1 GEAR_2 OUT RET REF RATIO_0 RATIO_1 R
 
 * OUT preset 1 mV to the side that the load pushes it, RET at VSS, flying capacitors discharged
 .ic v(OUT)={vpos + preset} v(cout_esr)=0 v(RET)=0 v(REF)={vpos}
+.param vstart={vpos + preset} vref_pin={vpos}
+.include strings.inc
 .ic v(vdd_board)={vdd} v(vdd_pkg)={vdd} v(VDD)={vdd} v(vddl_board)={vddl} v(vddl_pkg)={vddl} v(VDDL)={vddl}
 
 .control

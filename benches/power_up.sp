@@ -97,6 +97,8 @@ XDUT VDD 0 VDDL CLK RST_N POL GEAR_0 GEAR_1 GEAR_2 OUT RET REF RATIO_0 RATIO_1 R
 
 * Cell charged near its target with RET at VSS, supplies and flying capacitors empty
 .ic v(OUT)={vout + preset} v(cout_esr)=0 v(RET)=0 v(REF)={vout}
+.param vstart={vout + preset} vref_pin={vout}
+.include strings.inc
 .ic v(vdd_board)=0 v(vdd_pkg)=0 v(VDD)=0 v(vddl_board)=0 v(vddl_pkg)=0 v(VDDL)=0
 
 * Stop 4.5 us after release, long enough for the direction sample and a fire

@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases by hand and reported only faults they could show.
 A second review of the plan added the cases C1 to C5. After the first delivery, the plan was reviewed
 again against the landed netlists (S1 to S5), and the first delivery's own figures were read against
-the rows it claimed (D1 to D5). Each finding below holds the failing case, its
+the rows it claimed (D1 to D5). The drawn channel was then read against its own runs and twelve
+``make tran`` points (E1 to E4), and the repairs planned from that reading were reviewed once more
+(T1 to T5). Each finding below holds the failing case, its
 severity, the fix taken, and the test or run that covers it. Where the covering part is not built yet,
 it is named in ``signoff/pending``.
 
@@ -191,3 +193,69 @@ it is named in ``signoff/pending``.
        transition. The benches keep bypass for its 16 %, and the kit-cell benches carry rows that
        such an upset fails.
      - Row ``q1_direction_flips`` at ff.
+   * - E1
+     - Every run's first fire came 3.3 to 3.8 us in, from discharged capacitors, and ``make tran``'s
+       window held the pull-in: three of twelve points read 5.3 to 6.7 mV of ripple, and a 1.4 uA
+       point's efficiency was the output capacitor's energy.
+     - serious
+     - Steady starts (T3) and windows of whole fire periods (T4).
+     - Every channel row; the period rule of the figures script and its tests.
+   * - E2
+     - The sense taps lagged OUT by 0.62 us, so the sample after a ratio-0 or ratio-1 fire read the old
+       OUT and the pull-in ended in a second fire (ripple_headroom 5.09 mV at ss, ripple_range 5.22 mV
+       at ss and 5.08 mV at ff).
+     - serious
+     - Compensated taps (T1).
+     - Rows ``divider_settling``, ``ripple_headroom`` and ``ripple_range``.
+   * - E3
+     - ``tracking_mismatch`` was met on samples that did not regulate: the comparator's mismatch offset
+       (about 11 mV at the output at 3 sigma) exceeds the start preset, so several samples set the
+       wrong direction or pulled in through the window.
+     - serious
+     - Not fixed. A sample's start must come from its own threshold, found at that sample; the search
+       is not built, and with the period rule a sample that pulls in fails.
+     - ``signoff/pending`` (``tracking_mismatch_start``).
+   * - E4
+     - At ff with VDD 3.0 V and 85 C, +2.0 V at +50 uA, the rule of twice the load refused 3/4 (89 uA)
+       and chose ratio 1, about 10 points of efficiency lower.
+     - moderate
+     - The capacity margin now follows from the strong-step count: a ratio must pull back a load step
+       and the comparator's ripple (2.5 mV) within 14 fires, which gives 1.36 times the load.
+     - The analysis's tests, and the crossing runs in the crossings page.
+   * - T1
+     - A leg compensated in the resistors' 2:1 ratio the wrong way round shows twice the step and
+       decays over 1.9 us; turned the right way with 2 and 4 pF, the resistor body still leaves the tap
+       at about 90 % at 250 ns, recovering over 3.8 us.
+     - serious
+     - Equal RC on both legs with the tap's load counted in the lower one, 5.5 pF above each tap,
+       bottom plates on OUT, REF or VSS, strings kept at their length.
+     - Row ``divider_settling`` (the divider block bench at every corner) and the passive crossings in
+       the crossings page.
+   * - T2
+     - FIRE_HV changes about 1 ns after CLK_HV falls, at the edge where the NOCG's capture flip-flop
+       opens its master and closes its slave, so PH2 survived or not by the simulator's settings.
+     - serious
+     - The capture flip-flop's latches run on non-overlapping local clocks.
+     - The NOCG bench's sweep of FIRE's edge and its margin rows, and ``ratio_change`` in plain
+       ngspice and in sign-off.
+   * - T3
+     - A steady start under ``uic`` left compensated taps at 0 V; co-simulation cannot preset Icarus
+       registers; a preset at the threshold hides the wrong-direction starts of mismatch.
+     - serious
+     - Every string node, tap and plate starts at its steady value, the controller keeps its own
+       start, and the load starts with the first whole fire.
+     - Every channel row. The settle bench's wrong-side starts at ss and ff are not built (pending).
+   * - T4
+     - Windows aligned on fire ends do not cancel the output capacitor's energy; ratios 0 and 1 came
+       in bursts 8 to 10 us apart.
+     - serious
+     - Efficiency keeps counting the capacitor's energy change; every window is sized from the
+       analysis's fire period and fails with fewer than two whole periods; noload keeps its own
+       definition.
+     - The figures script's tests and the ``periods`` figure of every channel bench.
+   * - T5
+     - At CI's rates the bench list cost 312 CPU-minutes, and q2 at ff 14.1 in one run.
+     - serious
+     - Steady starts remove the pull-in from every window, but windows of three predicted periods
+       at 20 uA on ratios 0 and 1 are long.
+     - The CPU-minutes that CI prints and the README's table; over budget, pending.

@@ -196,16 +196,23 @@ VDDL power, about 2.3 uW at tt. `cells/himquadcycler.spice` holds the analog wir
 The cell is an EMF behind R_AE (100 ohm) and R_WE (500 ohm), set so that the cell draws the chosen
 current at the target voltage. A 100 nF capacitor with 20 mohm ESR sits across OUT and RET. Supplies,
 clock and reset come through board and package impedance with 2 ns edges, and start at their values.
-GEAR is set to the analysis's ratio for the point and corner (`build/analysis/gears.inc`). OUT starts
-2 mV from its target on the side that the load pushes it, and the flying capacitors start discharged.
-Reset is released at 0.1 us, the direction is set at about 2.5 us and the precondition fire follows.
-The windows open once the fires have pulled OUT in from that start: at 4.5 us for tran, tracking,
-compliance and psr, 5.5 us for q1, 7 us for the ripple points (which run 17.5 us, so that each window
-holds a whole burst period of ratio 0 and 1 at their largest headroom), and 9.5 us for q2 and the quadrants,
-whose DOWN points pull in at about 1 mV/us (at ss the threshold sits about 2 mV lower while the fires
-come every other cycle than after a pause, so q2 pulls in to -2.7 mV and then drifts back for 5 us). `scripts/run_points.py` runs each point of a bench
-in its own ngspice process, because an Icarus image cannot be restarted inside one process, and prints
-the bench's CPU-seconds as `cpu_s`.
+GEAR is set to the analysis's ratio for the point and corner (`build/analysis/gears.inc`).
+
+Every channel run except power-up starts in steady state. Each flying-capacitor plate starts at the
+potential that a settled whole fire of that ratio leaves (`build/analysis/starts.inc`, written by
+`python3 -m analysis.steady`), every node of both sense strings at its DC share, and OUT 0.5 mV past
+the REF pin on the side that the load pushes it. The controller keeps its own start: reset is released
+at 0.1 us, RET closes at 1.25 us (1.75 us on VDD), the seek samples at 2.0 us (2.5 us), and the first
+regulation sample follows a cycle later, or two cycles later for a series ratio, whose first fire is its
+precondition. The cell's EMF steps from the cell voltage to its loaded value at that sample, so the load
+does not drift OUT while the controller starts, and the window opens there. `scripts/run_points.py`
+sizes each point's run from the fire period that the analysis predicts at the corner
+(`python3 -m analysis period`): the window holds three predicted periods after the first fire, and at
+least one period of the supply tone on the psr points. A point whose window holds fewer than two whole
+fire periods (or burst periods at ratios 0 and 1) fails and says so, and `make tran` prints that message
+instead of figures. noload keeps one fixed window from 4 to 9 us, which holds its first whole fire and
+the idle stretch after it. The bench runs each point in its own ngspice process, because an Icarus image
+cannot be restarted inside one process, and prints the bench's CPU-seconds as `cpu_s`.
 
 Three benches leave steady state on purpose. `power_up` ramps VDD and VDDL from zero in both orders
 with RST_N low, and with VDDL first and RST_N high from every register at 0 and at 1 (preset by `.ic`
@@ -222,7 +229,8 @@ bench (`benches/blocks/power_on_clamp.sp`).
 | `ripple_mv` | peak-to-peak of V(OUT) - V(RET) over the window |
 | `efficiency_pct` | P_cell / P_in when the cell takes energy, -P_in / P_cell when it gives energy. P_in counts everything drawn from VDD, VDDL and REF. The output capacitor's energy change is counted with the cell. |
 | `skipped_pct` | samples that did not fire, as a share of the samples that were free to fire (no fire in flight and not a direction sample) |
-| `fires` | right-way fires in the window (a fire is a cycle with PH1, so a precondition fire of 1/4 or 1/3, which runs PH2 alone, is not counted) |
+| `periods` | whole fire periods in the window, fewest over the bench's points: burst starts in the window less one, where a burst is a run of fires with no skipped sample between them |
+| `fires` | right-way fires in the window (a fire is a cycle with the NOCG's PH1, so a precondition fire, whose enables are masked in one phase, is counted) |
 | `wrong_way_fires`, `off_ratio_fires`, `back_to_back_fires`, `direction_flips` | fires whose ratio pulls OUT away from the target, fires at a ratio other than the start ratio, fires in consecutive cycles, and direction changes, all in the window |
 | `plate_margin_mv` | the smallest margin of any flying-capacitor plate to -0.3 V and to VDD + 0.3 V over the run from 0.4 us |
 | `deviation_mv` | amplitude of the component of V(OUT) - V(RET) at the ripple frequency when 100 mV peak to peak at 100 kHz is added on VDD, from a least-squares fit of offset, slope, sine and cosine over the window; the worse of +1.5 V and -1.5 V |
