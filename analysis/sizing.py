@@ -26,7 +26,7 @@ class Sizing:
 
 
 def margin(picofarads):
-    """Capacity over twice the load, less one, for 3/4 at +2.0 V on 3.0 V at ss."""
+    """Capacity over the margin times the load, less one, for 3/4 at +2.0 V on 3.0 V at ss."""
     return case_margin(TIGHTEST, picofarads)
 
 
@@ -146,7 +146,7 @@ def report(outcome):
                      + f" {result.area / 1e6:6.4f} mm2 {round(result.margin * 100, 1) + 0.0:+12.1f} %   {worst}")
     lines += [f"{result.label}: {result.message}" for result in results[1:]]
     lines.append("")
-    lines.append("capacity margin over twice the load at the other +-2.0 V, 50 uA cases, %")
+    lines.append(f"capacity margin over {model.MARGIN:.2f} times the load at the other +-2.0 V, 50 uA cases, %")
     lines.append(f"{'case':<28}" + "".join(f"{result.label:>16}" for result in results))
     for case in cases:
         name = f"{case['point']} {case['corner']} {flows[case['code']].ratio}"

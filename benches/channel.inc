@@ -7,13 +7,13 @@
 .param ripple_on=0 ripple_pp=100m freq=100k
 .param trelease=0.1u
 .param ret0={pol*vdd}
-* OUT starts 0.5 mV to the side that the load pushes it, and the load starts with the first whole fire
+* OUT starts 1 mV to the side that the load pushes it, and the load starts with the first whole fire
 * The seek samples on the CLK rising edge at 2.0 us, or 2.5 us when RET closes on VDD a cycle later, the
 * first regulation sample follows one cycle after it, and a series ratio spends that sample's fire on its
 * precondition, so its first whole fire is decided a cycle later again. A load drawn from the start would
 * move OUT 1.25 mV further at 50 uA by then, which the channel pulls in for several microseconds.
 .param tload={3u + pol*0.5u + (gear == 1 || gear == 2 || gear == 4 || gear == 5 ? 1u : 0)}
-.param preset={iout >= 0 ? -0.5m : 0.5m}
+.param preset={iout >= 0 ? -1m : 1m}
 * The REF pin sits below its source by the REF string's current (about 2.84 Mohm) through 1 kohm.
 .param vref_pin={(ret0 + vout)*(1 - 1k/2.84meg)}
 .param vstart={vref_pin + preset}

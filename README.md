@@ -200,7 +200,7 @@ GEAR is set to the analysis's ratio for the point and corner (`build/analysis/ge
 
 Every channel run except power-up starts in steady state. Each flying-capacitor plate starts at the
 potential that a settled whole fire of that ratio leaves (`build/analysis/starts.inc`, written by
-`python3 -m analysis.steady`), every node of both sense strings at its DC share, and OUT 0.5 mV past
+`python3 -m analysis.steady`), every node of both sense strings at its DC share, and OUT 1 mV past
 the REF pin on the side that the load pushes it. The controller keeps its own start: reset is released
 at 0.1 us, RET closes at 1.25 us (1.75 us on VDD), the seek samples at 2.0 us (2.5 us), and the first
 regulation sample follows a cycle later, or two cycles later for a series ratio, whose first fire is its

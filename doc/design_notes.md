@@ -114,8 +114,9 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **A plate swings up to 0.77 V beyond a rail in q2.** The excursion follows a ratio change: a capacitor that the previous ratio left floating carries a charge that does not suit the new topology, so the first phase of the new ratio drives one of its plates past a rail. The switch order inside a phase cannot prevent it. Not fixed.
 - **The psr clean runs doubled the bench.** The added deviation was the difference of the peak errors of a run with and a run without ripple, two chaotic runs whose fires fall differently. It is now the amplitude of the output's component at the ripple frequency, from a least-squares fit of offset, slope, sine and cosine over a whole period, which needs only the run with ripple.
 - **Supply rejection read 33 mV at ff.** The added deviation was taken from the largest distance between OUT - RET and REF - RET. The bench buffer moves REF with RET at once, while the REF pin follows through its 1 kohm source, so every fire that bounced the supply put a nanosecond spike of up to 36 mV on the target. The peak is now taken against the mean target over the window, which gives 0.2 to 2.5 mV.
-- **Every run pulled in from discharged capacitors.** The first fire came 3.3 to 3.8 us into each run, from flying capacitors at 0 V and compensation-free taps that lagged OUT by 0.62 us, so the windows held the pull-in and the sign-off ran up to 17.5 us to get past it. Every channel bench except power-up now starts each plate at the potential that a settled whole fire of the analysis's ratio leaves (`python3 -m analysis.steady`), each sense-string node at its DC share, and OUT 0.5 mV past REF on the load side. A first try kept the load on from the start and placed OUT where the load would bring it 0.5 mV past REF at the seek sample. The tran point at tt then still pulled in from 2.4 mV for 6 us at the full fire rate, because the load kept drifting OUT through the cycles between the seek and the first whole fire (a stale sample, a band sample and, for a series ratio, the precondition fire), and 1/3 carries only 1.6 times the load. The cell's EMF now steps from the cell's own voltage to the loaded value at the first regulation sample, or a cycle later after a precondition, and the window opens there. With that start the tran point at ff settles to its 2.9 us fire period after one extra fire (`signoff sim ... tran --corner ff`, compensated taps, extracted power stage).
+- **Every run pulled in from discharged capacitors.** The first fire came 3.3 to 3.8 us into each run, from flying capacitors at 0 V and compensation-free taps that lagged OUT by 0.62 us, so the windows held the pull-in and the sign-off ran up to 17.5 us to get past it. Every channel bench except power-up now starts each plate at the potential that a settled whole fire of the analysis's ratio leaves (`python3 -m analysis.steady`), each sense-string node at its DC share, and OUT 1 mV past REF on the load side. A first try kept the load on from the start and placed OUT where the load would bring it 0.5 mV past REF at the seek sample. The tran point at tt then still pulled in from 2.4 mV for 6 us at the full fire rate, because the load kept drifting OUT through the cycles between the seek and the first whole fire (a stale sample, a band sample and, for a series ratio, the precondition fire), and 1/3 carries only 1.6 times the load. The cell's EMF now steps from the cell's own voltage to the loaded value at the first regulation sample, or a cycle later after a precondition, and the window opens there. With that start the tran point at ff settles to its 2.9 us fire period after one extra fire (`signoff sim ... tran --corner ff`, compensated taps, extracted power stage).
 - **The REF pin sits below its source.** The REF string draws 0.46 uA at 1.3 V through the bench's 1 kohm source, so a start preset taken from the source value put OUT 0.4 mV further from the pin than intended. The start is now taken from the pin's value, with the drop of the nominal string (2.84 Mohm).
 - **Sign-off took a steady error for a unit slip.** With the steady start the tran point at tt read 0.25 mV of mean error, under a hundredth of the 30 mV limit, and sign-off judged the figure as possibly printed without its unit prefix. The channel benches list their error figures in `as_printed`.
 - **A window of 2.4 predicted periods held one whole period at ff.** The first whole fire of the tran point at ff (-2.0 V, -50 uA on 1/3) came with OUT 1.1 mV past REF, so a second fire followed three cycles later in the same burst, and the third burst start fell after the window. Each run now holds three predicted periods after its first whole fire.
 - **The first whole fire of 3/4 moved a quarter of its charge.** The first plate starts took the series ratios from their parallel phase, so the precondition fire would move no charge. For 2/3 and 3/4 the parallel phase is phase 1, which also feeds OUT, so the first whole fire after the start delivered only its phase 2. The -1.0 V, +50 uA ripple point at ss then moved 0.3 mV on that fire against 1.2 mV later, and pulled in over a burst of four fires. A start now takes the state after phase 2 of a settled fire for every ratio: for 2/3 and 3/4 the parallel phase's VDD - V(OUT) on each capacitor less the one charge that the series stack passes to OUT.
+- **The seek at ff read OUT 0.4 mV below REF as above it.** With the compensated taps and a 0.5 mV start, the 1/2 ripple point at ff (+1.25 V, +50 uA) took DOWN at its seek, never fired, and drifted 5 mV in its window, which then held no fire period. The seek compares with both bands armed, and its threshold at ff sits about 0.5 mV below the regulation threshold. Starts of 1.0 and 1.5 mV both set UP (a rerun of that point's deck, 11 us); 1.0 mV leaves the smaller pull-in, one fire, so the start is 1 mV.
