@@ -2,29 +2,49 @@
 
 .subckt nocg VDD VSS CLK_HV FIRE_HV PH1 PH1D PH2 PH2D
 
-* Clock the capture flip-flop, the only stage that sees every edge
+* Buffer the clock for the phase gates and the latch clocks
 XMPCKB ck_b CLK_HV VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
 XMNCKB ck_b CLK_HV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
 XMPCK ck ck_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rising edge starts phase 1
 XMNCK ck ck_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
 
+* Open the slave only once the master has closed
+XMPSO1 so_mid ck_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the slave opens on stable data
+XMPSO2 slave_on master_on so_mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the slave opens on stable data
+XMNSO1 slave_on ck_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, closes the slave at the falling edge
+XMNSO2 slave_on master_on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, ck_b always leads
+XMPSB slave_on_b slave_on VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, clock load
+XMNSB slave_on_b slave_on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, clock load
+
+* Open the master a guard time after the slave has closed
+* The guard must exceed the skew of the CLK and FIRE shifters (9.9 ns at ss and 3.0 V). An RC
+* from slave_on_b sets it. master_on_b floats high during the guard, and XMNMB3 latches it low once
+* the RC has tripped XMNMB1, so the slow edge draws little crowbar current.
+XRW slave_on_b master_wait VSS sky130_fd_pr__res_xhigh_po w=0.35 l=500 $ 3.4 Mohm, 11 ns of guard at tt, 15 to 18 ns at ss
+XMPMB1 master_on_b ck_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, closes the master at the rising edge
+XMNMB1 master_on_b master_wait mb_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, trips at the end of the guard
+XMNMB3 master_on_b master_on mb_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, latches the trip
+XMNMB2 mb_mid ck_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries both pull-downs
+XMPMO master_on master_on_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, clock load
+XMNMO master_on master_on_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, clock load
+
 * Capture FIRE_HV on the rising clock edge
-XMNM1 FIRE_HV ck_b master VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
-XMPM1 FIRE_HV ck master VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
+XMNM1 FIRE_HV master_on master VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
+XMPM1 FIRE_HV master_on_b master VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
 XMPM2 master_b master VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 XMNM2 master_b master VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 XMPM3 master_fb master_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak keeper
 XMNM3 master_fb master_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak keeper
-XMNM4 master_fb ck master VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
-XMPM4 master_fb ck_b master VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
-XMNS1 master_b ck slave VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
-XMPS1 master_b ck_b slave VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
+XMNM4 master_fb master_on_b master VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
+XMPM4 master_fb master_on master VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
+XMNS1 master_b slave_on slave VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
+XMPS1 master_b slave_on_b slave VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
 XMPS2 fire slave VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives both clock gates
 XMNS2 fire slave VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives both clock gates
 XMPS3 slave_fb fire VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak keeper
 XMNS3 slave_fb fire VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak keeper
-XMNS4 slave_fb ck_b slave VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
-XMPS4 slave_fb ck slave VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
+XMNS4 slave_fb slave_on_b slave VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
+XMPS4 slave_fb slave_on slave VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clock load
 
 * Gate the clock with the captured fire
 * The fire device sits next to the output, so an idle clock moves no internal node.

@@ -69,6 +69,28 @@ analysis never chooses, and at ss with VDD 3.6 V also at the end ratios 0 and 1.
 33 mV beyond the 0.3 V allowed above VDD. Both stand in `signoff/pending`. The clamp releases on a fast
 ramp within 0.11 V of a 3.0 V supply at ss (see below), which is still a release below VDD.
 
+### NOCG capture
+
+The NOCG's capture flip-flop now runs its master and slave on local clocks with an RC guard between
+the slave closing and the master opening at CLK_HV falling. The `nocg` testbench feeds a second NOCG
+through a kit register and both level shifters and moves FIRE against CLK until the capture fails. The
+guard must exceed the skew, the larger distance of a FIRE_HV edge from CLK_HV falling (the FIRE rise,
+which leads). The margin is the smallest extra delay on FIRE, of either sign, that breaks the fired
+period. Both crossings were run with `make block BENCH=nocg` and the settings of the crossing table,
+with nominal passives.
+
+| Figure | ff, 3.0 V, 85 C | ss, 3.6 V, -40 C | Target |
+|---|---|---|---|
+| Guard at CLK_HV falling | 10.4 ns | 11.7 ns | more than the skew |
+| Skew of FIRE_HV to CLK_HV falling | 3.0 ns | 2.8 ns | |
+| Capture margin | 246.3 ns | 246.3 ns | at least 10 ns |
+| Setup and hold of FIRE_HV | 246.0 ns and 250.5 ns | 245.7 ns and 250.8 ns | at least 200 ns |
+| Dead time, nesting | 26.6 ns, 4.6 and 6.6 ns | 15.4 ns, 2.4 and 4.0 ns | phase checks |
+| Idle charge a cycle | 0.23 pC | 0.27 pC | |
+
+The idle charge is higher than in the table above (0.15 pC and 0.16 pC), because the guard's resistor
+and the latch clocks toggle in every cycle.
+
 ## Passive crossings
 
 | Testbench | ss, low R and C | ss, CI corner | ff, high R and C | ff, CI corner | Result |

@@ -8,6 +8,10 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **Expressions in `.control` failed.** `{vdd}` is not expanded there, and `<` and `>` are read as redirection. The decks use `v(vdd)[0]`, `gt` and `lt`.
 - **NOCG phases glitched at power-up.** The NOCG has no reset, so its flip-flop starts in either state. The glitch is harmless because every enable is low until the controller leaves reset, and no phase follows the first clock edge with FIRE_HV low.
 - **NOCG idle charge misread as 1.8 pC a cycle.** The idle window of the NOCG bench still held the end of the fired cycle before it. With the window moved, the first NOCG drew 0.30 pC an idle cycle. Letting only the capture flip-flop see the clock, and gating the delay and hold chains with the captured FIRE, brings it to 0.15 pC at tt (0.3 uW at 2 MHz).
+- **The NOCG capture flip-flop had no hold margin.** Its master and slave ran on one inverter pair, so both were open for about 0.12 ns after CLK_HV fell. FIRE_HV falls about 1 ns after CLK_HV at the end of a fire, and `ratio_change` in plain ngspice at ss, which changes FIRE on the same edge as CLK, lost PH2 because the falling FIRE_HV passed both latches. Sign-off's simulator mode landed on the other side of the same race. The latches now run on local clocks. The slave opens only once the master has closed, and the master opens only after an RC guard (3.4 Mohm of res_xhigh_po) from the closed slave, 11.1 ns at tt, 18.4 ns at ss and 6.7 ns at ff, against the 3.0, 9.9 and 2.0 ns by which a FIRE_HV edge leads CLK_HV falling (the FIRE rise, whose shifter is faster). The capture now fails only when FIRE moves by about 246 ns, and ratio_change passes in plain ngspice at ss with 129 mV of plate margin (`make block BENCH=nocg` at tt, `signoff sim ... nocg` at ss and ff, schematic).
+- **The guard's slow edge drew crowbar current.** With a static NAND on the RC node and a weak keeper on its output the NOCG drew 0.36 pC an idle cycle at tt. master_on_b now floats high during the guard and a feedback NMOS latches it low once the RC trips, and the new gates are of minimum width. The NOCG draws 0.245 pC an idle cycle at tt against 0.126 pC for the old flip-flop with the same stimulus, about 0.8 uW more at 2 MHz. The resistor's own capacitance (about 16 fF) is most of the increase.
+- **The NOCG bench moved FIRE on the capturing clock edge.** Its ideal FIRE changed together with CLK rising, so its phase figures rested on a zero-hold race that the old flip-flop won and the new one lost. FIRE now moves in the middle of the low half, and the capture is checked on a second NOCG behind a kit register and both level shifters, with FIRE swept against CLK.
+- **A kit register in the NOCG bench dropped a clock edge at a 1 ns step.** At one shift (8 ns at tt) the sweep's FIRE register held FIRE for a second cycle, which read as a failed capture. The sweep's runs set trtol = 1, and the deck now stops if FIRE_HV does not move by exactly the shift.
 - **Nesting margin too small.** With L = 1.5 um delay inverters the nested phases led the outer ones by only 0.4 ns on and 1.2 ns off. L = 4 um inverters with a 50 fF MIM load give 3.3 ns and 5.1 ns.
 - **Dead time off target.** L = 8 um with 0.2 pF gave 54 ns, L = 4 um with 72 fF gave 12 ns. L = 4 um with 162 fF gives 21 ns at tt and 15 ns at the ss 3.6 V crossing.
 - **Top plate 0.31 V over VDD at ff.** When 3/4 fires down from near VDD, S1 and S8 share the step. S1 to S3 went from 60 um to 70 um and the PMOS halves of S8, S10 and S12 from 30 um to 25 um, which gives 0.24 V.
@@ -66,7 +70,6 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **Comparator drew about 12 uW at tt against a few uW.** The reworked comparator draws 1.8 uW at tt, because its tail is cut at the decision.
 
 - **The comparator's band follows the MIM corner.** The 1 x 1.5 um band capacitors move -23 % and +27 % between the kit's low and high capacitor corners, so the band reads 1.82 to 2.05 mV at ss with low R and C and 4.42 to 4.55 mV at ff with high R and C, against 3 mV +/-30 % (`make block BENCH=comparator ... PASSIVES=low|high`, see the crossings page). The spread over the four corners (2.5 to 1) is wider than the tolerance allows, so a resize cannot mend it; the band needs a ratio of like capacitors. Not fixed.
-- **The NOCG capture flip-flop has no hold margin.** `ratio_change` in plain ngspice at ss changes FIRE on the same clock edge as the capture, and the falling FIRE passes while master and slave are both open, so PH2 never rises. Sign-off's simulator mode lands on the other side of the race. Not fixed.
 
 ## Power-up and POL change
 
