@@ -206,6 +206,12 @@ Each corner's gear is evaluated at that corner's VDD, unless the point's vdd col
 | `python3 -m analysis periods --points benches/points.csv --corner tt [--vdd 3.0]` | `LABEL_period_us = T` for every point |
 | `python3 -m analysis.measure_switches --write-table` | the switch table, from 9 ngspice runs |
 
+The benches also start each flying-capacitor plate where a settled whole fire of its ratio leaves it. Write that include with
+
+    python3 -m analysis.steady --out build/analysis/starts.inc
+
+It holds one parameter a plate (`t1_start` to `b3_start`), chosen by the bench's `gear` and written as a * vdd + b * vstart, where vstart is OUT's start level. A ratio that ends its fire in a parallel phase (0, 1/4, 1/3, 1/2 and 1) leaves each capacitor it pins at that phase's voltage. 2/3 and 3/4 end in their series phase, so each capacitor holds the parallel phase's VDD - V(OUT) less the one charge that the stack passes to OUT, q = (sum of those voltages - V(OUT)) / sum(1/C). A capacitor that a ratio leaves floating starts uncharged, and a floating plate follows the plate it hangs from. `make gears` writes both includes.
+
 The tests in `tests/analysis/` run without ngspice (`python3 -m pytest tests/analysis`).
 
 ## Limits of the model
