@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 CPU = re.compile(r"^cpu_s\s*=\s*([0-9.eE+-]+)\s*$", re.M)
+POINT = re.compile(r"^point (\w+): ([0-9.]+) CPU-s", re.M)
 
 
 def budget(spec_dir):
@@ -16,6 +17,15 @@ def budget(spec_dir):
         found = CPU.findall(log.read_text(errors="replace"))
         if found:
             runs[f"{log.parent.parent.name}/{log.parent.name}"] = float(found[-1])
+    return runs
+
+
+def point_runs(spec_dir):
+    """CPU-seconds of every single ngspice run of a channel point, keyed by bench/corner/point."""
+    runs = {}
+    for log in sorted(Path(spec_dir).glob("*/*/command.log")):
+        for label, seconds in POINT.findall(log.read_text(errors="replace")):
+            runs[f"{log.parent.parent.name}/{log.parent.name}/{label}"] = float(seconds)
     return runs
 
 
@@ -30,6 +40,12 @@ def main(argv=None):
     longest = max(runs, key=runs.get)
     print(f"channel runs: {len(runs)}, {sum(runs.values()) / 60:.1f} CPU-minutes in all, "
           f"longest {longest} at {runs[longest] / 60:.1f} CPU-minutes")
+    points = point_runs(args.spec_dir)
+    if points:
+        single = max(points, key=points.get)
+        print(f"ngspice runs: {len(points)}, longest {single} at {points[single] / 60:.1f} CPU-minutes")
+    for name in runs:
+        print(f"  {name}: {runs[name] / 60:.1f} CPU-minutes")
     return 0
 
 

@@ -28,3 +28,14 @@ def test_sums_and_names_the_longest(tmp_path, capsys):
 def test_no_runs_fail(tmp_path):
     write_log(tmp_path, "q1", "tt", "error_mv = 1\n")
     assert cpu_budget.main([str(tmp_path)]) == 1
+
+
+def test_names_the_longest_single_run(tmp_path, capsys):
+    print("checking the longest single ngspice run, in both orders")
+    write_log(tmp_path, "ripple", "ff", "point half: 300 CPU-s, 310 s\npoint one: 500 CPU-s, 520 s\ncpu_s = 800.0\n")
+    write_log(tmp_path, "q1", "tt", "point q1: 450 CPU-s, 460 s\ncpu_s = 450.0\n")
+    assert cpu_budget.point_runs(tmp_path) == {"q1/tt/q1": 450.0, "ripple/ff/half": 300.0, "ripple/ff/one": 500.0}
+    assert cpu_budget.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "ngspice runs: 3, longest ripple/ff/one at 8.3 CPU-minutes" in out
+    assert "  ripple/ff: 13.3 CPU-minutes" in out
