@@ -7,16 +7,25 @@
 .param ripple_on=0 ripple_pp=100m freq=100k
 .param trelease=0.1u
 .param ret0={pol*vdd}
-* OUT starts 1 mV to the side that the load pushes it, and the load starts with the first whole fire
-* The seek samples on the CLK rising edge at 2.0 us, or 2.5 us when RET closes on VDD a cycle later, the
-* first regulation sample follows one cycle after it, and a series ratio spends that sample's fire on its
-* precondition, so its first whole fire is decided a cycle later again. A load drawn from the start would
-* move OUT 1.25 mV further at 50 uA by then, which the channel pulls in for several microseconds.
-.param tload={3u + pol*0.5u + (gear == 1 || gear == 2 || gear == 4 || gear == 5 ? 1u : 0)}
-.param preset={iout >= 0 ? -1m : 1m}
+* OUT starts 3 mV to the side that the load pushes it, for a clear seek, and is brought to 0.3 mV
+* from REF before the first regulation sample
+* The seek samples on the CLK rising edge at 2.0 us, or 2.5 us when RET closes on VDD a cycle later, and
+* the first regulation sample follows one cycle after it. At ff the seek has read OUT 0.4 mV below REF
+* as above it, and 1.1 mV above it as below it, so OUT starts 3 mV out. The cell then drives OUT back
+* for 0.5 us after the seek, so the first fire starts from near the threshold instead of pulling in.
+* A series ratio spends its first regulation sample's fire on its precondition, so its first whole
+* fire is decided a cycle later, and the cell's load starts there.
+.param tseek={2u + pol*0.5u}
+.param tload={tseek + 1u + (gear == 1 || gear == 2 || gear == 4 || gear == 5 ? 1u : 0)}
+.param side={iout >= 0 ? 1 : -1}
+.param seek_margin=3m first_margin=0.3m pull=1 pull_time=0.5u
+.param preset={-side*seek_margin}
 * The REF pin sits below its source by the REF string's current (about 2.84 Mohm) through 1 kohm.
 .param vref_pin={(ret0 + vout)*(1 - 1k/2.84meg)}
 .param vstart={vref_pin + preset}
+.param vseek={vstart - ret0}
+.param vfirst={vseek + pull*side*(seek_margin - first_margin)}
+.param epull={vseek + pull*side*100n*(seek_margin - first_margin)/pull_time*600}
 .param emf={vout - iout*600}
 .include ../build/analysis/starts.inc
 
@@ -55,7 +64,8 @@ VIREF ref_pin REF 0
 * Cell: EMF behind R_AE and R_WE
 VIAE OUT cell_ae 0
 RAE cell_ae cell_p 100
-VEMF cell_p cell_n pwl(0 {vout} {tload} {vout} {tload + 10n} {emf})
+VEMF cell_p cell_n pwl(0 {vseek} {tseek + 0.25u} {vseek} {tseek + 0.26u} {epull} {tseek + 0.25u + pull_time} {epull}
++ {tseek + 0.26u + pull_time} {vfirst} {tload} {vfirst} {tload + 10n} {emf})
 RWE cell_n RET 500
 
 * Output capacitor with ESR

@@ -12,8 +12,9 @@
 .param gear={point == 1 ? gear_q1 - 2 : point == 2 ? gear_q2 - 2 : gear_ripple_one}
 .include channel.inc
 
-* Start the third point on the side away from the load
+* Start the third point on the side away from the load, and leave OUT where it starts
 .param preset={point == 3 ? 2m : (iout >= 0 ? -2m : 2m)}
+.param pull=0
 XDUT VDD 0 VDDL CLK RST_N POL GEAR_0 GEAR_1 GEAR_2 OUT RET REF RATIO_0 RATIO_1 RATIO_2 DIR himquadcycler_cosim
 
 * The wrong-way start needs a longer run than the firing-side one

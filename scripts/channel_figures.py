@@ -214,8 +214,9 @@ def burst_starts(fired, skipped):
 def point_figures(label, table, extremes, window=WINDOW, ripple_frequency=None, periods_needed=0):
     """The figures of one point over a window.
 
-    With periods_needed the window must hold that many whole fire periods, from one burst start to
-    another, or a FigureError is raised.
+    With periods_needed the window must hold that many whole fire periods, from one fire to the next at
+    a middle ratio and from one burst start to the next at ratios 0 and 1, and a skipped sample, or a
+    FigureError is raised.
     """
     start, stop = window
     time = table["time"]
@@ -270,8 +271,14 @@ def point_figures(label, table, extremes, window=WINDOW, ripple_frequency=None, 
     back_to_back = int(np.sum(fired & previous & counted))
     flips = int(np.sum((direction[1:] != direction[:-1]) & counted[1:]))
 
-    # whole fire periods between burst starts
-    periods = max(int(np.sum(burst_starts(fired, skipped) & counted)) - 1, 0)
+    # whole fire periods, between fires at a middle ratio and between burst starts at ratios 0 and 1
+    # A window with no skipped sample holds none, because the loop never reached the idle side. A middle
+    # ratio near 1.5 times its load can fire twice at the full rate and pause, which is its steady
+    # pattern, while ratios 0 and 1 can come in bursts.
+    end_ratio = (code == 0) | (code == 6)
+    starts = np.where(end_ratio, burst_starts(fired, skipped), fired)
+    regulating = bool(np.any(skipped & counted))
+    periods = max(int(np.sum(starts & counted)) - 1, 0) if regulating else 0
     if periods < periods_needed:
         plural = "period" if periods == 1 else "periods"
         raise FigureError(f"{label}: the window {start * 1e6:.1f} to {stop * 1e6:.1f} us holds {periods} whole fire "

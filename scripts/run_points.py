@@ -34,10 +34,16 @@ SERIES_CODES = (1, 2, 4, 5)
 FIRE_DELAY = 0.5e-6
 
 # Window length in predicted fire periods
-# The figures need two whole periods. The first whole fire can pull in a few tenths of a mV that the start
-# leaves, and takes the next fire into its burst, so the run holds three, and the tail lets the last fire
-# finish.
-PERIODS_HELD = 3.0
+# The figures need two whole periods. The first fires after the start come in one burst with the
+# precondition fire, the comparator's threshold still moves by about 1 mV over the first 10 us, and at
+# 1.5 times its load a ratio can fire twice in a row, so the measured periods run up to 1.4 times the
+# analysis's. The run holds three and a half predicted periods, and the tail lets the last fire finish.
+PERIODS_HELD = 3.5
+
+# Shortest window after the first fire
+# The threshold's drift over the first 10 us can hold back a fire for several predicted periods of a
+# short one (1.3 us at +2.0 V and -50 uA at ff).
+SHORTEST_HELD = 8e-6
 TAIL = 0.75e-6
 
 # ngspice lines that void a run, on top of a non-zero exit
@@ -86,7 +92,7 @@ def point_window(point, corner, vdd=None, periods=PERIODS_HELD, tone=None):
     except model.AnalysisError as error:
         raise RunError(f"point {point['label']}: {error}") from None
     start = FIRST_SAMPLE + (POLARITY_DELAY if vout < 0 else 0.0) + (PRECONDITION_DELAY if code in SERIES_CODES else 0.0)
-    stop = start + FIRE_DELAY + periods * period + TAIL
+    stop = start + FIRE_DELAY + max(periods * period, SHORTEST_HELD) + TAIL
     if tone:
         stop = max(stop, start + 1.05 / tone)
 

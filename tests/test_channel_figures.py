@@ -130,7 +130,8 @@ def test_fires_back_to_back_and_wrong_way():
     point = figures.point_figures("p", make_table(fired_cycles=cycles, code=3, up=True, vout_abs=2.0), EXTREMES,
                                   periods_needed=2)
     assert point.back_to_back_fires == 1
-    assert point.periods == 2
+    # at a middle ratio every fire starts a period, so four fires hold three
+    assert point.periods == 3
     # UP at 1/2 of 3.3 V below OUT at 2.0 V fires the wrong way, at 3/4 it does not
     assert point.wrong_way_fires == 4
     assert point.fires == 0
@@ -469,3 +470,17 @@ def test_windows_of_each_point(tmp_path, capsys):
     assert figures.main(["q1", "q1", "--dir", str(tmp_path), "--windows", "q1=17.2e-6:4.3e-6"]) == 1
     with pytest.raises(SystemExit):
         figures.main(["q1", "q1", "--dir", str(tmp_path), "--windows", "q1=4.3e-6"])
+
+
+def test_middle_ratio_pairs_count_each_fire():
+    print("a middle ratio that fires twice at the full rate, then pauses")
+    pairs = [10, 12, 18, 20, 26, 28]
+    window = (1e-6, 20e-6)
+    point = figures.point_figures("p", make_table(fired_cycles=pairs, code=4), EXTREMES, window, periods_needed=2)
+    assert point.periods == 5
+    # the same pattern at ratio 1 is three bursts
+    ones = figures.point_figures("p", make_table(fired_cycles=pairs, code=6), EXTREMES, window, periods_needed=2)
+    assert ones.periods == 2
+    # a window with no skipped sample holds no period at any ratio
+    saturated = make_table(fired_cycles=range(0, 90, 2), code=4)
+    assert figures.point_figures("p", saturated, EXTREMES, (10e-6, 25e-6)).periods == 0

@@ -86,7 +86,7 @@ def test_window_holds_the_predicted_periods():
             expected = 3.0e-6 + (0.5e-6 if vout < 0 else 0) + (1e-6 if code in run_points.SERIES_CODES else 0)
             assert start == pytest.approx(expected)
             period = model.fire_period(vout, float(point["iout"].rstrip("u")) * 1e-6, None, corner)
-            assert stop - start == pytest.approx(0.5e-6 + 3.0 * period + 0.75e-6, abs=1e-9)
+            assert stop - start == pytest.approx(0.5e-6 + max(3.5 * period, 8e-6) + 0.75e-6, abs=1e-9)
             assert round(stop * 1e9, 6) == round(stop * 1e9)
     # a supply tone of 100 kHz needs ten microseconds
     start, stop = run_points.point_window(points["q1"], "tt", tone=100e3)

@@ -200,16 +200,18 @@ GEAR is set to the analysis's ratio for the point and corner (`build/analysis/ge
 
 Every channel run except power-up starts in steady state. Each flying-capacitor plate starts at the
 potential that a settled whole fire of that ratio leaves (`build/analysis/starts.inc`, written by
-`python3 -m analysis.steady`), every node of both sense strings at its DC share, and OUT 1 mV past
-the REF pin on the side that the load pushes it. The controller keeps its own start: reset is released
-at 0.1 us, RET closes at 1.25 us (1.75 us on VDD), the seek samples at 2.0 us (2.5 us), and the first
-regulation sample follows a cycle later, or two cycles later for a series ratio, whose first fire is its
-precondition. The cell's EMF steps from the cell voltage to its loaded value at that sample, so the load
-does not drift OUT while the controller starts, and the window opens there. `scripts/run_points.py`
+`python3 -m analysis.steady`), and every node of both sense strings at its DC share. The controller
+keeps its own start: reset is released at 0.1 us, RET closes at 1.25 us (1.75 us on VDD), the seek
+samples at 2.0 us (2.5 us), and the first regulation sample follows a cycle later, or two cycles later
+for a series ratio, whose first fire is its precondition. OUT starts 3 mV past the REF pin on the side
+that the load pushes it, so the seek reads the direction clearly, and the cell's EMF then drives OUT
+back to 0.3 mV from REF in the 0.5 us after the seek. The EMF steps to its loaded value at the first
+whole fire's sample, so the load does not drift OUT while the controller starts, and the window opens
+there. `scripts/run_points.py`
 sizes each point's run from the fire period that the analysis predicts at the corner
-(`python3 -m analysis period`): the window holds three predicted periods after the first fire, and at
-least one period of the supply tone on the psr points. A point whose window holds fewer than two whole
-fire periods (or burst periods at ratios 0 and 1) fails and says so, and `make tran` prints that message
+(`python3 -m analysis period`): the window holds three and a half predicted periods after the first fire, and at
+least 8 us and one period of the supply tone on the psr points. A point whose window holds fewer than
+two whole fire periods (or burst periods at ratios 0 and 1) fails and says so, and `make tran` prints that message
 instead of figures. noload keeps one fixed window from 4 to 9 us, which holds its first whole fire and
 the idle stretch after it. The bench runs each point in its own ngspice process, because an Icarus image
 cannot be restarted inside one process, and prints the bench's CPU-seconds as `cpu_s`.
@@ -229,7 +231,7 @@ bench (`benches/blocks/power_on_clamp.sp`).
 | `ripple_mv` | peak-to-peak of V(OUT) - V(RET) over the window |
 | `efficiency_pct` | P_cell / P_in when the cell takes energy, -P_in / P_cell when it gives energy. P_in counts everything drawn from VDD, VDDL and REF. The output capacitor's energy change is counted with the cell. |
 | `skipped_pct` | samples that did not fire, as a share of the samples that were free to fire (no fire in flight and not a direction sample) |
-| `periods` | whole fire periods in the window, fewest over the bench's points: burst starts in the window less one, where a burst is a run of fires with no skipped sample between them |
+| `periods` | whole fire periods in the window, fewest over the bench's points: fires in the window less one at a middle ratio, burst starts less one at ratios 0 and 1 (a burst is a run of fires with no skipped sample between them), and none in a window without a skipped sample |
 | `fires` | right-way fires in the window (a fire is a cycle with the NOCG's PH1, so a precondition fire, whose enables are masked in one phase, is counted) |
 | `wrong_way_fires`, `off_ratio_fires`, `back_to_back_fires`, `direction_flips` | fires whose ratio pulls OUT away from the target, fires at a ratio other than the start ratio, fires in consecutive cycles, and direction changes, all in the window |
 | `plate_margin_mv` | the smallest margin of any flying-capacitor plate to -0.3 V and to VDD + 0.3 V over the run from 0.4 us |

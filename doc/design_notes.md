@@ -120,6 +120,8 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **Every run pulled in from discharged capacitors.** The first fire came 3.3 to 3.8 us into each run, from flying capacitors at 0 V and compensation-free taps that lagged OUT by 0.62 us, so the windows held the pull-in and the sign-off ran up to 17.5 us to get past it. Every channel bench except power-up now starts each plate at the potential that a settled whole fire of the analysis's ratio leaves (`python3 -m analysis.steady`), each sense-string node at its DC share, and OUT 1 mV past REF on the load side. A first try kept the load on from the start and placed OUT where the load would bring it 0.5 mV past REF at the seek sample. The tran point at tt then still pulled in from 2.4 mV for 6 us at the full fire rate, because the load kept drifting OUT through the cycles between the seek and the first whole fire (a stale sample, a band sample and, for a series ratio, the precondition fire), and 1/3 carries only 1.6 times the load. The cell's EMF now steps from the cell's own voltage to the loaded value at the first regulation sample, or a cycle later after a precondition, and the window opens there. With that start the tran point at ff settles to its 2.9 us fire period after one extra fire (`signoff sim ... tran --corner ff`, compensated taps, extracted power stage).
 - **The REF pin sits below its source.** The REF string draws 0.46 uA at 1.3 V through the bench's 1 kohm source, so a start preset taken from the source value put OUT 0.4 mV further from the pin than intended. The start is now taken from the pin's value, with the drop of the nominal string (2.84 Mohm).
 - **Sign-off took a steady error for a unit slip.** With the steady start the tran point at tt read 0.25 mV of mean error, under a hundredth of the 30 mV limit, and sign-off judged the figure as possibly printed without its unit prefix. The channel benches list their error figures in `as_printed`.
-- **A window of 2.4 predicted periods held one whole period at ff.** The first whole fire of the tran point at ff (-2.0 V, -50 uA on 1/3) came with OUT 1.1 mV past REF, so a second fire followed three cycles later in the same burst, and the third burst start fell after the window. Each run now holds three predicted periods after its first whole fire.
+- **A window of 2.4 predicted periods held one whole period at ff.** The first whole fire of the tran point at ff (-2.0 V, -50 uA on 1/3) came with OUT 1.1 mV past REF, so a second fire followed three cycles later in the same burst, and the third burst start fell after the window. Runs then held three predicted periods after the first whole fire (three and a half since, see below).
 - **The first whole fire of 3/4 moved a quarter of its charge.** The first plate starts took the series ratios from their parallel phase, so the precondition fire would move no charge. For 2/3 and 3/4 the parallel phase is phase 1, which also feeds OUT, so the first whole fire after the start delivered only its phase 2. The -1.0 V, +50 uA ripple point at ss then moved 0.3 mV on that fire against 1.2 mV later, and pulled in over a burst of four fires. A start now takes the state after phase 2 of a settled fire for every ratio: for 2/3 and 3/4 the parallel phase's VDD - V(OUT) on each capacitor less the one charge that the series stack passes to OUT.
 - **The seek at ff read OUT 0.4 mV below REF as above it.** With the compensated taps and a 0.5 mV start, the 1/2 ripple point at ff (+1.25 V, +50 uA) took DOWN at its seek, never fired, and drifted 5 mV in its window, which then held no fire period. The seek compares with both bands armed, and its threshold at ff sits about 0.5 mV below the regulation threshold. Starts of 1.0 and 1.5 mV both set UP (a rerun of that point's deck, 11 us); 1.0 mV leaves the smaller pull-in, one fire, so the start is 1 mV.
+- **The seek at ff also read OUT 1.1 mV above REF as below it, and the threshold moved for 10 us.** In the first clean-clone sign-off with the 1 mV start, the -2.0 V point at ff (RET on VDD) took UP at its seek and never fired, and most points held fewer than two whole periods in windows of three predicted periods. The start now puts OUT 3 mV out for the seek and has the cell drive it back to 0.3 mV from REF within 0.5 us after the seek, before the first regulation sample. Runs of `make tran` at ff then seek the right way, but the first fires still come as a burst: the -2.0 V point first fired with OUT 1.3 mV above REF and, 6 us later, at REF itself. The threshold moving over about 10 us matches the time constant of the compensated taps (the string's 630 kohm against 16 pF), through which the comparator's kick, which differs with its decision, sets a DC shift; this was not measured on its own. The measured fire periods also ran up to 1.4 times the analysis's, because a ratio at 1.5 times its load can fire twice in a row. Runs now hold three and a half predicted periods, and at least 8 us, after the first whole fire.
+- **Pairs of fires read as bursts.** Counting a period from one burst start to the next (a burst being fires with no skipped sample between them) failed q1 at tt in a window of four predicted periods in a trial run: 2/3 carries about 1.5 times the load there, so it fires twice at the full rate and then pauses, and a window of 7 us held one such pair pattern after the start's burst. The figures now count fires at a middle ratio and bursts only at ratios 0 and 1, whose double fires the burst rule was made for, and a window without a skipped sample holds no period, so a pull-in that fires in every free cycle still fails.
