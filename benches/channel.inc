@@ -20,13 +20,17 @@
 .param side={iout >= 0 ? 1 : -1}
 .param seek_margin=3m first_margin=0.3m pull=1 pull_time=0.5u
 .param preset={-side*seek_margin}
+* A bench that searches each sample's own threshold first (benches/search.inc) sets threshold_shift to
+* the distance from the REF pin at which that sample's decision changes, and OUT, its pull and the
+* cell's EMF are placed about that level instead of about REF.
+.param threshold_shift=0
 * The REF pin sits below its source by the REF string's current (about 2.84 Mohm) through 1 kohm.
 .param vref_pin={(ret0 + vout)*(1 - 1k/2.84meg)}
-.param vstart={vref_pin + preset}
+.param vstart={vref_pin + threshold_shift + preset}
 .param vseek={vstart - ret0}
 .param vfirst={vseek + pull*side*(seek_margin - first_margin)}
 .param epull={vseek + pull*side*100n*(seek_margin - first_margin)/pull_time*600}
-.param emf={vout - iout*600}
+.param emf={vout + threshold_shift - iout*600}
 .include ../build/analysis/starts.inc
 
 * Supplies through board and package impedance
@@ -62,8 +66,10 @@ RREF ref_src ref_pin 1k
 VIREF ref_pin REF 0
 
 * Cell: EMF behind R_AE and R_WE
+* The threshold search takes the cell off OUT by r_ae.
+.param r_ae=100
 VIAE OUT cell_ae 0
-RAE cell_ae cell_p 100
+RAE cell_ae cell_p {r_ae}
 VEMF cell_p cell_n pwl(0 {vseek} {tseek + 0.25u} {vseek} {tseek + 0.26u} {epull} {tseek + 0.25u + pull_time} {epull}
 + {tseek + 0.26u + pull_time} {vfirst} {tload} {vfirst} {tload + 10n} {emf})
 RWE cell_n RET 500

@@ -28,6 +28,13 @@ MIN_PERIODS = 2
 PERIOD_EXEMPT = ("noload",)
 
 
+# Shortfall of the run's last stored time that a window's stop may have
+# The table is resampled at the 2 ns step of the transient, and ngspice drops the last step when the
+# stop time is not a whole number of steps (a run to 15.325 us ends at 15.324 us), so a window may
+# end up to one step after the last stored time, and is then cut there.
+LAST_STEP = 2.5e-9
+
+
 class FigureError(Exception):
     pass
 
@@ -220,8 +227,9 @@ def point_figures(label, table, extremes, window=WINDOW, ripple_frequency=None, 
     """
     start, stop = window
     time = table["time"]
-    if time[0] > start or time[-1] < stop * (1 - 1e-6):
+    if time[0] > start or time[-1] < stop - LAST_STEP:
         raise FigureError(f"{label}: the run ({time[0]:g} to {time[-1]:g} s) does not cover the window")
+    stop = min(stop, float(time[-1]))
     inside = (time >= start) & (time <= stop)
 
     # output error and ripple
@@ -347,6 +355,7 @@ def bench_figures(bench, points):
                     "error_mv": abs(point.error_mv), "skipped_pct": point.skipped_pct}
     elif bench == "tracking":
         figures["error_mv"] = abs(worst_abs([point.error_mv for point in points]))
+        figures["skipped_pct"] = min(point.skipped_pct for point in points)
     elif bench == "compliance":
         figures["error_mv"] = abs(worst_abs([point.error_mv for point in points]))
         figures["skipped_pct"] = min(point.skipped_pct for point in points)

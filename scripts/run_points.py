@@ -52,6 +52,16 @@ FATAL = re.compile(r"(?i)(^|\s)error\b|mismatched XSPICE|can not be reused|time 
                    r"XSPICE time is behind|IC on non-existent node")
 
 
+# Threshold search of a sample (benches/search.inc, benches/search.ctl)
+# Its seven halving steps reach 23.8 mV either side of REF; a shift at that reach is a search that ran
+# out of range, not a threshold.
+SEARCH_INCLUDE = ROOT / "benches" / "search.inc"
+SEARCH_CONTROL = ROOT / "benches" / "search.ctl"
+SEARCH_REACH = 23.5e-3
+CONTROL = re.compile(r"(?ims)^\.control\s*$.*?^\.endc\s*$\n?")
+SHIFT = re.compile(r"(?m)^shift\s*=\s*(\S+)\s*$")
+
+
 class RunError(Exception):
     pass
 
@@ -77,6 +87,49 @@ def point_deck(deck, index, label, header, netlist, window=None):
         if runs != 1:
             raise RunError(f"{deck}: needs one 'tran 2n STOP 0 5n uic' line to set the stop time")
     return f"* {Path(deck).stem} point {label}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
+
+
+def search_deck(deck_text):
+    """A point's deck turned into its threshold search: its control section swapped for the search's."""
+    body, controls = CONTROL.subn("", deck_text)
+    if controls != 1:
+        raise RunError(f"the deck needs one control section for the threshold search, not {controls}")
+    search = "\n".join(wrap_deck.deck_body(SEARCH_INCLUDE, {}, title=False))
+    control = "\n".join(wrap_deck.deck_body(SEARCH_CONTROL, {}, title=False))
+    body = re.sub(r"(?m)^\.end\s*$", "", body).rstrip("\n")
+    return f"{body}\n{search}\n{control}\n.end\n"
+
+
+def with_shift(deck_text, shift):
+    """A point's deck that places OUT, its pull and the cell about the sample's own threshold."""
+    body = re.sub(r"(?m)^\.end\s*$", "", deck_text).rstrip("\n")
+    return f"{body}\n* This sample's threshold, from its search\n.param threshold_shift={shift:.6g}\n.end\n"
+
+
+def run_search(deck_text, label, folder):
+    """Run a point's threshold search and return (shift in volts, CPU-seconds)."""
+    path = folder / f"search_{label}.sp"
+    log = folder / f"search_{label}.log"
+    path.write_text(search_deck(deck_text))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(log, "w") as output:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT).returncode
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if FATAL.search(line)]
+    found = SHIFT.findall(text)
+    if status != 0 or bad or len(found) != 1:
+        raise RunError(f"threshold search {label}: ngspice exit {status}; {bad[:3]}; "
+                       f"{len(found)} shift lines; see {log}")
+    try:
+        shift = float(found[0])
+    except ValueError:
+        raise RunError(f"threshold search {label}: unreadable shift {found[0]!r}; see {log}") from None
+    if not math.isfinite(shift) or abs(shift) > SEARCH_REACH:
+        raise RunError(f"threshold search {label}: shift {shift * 1e3:.2f} mV is at or past the search's "
+                       f"reach of {SEARCH_REACH * 1e3:.1f} mV; see {log}")
+    print(f"point {label}: threshold {shift * 1e3:+.2f} mV from the REF pin, search {cpu:.0f} CPU-s", file=sys.stderr)
+    return shift, cpu
 
 
 def point_window(point, corner, vdd=None, periods=PERIODS_HELD, tone=None):
@@ -130,11 +183,13 @@ def run_point(deck_text, label, folder):
     return cpu
 
 
-def run_bench(bench, labels, folder, header, netlist, written=None, windows=None):
+def run_bench(bench, labels, folder, header, netlist, written=None, windows=None, search=False):
     """Run every point of benches/BENCH.sp in its own ngspice process and return the CPU-seconds.
 
     written, when given, is a suffix that every point must leave in the folder, for example ".trn".
     windows, when given, maps each label to its window (start, stop).
+    search, when true, first finds each point's own threshold in a short search of the same sample and
+    starts the point's run about it.
     """
     deck = ROOT / "benches" / f"{bench}.sp"
     if not deck.is_file():
@@ -142,8 +197,13 @@ def run_bench(bench, labels, folder, header, netlist, written=None, windows=None
     total = 0.0
     for index, label in enumerate(labels, 1):
         window = windows[label] if windows else None
+        text = point_deck(deck, index, label, header, netlist, window)
+        if search:
+            shift, cpu = run_search(text, label, folder)
+            total += cpu
+            text = with_shift(text, shift)
         print(f"running {bench} point {label}" + (f" to {window[1] * 1e6:.2f} us" if window else ""), file=sys.stderr)
-        total += run_point(point_deck(deck, index, label, header, netlist, window), label, folder)
+        total += run_point(text, label, folder)
         if written and not (Path(folder) / f"{label}{written}").is_file():
             raise RunError(f"point {label}: ngspice wrote no {label}{written}")
     return total
@@ -206,6 +266,8 @@ def main(argv=None):
     how.add_argument("--periods", action="store_true",
                      help="size each point's run and window from the analysis's fire period at the corner")
     parser.add_argument("--ripple-frequency", default="100k")
+    parser.add_argument("--own-threshold", action="store_true",
+                        help="start each point about its sample's own threshold, found by a search first")
     args = parser.parse_args(argv)
     pairs = [tuple(item.split("=", 1)) if "=" in item else (item, item) for item in args.labels]
     labels = [label for label, _ in pairs]
@@ -227,7 +289,7 @@ def main(argv=None):
             windows = bench_windows(pairs, corner, vdd, tone)
             for label, (start, stop) in windows.items():
                 print(f"point {label}: window {start * 1e6:.2f} to {stop * 1e6:.2f} us", file=sys.stderr)
-        total = run_bench(args.bench, labels, folder, header, netlist, windows=windows)
+        total = run_bench(args.bench, labels, folder, header, netlist, windows=windows, search=args.own_threshold)
     except (RunError, OSError, ValueError) as error:
         print(f"run_points: error: {error}", file=sys.stderr)
         return 1

@@ -281,6 +281,16 @@ def test_window_not_covered(tmp_path):
     assert figures.main(["q1", "q1", "--dir", str(tmp_path), "--window", "4e-6", "20e-6"]) == 1
 
 
+def test_window_one_step_past_the_run():
+    print("a run that ngspice ends one 2 ns step short of the window's stop is read to its last point")
+    table = make_table(fired_cycles=range(11, 30, 4), stop=16e-6)
+    last = float(table["time"][-1])
+    point = figures.point_figures("p", table, EXTREMES, (4e-6, last + 2e-9))
+    assert point == figures.point_figures("p", table, EXTREMES, (4e-6, last))
+    with pytest.raises(figures.FigureError):
+        figures.point_figures("p", table, EXTREMES, (4e-6, last + 3e-9))
+
+
 def test_spice_numbers():
     assert figures.spice_number("100k") == pytest.approx(1e5)
     assert figures.spice_number("2.5meg") == pytest.approx(2.5e6)

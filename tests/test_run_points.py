@@ -98,3 +98,61 @@ def test_window_command(capsys):
     words = capsys.readouterr().out.split()
     assert words[:2] == ["window", "="] and 0 < float(words[2]) < float(words[3])
     assert run_points.main(["window", "--vout=9", "--iout=50u", "--corner", "tt"]) == 1
+
+
+def test_search_deck_swaps_the_control_section():
+    print("checking the threshold search deck built from a point's deck")
+    text = run_points.point_deck(CASES / "two_point.sp", 1, "first", "/h.spice", "/n.spice")
+    search = run_points.search_deck(text)
+    assert "set label = first" not in search
+    assert search.count(".control") == 1 and "print shift" in search
+    assert "BSEARCH RET OUT" in search and ".param trelease=1" in search
+    assert search.index(".include /n.spice") < search.index("BSEARCH")
+    assert search.rstrip().endswith(".end") and search.count("\n.end\n") == 1
+
+
+def test_search_deck_needs_one_control_section():
+    with pytest.raises(run_points.RunError):
+        run_points.search_deck("* none\n.param a=1\n.end\n")
+
+
+def test_shift_follows_the_deck_body():
+    text = run_points.with_shift("* deck\n.param threshold_shift=0\n.end\n", -4.25e-3)
+    assert text.index(".param threshold_shift=0") < text.index(".param threshold_shift=-0.00425")
+    assert text.rstrip().endswith(".end") and text.count("\n.end\n") == 1
+
+
+def fake_ngspice(tmp_path, monkeypatch, printed):
+    """Put an ngspice on PATH that prints the given lines and exits 0."""
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in printed))
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{Path('/usr/bin')}:{Path('/bin')}")
+
+
+@pytest.mark.parametrize("printed, shift", [
+    (["shift = 2.792792e-03"], 2.792792e-3),
+    (["shift = -1.1e-02"], -1.1e-2),
+])
+def test_search_reads_the_shift(tmp_path, monkeypatch, printed, shift):
+    fake_ngspice(tmp_path, monkeypatch, printed)
+    text = run_points.point_deck(CASES / "two_point.sp", 1, "first", "/h.spice", "/n.spice")
+    found, _ = run_points.run_search(text, "first", tmp_path)
+    assert found == pytest.approx(shift)
+
+
+@pytest.mark.parametrize("printed", [
+    [],
+    ["shift = 1e-3", "shift = 2e-3"],
+    ["shift = nan"],
+    ["shift = 2.38e-02"],
+    ["shift = -0.03"],
+    ["shift = 1e-3", "Error: no such vector vcell"],
+])
+def test_search_without_a_threshold_fails(tmp_path, monkeypatch, printed):
+    print("checking that a search with no, two, garbled or out-of-reach shifts fails:", printed)
+    fake_ngspice(tmp_path, monkeypatch, printed)
+    text = run_points.point_deck(CASES / "two_point.sp", 1, "first", "/h.spice", "/n.spice")
+    with pytest.raises(run_points.RunError):
+        run_points.run_search(text, "first", tmp_path)

@@ -207,7 +207,14 @@ for a series ratio, whose first fire is its precondition. OUT starts 3 mV past t
 that the load pushes it, so the seek reads the direction clearly, and the cell's EMF then drives OUT
 back to 0.3 mV from REF in the 0.5 us after the seek. The EMF steps to its loaded value at the first
 whole fire's sample, so the load does not drift OUT while the controller starts, and the window opens
-there. `scripts/run_points.py`
+there. The tracking bench, whose mismatch samples put the comparator's threshold up to about 12 mV
+from REF at the output, first runs a short search of the same sample (`benches/search.inc`, about
+60 CPU-seconds a point): the same netlist, so the kit draws the same mismatch, with the controller held
+in reset, the bench clocking the comparator, and a bench current stepping OUT by halving steps from
+12 mV towards each decision's side, which leaves OUT within 0.19 mV of the level where the decision
+changes. The point's run then places its seek start, its pull and the cell's EMF about that level
+instead of about REF (`threshold_shift`), and a search that ends at its 23.8 mV reach fails the point.
+`scripts/run_points.py`
 sizes each point's run from the fire period that the analysis predicts at the corner
 (`python3 -m analysis period`): the window holds three and a half predicted periods after the first fire, and at
 least 8 us and one period of the supply tone on the psr points. A point whose window holds fewer than

@@ -125,3 +125,5 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **The seek at ff read OUT 0.4 mV below REF as above it.** With the compensated taps and a 0.5 mV start, the 1/2 ripple point at ff (+1.25 V, +50 uA) took DOWN at its seek, never fired, and drifted 5 mV in its window, which then held no fire period. The seek compares with both bands armed, and its threshold at ff sits about 0.5 mV below the regulation threshold. Starts of 1.0 and 1.5 mV both set UP (a rerun of that point's deck, 11 us); 1.0 mV leaves the smaller pull-in, one fire, so the start is 1 mV.
 - **The seek at ff also read OUT 1.1 mV above REF as below it, and the threshold moved for 10 us.** In the first clean-clone sign-off with the 1 mV start, the -2.0 V point at ff (RET on VDD) took UP at its seek and never fired, and most points held fewer than two whole periods in windows of three predicted periods. The start now puts OUT 3 mV out for the seek and has the cell drive it back to 0.3 mV from REF within 0.5 us after the seek, before the first regulation sample. Runs of `make tran` at ff then seek the right way, but the first fires still come as a burst: the -2.0 V point first fired with OUT 1.3 mV above REF and, 6 us later, at REF itself. The threshold moving over about 10 us matches the time constant of the compensated taps (the string's 630 kohm against 16 pF), through which the comparator's kick, which differs with its decision, sets a DC shift; this was not measured on its own. The measured fire periods also ran up to 1.4 times the analysis's, because a ratio at 1.5 times its load can fire twice in a row. Runs now hold three and a half predicted periods, and at least 8 us, after the first whole fire.
 - **Pairs of fires read as bursts.** Counting a period from one burst start to the next (a burst being fires with no skipped sample between them) failed q1 at tt in a window of four predicted periods in a trial run: 2/3 carries about 1.5 times the load there, so it fires twice at the full rate and then pauses, and a window of 7 us held one such pair pattern after the start's burst. The figures now count fires at a middle ratio and bursts only at ratios 0 and 1, whose double fires the burst rule was made for, and a window without a skipped sample holds no period, so a pull-in that fires in every free cycle still fails.
+- **Half the mismatch samples pulled in through their windows.** In the clean-clone sign-off of 2026-12-23 at commit 2a3647c, tracking samples 2, 4 and 6 at tt held no whole fire period in their +1.5 V window while 1, 3 and 5 regulated. A sample's comparator and divider mismatch move the OUT level at which its decision changes by up to about 12 mV at 3 sigma, against a start 3 mV past REF for the seek and 0.3 mV for the first sample, so a sample either read the wrong side at its seek or spent its window pulling in, and the cell's EMF, set for 20 uA at REF, drew up to 17 uA more or less at the sample's own level. Each tracking point now first runs a short search of the same sample: the same netlist under the same seed gives the same draws (checked on a transistor pair in two different decks), the controller is held in reset, the bench clocks the comparator, and a bench current steps OUT by halving steps from 12 mV towards each decision's side. The point's run then starts about the level found. Sample seed 10003, which found +2.79 and +3.54 mV, then read tracking errors of +3.41 and +3.64 mV with five and two whole fire periods (trial run on the CI build's netlist, extracted power stage).
+- **The q1 run at ff ended 1 ns short of its window.** Its stop, rounded up to the nanosecond, was 15.325 us, which is not a whole number of the 2 ns steps that the stored table is resampled at, so the table ended at 15.324 us and the figures refused the window (clean-clone sign-off of 2026-12-23 at commit 2a3647c). The figures now accept a window that ends up to one resampling step after the run's last stored time and read it to that time; the same run then reads 69.7 % and 2.41 mV.
