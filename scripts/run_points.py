@@ -57,9 +57,12 @@ FATAL = re.compile(r"(?i)(^|\s)error\b|mismatched XSPICE|can not be reused|time 
 # out of range, not a threshold.
 SEARCH_INCLUDE = ROOT / "benches" / "search.inc"
 SEARCH_CONTROL = ROOT / "benches" / "search.ctl"
+SHARES_CONTROL = ROOT / "benches" / "shares.ctl"
+SHARE_NAMES = ("tap_ratio_out", "tap_ratio_ref")
+# A tap share further than this from one third is a failed operating point, not mismatch
+SHARE_REACH = 0.01
 SEARCH_REACH = 23.5e-3
 CONTROL = re.compile(r"(?ims)^\.control\s*$.*?^\.endc\s*$\n?")
-SHIFT = re.compile(r"(?m)^shift\s*=\s*(\S+)\s*$")
 
 
 class RunError(Exception):
@@ -89,45 +92,88 @@ def point_deck(deck, index, label, header, netlist, window=None):
     return f"* {Path(deck).stem} point {label}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
 
 
-def search_deck(deck_text):
-    """A point's deck turned into its threshold search: its control section swapped for the search's."""
+def swap_control(deck_text, control_file, added=None):
+    """A point's deck with its control section swapped for control_file's, and added's lines read in."""
     body, controls = CONTROL.subn("", deck_text)
     if controls != 1:
-        raise RunError(f"the deck needs one control section for the threshold search, not {controls}")
-    search = "\n".join(wrap_deck.deck_body(SEARCH_INCLUDE, {}, title=False))
-    control = "\n".join(wrap_deck.deck_body(SEARCH_CONTROL, {}, title=False))
+        raise RunError(f"the deck needs one control section to swap for {control_file.name}, not {controls}")
+    extra = "\n".join(wrap_deck.deck_body(added, {}, title=False)) + "\n" if added else ""
+    control = "\n".join(wrap_deck.deck_body(control_file, {}, title=False))
     body = re.sub(r"(?m)^\.end\s*$", "", body).rstrip("\n")
-    return f"{body}\n{search}\n{control}\n.end\n"
+    return f"{body}\n{extra}{control}\n.end\n"
+
+
+def search_deck(deck_text):
+    """A point's deck turned into its threshold search: the search's elements added, its control swapped."""
+    return swap_control(deck_text, SEARCH_CONTROL, SEARCH_INCLUDE)
+
+
+def shares_deck(deck_text):
+    """A point's deck turned into the operating point that reads its taps' DC shares."""
+    return swap_control(deck_text, SHARES_CONTROL)
+
+
+def with_params(deck_text, params, why):
+    """A point's deck with parameters set after everything else, so that they override the fixture's."""
+    body = re.sub(r"(?m)^\.end\s*$", "", deck_text).rstrip("\n")
+    lines = " ".join(f"{name}={value:.9g}" for name, value in params.items())
+    return f"{body}\n* {why}\n.param {lines}\n.end\n"
 
 
 def with_shift(deck_text, shift):
     """A point's deck that places OUT, its pull and the cell about the sample's own threshold."""
-    body = re.sub(r"(?m)^\.end\s*$", "", deck_text).rstrip("\n")
-    return f"{body}\n* This sample's threshold, from its search\n.param threshold_shift={shift:.6g}\n.end\n"
+    return with_params(deck_text, {"threshold_shift": shift}, "This sample's threshold, from its search")
 
 
-def run_search(deck_text, label, folder):
-    """Run a point's threshold search and return (shift in volts, CPU-seconds)."""
-    path = folder / f"search_{label}.sp"
-    log = folder / f"search_{label}.log"
-    path.write_text(search_deck(deck_text))
+def run_side(deck_text, name, label, folder):
+    """Run a side deck of a point in ngspice and return (its log text, CPU-seconds)."""
+    path = folder / f"{name}_{label}.sp"
+    log = folder / f"{name}_{label}.log"
+    path.write_text(deck_text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as output:
         status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT).returncode
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if FATAL.search(line)]
-    found = SHIFT.findall(text)
-    if status != 0 or bad or len(found) != 1:
-        raise RunError(f"threshold search {label}: ngspice exit {status}; {bad[:3]}; "
-                       f"{len(found)} shift lines; see {log}")
+    if status != 0 or bad:
+        raise RunError(f"{name} {label}: ngspice exit {status}; {bad[:3]}; see {log}")
+    return text, cpu
+
+
+def read_one(text, name, where):
+    """The one value printed as 'name = value' in a side deck's log."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise RunError(f"{where}: {len(found)} lines of {name}, not one")
     try:
-        shift = float(found[0])
+        value = float(found[0])
     except ValueError:
-        raise RunError(f"threshold search {label}: unreadable shift {found[0]!r}; see {log}") from None
-    if not math.isfinite(shift) or abs(shift) > SEARCH_REACH:
+        raise RunError(f"{where}: unreadable {name} {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise RunError(f"{where}: {name} is {found[0]}")
+    return value
+
+
+def run_shares(deck_text, label, folder):
+    """Read a point's tap shares from its operating point: ({name: share}, CPU-seconds)."""
+    text, cpu = run_side(shares_deck(deck_text), "shares", label, folder)
+    shares = {name: read_one(text, name, f"shares {label}") for name in SHARE_NAMES}
+    for name, share in shares.items():
+        if abs(share - 1 / 3) > SHARE_REACH:
+            raise RunError(f"shares {label}: {name} {share:.6f} is not near one third; see {folder / f'shares_{label}.log'}")
+    print(f"point {label}: tap shares {shares['tap_ratio_out']:.6f} and {shares['tap_ratio_ref']:.6f}, "
+          f"{cpu:.0f} CPU-s", file=sys.stderr)
+    return shares, cpu
+
+
+def run_search(deck_text, label, folder):
+    """Run a point's threshold search and return (shift in volts, CPU-seconds)."""
+    text, cpu = run_side(search_deck(deck_text), "search", label, folder)
+    shift = read_one(text, "shift", f"threshold search {label}")
+    if abs(shift) > SEARCH_REACH:
         raise RunError(f"threshold search {label}: shift {shift * 1e3:.2f} mV is at or past the search's "
-                       f"reach of {SEARCH_REACH * 1e3:.1f} mV; see {log}")
+                       f"reach of {SEARCH_REACH * 1e3:.1f} mV; see {folder / f'search_{label}.log'}")
     print(f"point {label}: threshold {shift * 1e3:+.2f} mV from the REF pin, search {cpu:.0f} CPU-s", file=sys.stderr)
     return shift, cpu
 
@@ -188,8 +234,9 @@ def run_bench(bench, labels, folder, header, netlist, written=None, windows=None
 
     written, when given, is a suffix that every point must leave in the folder, for example ".trn".
     windows, when given, maps each label to its window (start, stop).
-    search, when true, first finds each point's own threshold in a short search of the same sample and
-    starts the point's run about it.
+    search, when true, first reads each point's tap shares from an operating point of the same sample,
+    then finds its own threshold in a short search with the taps at those shares, and starts the
+    point's run from both.
     """
     deck = ROOT / "benches" / f"{bench}.sp"
     if not deck.is_file():
@@ -199,6 +246,12 @@ def run_bench(bench, labels, folder, header, netlist, written=None, windows=None
         window = windows[label] if windows else None
         text = point_deck(deck, index, label, header, netlist, window)
         if search:
+            shares, cpu = run_shares(text, label, folder)
+            total += cpu
+            # The taps start at the sample's shares, less the level at which the comparator's kick
+            # holds them (benches/strings.inc), and the search and the run both start so
+            text = with_params(text, shares | {"kick_on": 1},
+                               "This sample's tap shares, from its operating point, and the kick's level")
             shift, cpu = run_search(text, label, folder)
             total += cpu
             text = with_shift(text, shift)
@@ -267,7 +320,8 @@ def main(argv=None):
                      help="size each point's run and window from the analysis's fire period at the corner")
     parser.add_argument("--ripple-frequency", default="100k")
     parser.add_argument("--own-threshold", action="store_true",
-                        help="start each point about its sample's own threshold, found by a search first")
+                        help="in a mismatch sample (SIGNOFF_SEED set), start each point from the sample's own tap "
+                             "shares and threshold, found first in the same sample")
     args = parser.parse_args(argv)
     pairs = [tuple(item.split("=", 1)) if "=" in item else (item, item) for item in args.labels]
     labels = [label for label, _ in pairs]
@@ -289,7 +343,12 @@ def main(argv=None):
             windows = bench_windows(pairs, corner, vdd, tone)
             for label, (start, stop) in windows.items():
                 print(f"point {label}: window {start * 1e6:.2f} to {stop * 1e6:.2f} us", file=sys.stderr)
-        total = run_bench(args.bench, labels, folder, header, netlist, windows=windows, search=args.own_threshold)
+        # A run without mismatch has its tap shares at one third and its threshold at REF, as every
+        # other bench's run assumes
+        search = args.own_threshold and bool(os.environ.get("SIGNOFF_SEED"))
+        if args.own_threshold and not search:
+            print("no mismatch sample (SIGNOFF_SEED is empty): the points start about REF", file=sys.stderr)
+        total = run_bench(args.bench, labels, folder, header, netlist, windows=windows, search=search)
     except (RunError, OSError, ValueError) as error:
         print(f"run_points: error: {error}", file=sys.stderr)
         return 1

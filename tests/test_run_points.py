@@ -156,3 +156,30 @@ def test_search_without_a_threshold_fails(tmp_path, monkeypatch, printed):
     text = run_points.point_deck(CASES / "two_point.sp", 1, "first", "/h.spice", "/n.spice")
     with pytest.raises(run_points.RunError):
         run_points.run_search(text, "first", tmp_path)
+
+
+def test_shares_deck_reads_an_operating_point():
+    text = run_points.point_deck(CASES / "two_point.sp", 1, "first", "/h.spice", "/n.spice")
+    shares = run_points.shares_deck(text)
+    assert "\nop\n" in shares and "tap_ratio_out" in shares and "BSEARCH" not in shares
+    assert shares.count(".control") == 1 and "set label = first" not in shares
+
+
+@pytest.mark.parametrize("printed, good", [
+    (["tap_ratio_out = 3.334901e-01", "tap_ratio_ref = 3.337628e-01"], True),
+    (["tap_ratio_out = 3.334901e-01"], False),
+    (["tap_ratio_out = 0.5", "tap_ratio_ref = 3.337628e-01"], False),
+    (["tap_ratio_out = nan", "tap_ratio_ref = 3.337628e-01"], False),
+])
+def test_shares_are_read_near_one_third(tmp_path, monkeypatch, printed, good):
+    print("checking the tap shares read from an operating point:", printed)
+    fake_ngspice(tmp_path, monkeypatch, printed)
+    text = run_points.point_deck(CASES / "two_point.sp", 1, "first", "/h.spice", "/n.spice")
+    if good:
+        shares, _ = run_points.run_shares(text, "first", tmp_path)
+        assert shares == {"tap_ratio_out": pytest.approx(0.3334901), "tap_ratio_ref": pytest.approx(0.3337628)}
+        deck = run_points.with_params(text, shares, "shares")
+        assert deck.index("set label = first") < deck.index(".param tap_ratio_out=0.3334901 tap_ratio_ref=0.3337628")
+    else:
+        with pytest.raises(run_points.RunError):
+            run_points.run_shares(text, "first", tmp_path)

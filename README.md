@@ -200,26 +200,33 @@ GEAR is set to the analysis's ratio for the point and corner (`build/analysis/ge
 
 Every channel run except power-up starts in steady state. Each flying-capacitor plate starts at the
 potential that a settled whole fire of that ratio leaves (`build/analysis/starts.inc`, written by
-`python3 -m analysis.steady`), and every node of both sense strings at its DC share. The controller
+`python3 -m analysis.steady`), and every node of both sense strings at its DC share. From there the
+comparator's kick moves the taps' common mode by about 3.4 mV over the first 20 us
+(`benches/blocks/tap_kick.sp`). The tracking bench's mismatch samples start both taps 3.2 to 3.6 mV
+below their share instead, the level at which the kick holds them, which leaves 0.06 to 0.30 mV of
+drift over 40 us; the other runs do not yet, and their windows were sized with the drift. The controller
 keeps its own start: reset is released at 0.1 us, RET closes at 1.25 us (1.75 us on VDD), the seek
 samples at 2.0 us (2.5 us), and the first regulation sample follows a cycle later, or two cycles later
 for a series ratio, whose first fire is its precondition. OUT starts 3 mV past the REF pin on the side
 that the load pushes it, so the seek reads the direction clearly, and the cell's EMF then drives OUT
 back to 0.3 mV from REF in the 0.5 us after the seek. The EMF steps to its loaded value at the first
 whole fire's sample, so the load does not drift OUT while the controller starts, and the window opens
-there. The tracking bench, whose mismatch samples put the comparator's threshold up to about 12 mV
-from REF at the output, first runs a short search of the same sample (`benches/search.inc`, about
-60 CPU-seconds a point): the same netlist, so the kit draws the same mismatch, with the controller held
-in reset, the bench clocking the comparator, and a bench current stepping OUT by halving steps from
-12 mV towards each decision's side, which leaves OUT within 0.19 mV of the level where the decision
-changes. The point's run then places its seek start, its pull and the cell's EMF about that level
-instead of about REF (`threshold_shift`), and a search that ends at its 23.8 mV reach fails the point.
+there. In a mismatch sample, which puts the comparator's threshold up to about 12 mV from REF at the
+output, the tracking bench first reads each point's tap shares from an operating point of the same deck
+(`benches/shares.ctl`, about 33 CPU-seconds) and then runs a short search (`benches/search.inc`, about
+60 CPU-seconds), both on the same netlist, so the kit draws the same mismatch as in the point's run. The
+search holds the controller in reset, clocks the comparator from the bench, and steps OUT with a bench
+current by halving steps from 12 mV towards each decision's side, which leaves OUT within 0.19 mV of
+the level where the decision changes. The point's run then starts its taps at the sample's own shares
+and places its seek start, its pull and the cell's EMF about that level instead of about REF
+(`threshold_shift`). A share more than 1 % from one third, or a search that ends at its 23.8 mV reach,
+fails the point.
 `scripts/run_points.py`
 sizes each point's run from the fire period that the analysis predicts at the corner
 (`python3 -m analysis period`): the window holds three and a half predicted periods after the first fire, and at
 least 8 us and one period of the supply tone on the psr points. A point whose window holds fewer than
 two whole fire periods (or burst periods at ratios 0 and 1) fails and says so, and `make tran` prints that message
-instead of figures. noload keeps one fixed window from 4 to 9 us, which holds its first whole fire and
+instead of figures. noload keeps one fixed window from 4 to 10 us, which holds its whole fires and
 the idle stretch after it. The bench runs each point in its own ngspice process, because an Icarus image
 cannot be restarted inside one process, and prints the bench's CPU-seconds as `cpu_s`.
 

@@ -127,3 +127,5 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **Pairs of fires read as bursts.** Counting a period from one burst start to the next (a burst being fires with no skipped sample between them) failed q1 at tt in a window of four predicted periods in a trial run: 2/3 carries about 1.5 times the load there, so it fires twice at the full rate and then pauses, and a window of 7 us held one such pair pattern after the start's burst. The figures now count fires at a middle ratio and bursts only at ratios 0 and 1, whose double fires the burst rule was made for, and a window without a skipped sample holds no period, so a pull-in that fires in every free cycle still fails.
 - **Half the mismatch samples pulled in through their windows.** In the clean-clone sign-off of 2026-12-23 at commit 2a3647c, tracking samples 2, 4 and 6 at tt held no whole fire period in their +1.5 V window while 1, 3 and 5 regulated. A sample's comparator and divider mismatch move the OUT level at which its decision changes by up to about 12 mV at 3 sigma, against a start 3 mV past REF for the seek and 0.3 mV for the first sample, so a sample either read the wrong side at its seek or spent its window pulling in, and the cell's EMF, set for 20 uA at REF, drew up to 17 uA more or less at the sample's own level. Each tracking point now first runs a short search of the same sample: the same netlist under the same seed gives the same draws (checked on a transistor pair in two different decks), the controller is held in reset, the bench clocks the comparator, and a bench current steps OUT by halving steps from 12 mV towards each decision's side. The point's run then starts about the level found. Sample seed 10003, which found +2.79 and +3.54 mV, then read tracking errors of +3.41 and +3.64 mV with five and two whole fire periods (trial run on the CI build's netlist, extracted power stage).
 - **The q1 run at ff ended 1 ns short of its window.** Its stop, rounded up to the nanosecond, was 15.325 us, which is not a whole number of the 2 ns steps that the stored table is resampled at, so the table ended at 15.324 us and the figures refused the window (clean-clone sign-off of 2026-12-23 at commit 2a3647c). The figures now accept a window that ends up to one resampling step after the run's last stored time and read it to that time; the same run then reads 69.7 % and 2.41 mV.
+- **A mismatch sample's threshold kept moving after its search.** With its start about the searched level, the -1.5 V point of tracking sample 4 at tt fired at 4.0 and 8.5 us and then not again by 13.6 us, one whole period in its window: the level at which it fired rose by 0.6 mV over the window. Two causes, both in the start. The kit's resistor mismatch puts that sample's tap shares at 0.333423 and 0.333696 of their pins, not one third, so taps started at one third relax over some 20 us and move the threshold by about 1.1 mV at the output (the search with the real shares found +4.66 mV against +3.54 mV). And the comparator's kick moves both taps' common mode by about 3.4 mV over the first 20 us from a start at their DC share (`benches/blocks/tap_kick.sp`: +2.5 mV within the first samples, then about 0.6 mV below the share), which a mismatched comparator turns partly into threshold. In a mismatch sample each tracking point now reads its tap shares from an operating point of its own deck before the search, and starts its taps 3.15 mV plus 0.18 mV a volt below their share, which leaves a common-mode drift of 0.06 to 0.30 mV over 40 us at 1.8 V at the three corners (block bench; the other channel benches keep the start at the DC share, whose windows were sized with its drift, and were not rerun with this one). With both, sample 4's -1.5 V point read 4.62 mV of error with three whole fire periods, and samples 6 and 7 regulated at both points with three whole periods each (trial runs in plain ngspice on the CI build's netlist, extracted power stage). A plain ngspice run of a sample's header draws other mismatch than sign-off's run of the same seed (sample 4 searched +3.54 mV in the plain run and -3.21 mV under sign-off), so these trials are other samples than sign-off's; within either, a sample's operating point, search and run draw alike, as sign-off's own sample 4 shows, whose first fires came at its searched level and then moved by 1.3 mV as its taps relaxed (clean-clone sign-off at commit 387d947, before the shares were read). An operating point and the search in one ngspice process are not possible: the Icarus image cannot run a second analysis.
+- **The no-load run held no idle stretch after its last whole fire.** With the pull to 0.3 mV from REF, the cell's own pull, which is all the load there is at no load, brought OUT to the threshold only at 7.5 us, and the window to 9 us held 1.5 us after that fire against the 2.5 us of idle that the power figure reads (clean-clone sign-off at commit 387d947; every noload row gave no value). Pulled to 1.5 mV below REF, the run fired at 4.5, 5.5 and 6.5 us, each fire moving only about 0.4 mV with no load; to 1.0 mV, at 4.5 and 5.5 us (trial runs of the sign-off deck on the CI build's netlist, to 9 us). The noload start is now 1.0 mV below REF and its run and window end at 10 us. A trial with the taps started at the kick's level and the 0.3 mV pull fired the wrong way three times from 6.5 us on, with OUT falling 4.5 mV a fire; its cause was not looked into, and the noload bench keeps the taps at their DC share.
