@@ -212,9 +212,13 @@ it is named in ``signoff/pending``.
        (about 11 mV at the output at 3 sigma) exceeds the start preset, so several samples set the
        wrong direction or pulled in through the window.
      - serious
-     - Not fixed. A sample's start must come from its own threshold, found at that sample; the search
-       is not built, and with the period rule a sample that pulls in fails.
-     - ``signoff/pending`` (``tracking_mismatch_start``).
+     - Each mismatch point first reads its tap shares from an operating point and finds its own
+       threshold in a short search of the same sample, then starts from both, with its taps at the
+       comparator kick's level. With the threshold alone, 3 of 10 samples still held fewer than two
+       whole periods at -1.5 V in the clean-clone run of commit 387d947, because taps started at one
+       third relaxed to the sample's own shares and moved the threshold by about 1.3 mV.
+     - Rows ``tracking_mismatch`` and ``tracking_mismatch_skipped`` (10 samples); a sample that does
+       not regulate fails the period rule and gives no value.
    * - E4
      - At ff with VDD 3.0 V and 85 C, +2.0 V at +50 uA, the rule of twice the load refused 3/4 (89 uA)
        and chose ratio 1, about 10 points of efficiency lower.

@@ -27,10 +27,13 @@ whether to fire a charge-transfer cycle and at which ratio.
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit dbd7630 on 2026-12-23 (its
-`signoff run signoff/himquadcycler.toml`, five jobs on 8 cores). That run failed on one row,
-`ripple_headroom` at ss, which was then added to `signoff/pending`; the sources of the benches, cells and
-logic did not change after it, and the runs are deterministic.
+The figures below come from `bash .ci/run` on clean clones on 2026-12-23 (their `signoff run
+signoff/himquadcycler.toml`, six jobs on 8 cores): every row from the run of commit 387d947, except the
+tracking rows over the mismatch samples and the no-load rows, which come from the run of commit 58863e0.
+Between the two commits only the mismatch samples' start (their own tap shares, the kick's level and
+their own threshold) and the no-load start and window changed, and the runs are deterministic. The run of
+387d947 failed on those two sets of rows (3 of 10 mismatch samples held fewer than two whole fire periods
+at -1.5 V, and the no-load run held no idle stretch after its last fire; see the design notes).
 Every channel bench simulates the drawn power stage as extracted by Magic (capacitance only) and every other
 analog block as its schematic. q1, q2, noload and power_up run the controller as kit transistor cells, the
 others co-simulate its gate-level netlist. Rows that are not met stand in `signoff/pending` with their
@@ -38,47 +41,45 @@ reasons, which CI prints.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Quadrant I efficiency, +2.0 V, +50 uA (control included) | at least 55 % | 69.9 % | 74.0 % | 67.9 % | met (stretch 70 % missed at tt and ff) |
-| Quadrant II efficiency, +2.0 V, -50 uA (control included) | at least 35 % | 62.3 % | 52.8 % | 54.2 % | met |
-| Tracking error, +1.5 V and -1.5 V, 20 uA | at most 30 mV | 3.9 mV | 2.6 mV | 3.1 mV | met |
-| Tracking error with mismatch, 10 samples at tt | at most 30 mV | 4.2 mV (worst sample) | | | met, see below |
-| Compliance error, +2.2 V and -2.2 V, 20 uA, VDD 3.0 V | at most 30 mV | 1.5 mV | 3.2 mV | 1.4 mV | met |
-| Skipped free cycles at compliance | at least 5 % | 60 % | 60 % | 60 % | met |
-| Ripple, +2.0 V, +50 uA | at most 5 mV | 1.3 mV | 2.5 mV | 3.5 mV | met |
-| Ripple, +2.0 V, -50 uA | at most 5 mV | 2.7 mV | 2.6 mV | 2.0 mV | met |
-| Ripple, -2.0 V, -50 uA | at most 5 mV | 2.7 mV | 3.9 mV | 4.1 mV | met |
-| Ripple at the largest headroom of 1/2 and 1/4, 50 uA | at most 5 mV | 3.4 mV | 5.09 mV | 4.8 mV | pending (ss) |
-| Ripple at 50 uA on ratio 0 and 1 at their headroom and near 1 V in quadrants II and IV (own row) | at most 5 mV | 4.7 mV | 5.22 mV | 5.08 mV | pending (ss, ff) |
-| Added deviation, 100 mV at 100 kHz on VDD | at most 4 mV | 0.12 mV | 1.53 mV | 0.63 mV | met |
-| No-load control power | at most 30 uW | 12.2 uW | | | met |
-| Error, -2.0 V, -50 uA (quadrant III) | at most 30 mV | 1.2 mV | 0.05 mV | 0.05 mV | met |
+| Quadrant I efficiency, +2.0 V, +50 uA (control included) | at least 55 % | 69.7 % | 74.0 % | 69.7 % | met (stretch 70 % missed at tt and ff) |
+| Quadrant II efficiency, +2.0 V, -50 uA (control included) | at least 35 % | 63.9 % | 61.1 % | 46.3 % | met |
+| Tracking error, +1.5 V and -1.5 V, 20 uA | at most 30 mV | 0.29 mV | 0.95 mV | 0.94 mV | met |
+| Tracking error with mismatch, 10 samples at tt | at most 30 mV | 8.40 mV (worst of 10 samples, sample 7) | | | met |
+| Skipped cycles of each mismatch sample, fewer of its two points (own row) | at least 5 % | 45.5 % (fewest, sample 4) | | | met |
+| Compliance error, +2.2 V and -2.2 V, 20 uA, VDD 3.0 V | at most 30 mV | 0.91 mV | 0.96 mV | 1.40 mV | met |
+| Skipped free cycles at compliance | at least 5 % | 91.4 % | 92.8 % | 90.6 % | met |
+| Ripple, +2.0 V, +50 uA | at most 5 mV | 1.29 mV | 1.27 mV | 2.41 mV | met |
+| Ripple, +2.0 V, -50 uA | at most 5 mV | 1.51 mV | 2.11 mV | 1.25 mV | met |
+| Ripple, -2.0 V, -50 uA | at most 5 mV | 1.36 mV | 1.22 mV | 2.56 mV | met |
+| Ripple at the largest headroom of 1/2 and 1/4, 50 uA | at most 5 mV | 3.22 mV | 2.95 mV | 4.09 mV | met |
+| Ripple at 50 uA on ratio 0 and 1 at their headroom and near 1 V in quadrants II and IV (own row) | at most 5 mV | 2.93 mV | 2.44 mV | 4.26 mV | met |
+| Added deviation, 100 mV at 100 kHz on VDD | at most 4 mV | 0.18 mV | 0.69 mV | 0.19 mV | met |
+| No-load control power | at most 30 uW | 11.9 uW | | | met |
+| Error, -2.0 V, -50 uA (quadrant III) | at most 30 mV | 0.34 mV | 0.23 mV | 0.26 mV | met |
 | Quadrants regulating within 30 mV while skipping | 4 | 4 | | | met |
 | Comparator offset, mean -/+ 3 sigma at the taps, 25 seeds (own row) | within 4 mV | -3.83 / +3.38 mV | | | met |
-| Plate margin over every adjacent ratio change (own row) | at least 0 mV | 117 mV | 138 mV | 127 mV | met |
-| Peak VDD current during power-up, four points (own row) | at most 10 mA | 0.59 mA | | | met |
-| Both RET gates on during power-up, four points (own row) | at most 0.5 V | 0.015 V | | | met |
+| Tap step within the comparator's integration (own row) | at least 95 % | 99.87 % | 99.97 % | 99.73 % | met |
+| NOCG capture margin, FIRE_HV setup and hold (own rows) | at least 10, 200 and 200 ns | 246, 246, 251 ns | 237, 238, 251 ns | 248, 248, 250 ns | met |
+| Plate margin over every adjacent ratio change (own row) | at least 0 mV | 115 mV | 140 mV | 126 mV | met |
+| Peak VDD current during power-up, four points (own row) | at most 10 mA | 0.58 mA | | | met |
+| Both RET gates on during power-up, four points (own row) | at most 0.5 V | 0.001 V | | | met |
 | Both RET gates on, power-on clamp block bench (own row) | at most 0.5 V | 0.106 V | 0.110 V | 0.094 V | met |
 | Right-way fires after power-up, four points (own row) | at least 1 | 1 | | | met |
-| Plate margin during power-up (own row) | at least 0 mV | -252 mV | | | pending |
+| Plate margin during power-up (own row) | at least 0 mV | -302 mV | | | pending |
 | RET moved after a POL change, then OUT through zero (own row) | 1 | 1 | | | met |
-| Settled from a host ratio two codes off or a start on the wrong side (own row, tt) | within 36 us | 30.0 us | | | met |
-| Plate margin while settling (own row, tt) | at least 0 mV | -51.7 mV | | | pending |
+| Settled from a host ratio two codes off or a start on the wrong side (own row, tt) | within 36 us | 29.0 us | | | met |
+| Plate margin while settling (own row, tt) | at least 0 mV | -66.6 mV | | | pending |
 
 Every channel bench also met its own rows at every corner it ran: right-way fires in the window, no
 wrong-way, back-to-back or off-ratio fire, no direction flip, and plates at least 105 mV inside -0.3 V to
 VDD + 0.3 V. The model, its agreement with the transistors, the controller's sign-off bench and OpenROAD
 flow, and the circuit and logic faults are not built yet.
 
-The two ripple rows that stay open are read in windows (7 to 17.5 us) that start where the pull-in from
-the start ends. At their largest headroom ratios 0, 1 and 1/4 move 2.2 to 2.4 mV a fire, and a comparator
-sample half a cycle after a fire still sees the sense taps unsettled, so the last burst of the pull-in can
-overshoot by a second fire. The steady bursts later in the windows hold one fire. Earlier 13 us runs read
-these points under 5 mV, but their windows held only the pull-in's tail.
-
-The mismatch row is met on runs that do not all regulate. In some samples the +1.5 V point sets DOWN at
-its first sample, or the -1.5 V point sets UP, because the comparator's mismatch offset (up to about
-11 mV at the output at 3 sigma) is larger than the 2 mV start preset. At 20 uA both points are still
-pulling in, firing in every free cycle, through the 4 us window.
+Every channel window holds at least two whole fire periods in steady state: the runs start with the
+flying capacitors at their steady charges and OUT near its threshold (see Channel testbenches), and a
+point whose window holds fewer fails with that message instead of figures. The mismatch samples each
+start from their own tap shares and their own comparator threshold, found in the same sample, so their
+tracking error is read on a channel that regulates, which the skipped-cycles row shows.
 
 The plate rows that stay open are outside normal operation. A charged cell on a chip whose VDD is not up
 holds OUT 0.55 V above VDD through the switches' junctions, and the plates follow. Connect the cell after
@@ -104,7 +105,7 @@ the power-on clamp, and nominal passives at every corner.
 | Gate drivers, power-on clamp and power-stage leakage | 0.00 uW | 0.00 uW | 0.04 uW |
 | Sum | 11.0 uW | 9.6 uW | 14.0 uW |
 
-The channel's no-load figure (12.2 uW at tt in the run above) is the idle power of the whole channel,
+The channel's no-load figure (11.9 uW at tt in the CI run of commit 58863e0) is the idle power of the whole channel,
 less the power that the cell takes, plus the energy of one whole fire times the fire rate that the OUT
 string's load needs. The OUT string is thus paid through fires, at the fire's efficiency, rather than
 directly.
@@ -255,19 +256,45 @@ bench (`benches/blocks/power_on_clamp.sp`).
 ## Simulation budget
 
 A channel microsecond costs about 50 CPU-seconds with the controller as kit transistor cells and 13 to 17
-with it co-simulated, with five runs in parallel. In the CI run named above, the 36 channel runs took 312
-CPU-minutes, as `scripts/cpu_budget.py` prints at the end of `make signoff`, and the `signoff run` of the
-channel took 67 minutes on 8 cores. The largest shares are the ripple points (six points of 17.5 us at
-three corners, 75 CPU-minutes), tracking with its ten mismatch samples, and q2 and q1. The longest single
-ngspice run is q2 at ff with the kit-cell controller (14.1 CPU-minutes for 15 us), and the longest bench
-is ripple at tt (25.7 CPU-minutes in six runs). That is well over the budget of about 200 CPU-minutes
-(listed in `signoff/pending`). The same deck costs less CPU time on a less loaded machine (118 against
-170 CPU-seconds for one ripple point, see the design notes), but the whole sign-off was not measured that
-way. `make signoff` gives signoff one job for each 4 GB of memory, at most one a core, because a kit-cell
-channel run holds about 2.8 GB and eight of them at once ran out of memory here. On a machine with 2 cores
-the run would take about 2.5 hours, past CI's limit. The ripple windows grew to hold whole burst periods,
-and the power-up and settle benches gained points, which added about 40 CPU-minutes; the cut that remains
-is a start without the pull-in's overshoot, so that short windows hold steady state.
+with it co-simulated, with six runs in parallel. `scripts/cpu_budget.py` prints the CPU time of every
+channel run at the end of `make signoff`. In the clean-clone CI run of commit 387d947 on 2026-12-23 (six
+jobs on 8 cores, with two or three trial runs beside it for most of its time), the 36 channel bench runs
+took 478.6 CPU-minutes in 78 ngspice runs, and the channel's `signoff run` took 104 minutes. By bench, in
+CPU-minutes, with the simulated microseconds of all its ngspice runs (the search runs of tracking
+included):
+
+| Bench | ngspice runs a corner | tt | ss | ff | Simulated us (tt, ss, ff) |
+|---|---|---|---|---|---|
+| q1 (kit-cell controller) | 1 | 11.7 | 11.2 | 12.2 | 13.2, 13.2, 15.3 |
+| q2 (kit-cell controller) | 1 | 9.6 | 13.1 | 10.2 | 12.2, 15.8, 12.2 |
+| noload (kit-cell controller, tt) | 1 | 7.6 | | | 9.0 |
+| tran | 1 | 3.5 | 3.8 | 4.3 | 13.8, 13.8, 15.9 |
+| tracking, nominal | 2 runs and 2 searches | 9.1 | 20.0 | 12.9 | 34.7, 85.8, 50.8 |
+| tracking, 10 mismatch samples at tt | 2 runs and 2 searches a sample | 82.9 | | | 347.3 |
+| compliance (VDD 3.0 V) | 2 | 20.5 | 24.3 | 19.1 | 91.7, 105.7, 84.4 |
+| psr | 2 | 8.2 | 20.3 | 12.0 | 27.5, 77.9, 42.9 |
+| quadrants (tt) | 4 | 15.5 | | | 52.4 |
+| ripple | 6 | 31.4 | 31.1 | 38.1 | 113.4, 111.8, 141.9 |
+| power_up (kit-cell controller, tt) | 4 | 18.4 | | | four ramps |
+| settle (tt) | 3 | 20.4 | | | 78 |
+| pol_change (tt) | 1 | 7.1 | | | 25 |
+
+The longest single ngspice run in that run is settle's UP point at tt (13.8 CPU-minutes for 44 us);
+q1 and q2 with the kit-cell controller take 9.6 to 13.1. In commit 58863e0 the nominal tracking runs no
+longer search (6 runs fewer), each mismatch point adds an operating point of about 33 CPU-seconds, and
+the noload run grows from 9 to 10 us. Its clean-clone CI run on 2026-12-23, with nothing else on the
+machine, took 444.1 CPU-minutes for the 36 channel bench runs (78 ngspice runs, the longest q2 at ss with
+12.4 CPU-minutes, the ten mismatch samples 81.6 and noload 8.0), and the whole `.ci/run`, the power
+stage's sign-off included, took 95 minutes on 8 cores. That is well over the budget of about
+170 CPU-minutes for the channel and power stage and about 200 for the whole sign-off, and runs over
+10 CPU-minutes remain (listed in `signoff/pending`). On a machine with 2 cores
+the channel's sign-off would take about 444 / 2 = 222 minutes, past CI's limit of 120. The same deck
+costs less CPU time on a less loaded machine (118 against 170 CPU-seconds for one ripple point, see the
+design notes). `make signoff` gives signoff one job for each 4 GB of memory, at most one a core, because
+a kit-cell channel run holds about 2.8 GB and eight of them at once ran out of memory here. The cuts that
+remain are a start with every bench's taps at the kick's level, so that windows need not hold 8 us for
+the threshold's drift, and shorter runs for the compliance, psr and ripple points, whose windows hold
+three and a half predicted periods at low fire rates.
 
 ## Changes from the 0.35 um original
 
