@@ -92,6 +92,11 @@ def point_deck(deck, index, label, header, netlist, window=None):
     return f"* {Path(deck).stem} point {label}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
 
 
+def without_end(deck_text):
+    """A deck's text less its .end line and trailing blank lines, to add lines after everything else."""
+    return re.sub(r"(?m)^\.end\s*$", "", deck_text).rstrip("\n")
+
+
 def swap_control(deck_text, control_file, added=None):
     """A point's deck with its control section swapped for control_file's, and added's lines read in."""
     body, controls = CONTROL.subn("", deck_text)
@@ -99,8 +104,7 @@ def swap_control(deck_text, control_file, added=None):
         raise RunError(f"the deck needs one control section to swap for {control_file.name}, not {controls}")
     extra = "\n".join(wrap_deck.deck_body(added, {}, title=False)) + "\n" if added else ""
     control = "\n".join(wrap_deck.deck_body(control_file, {}, title=False))
-    body = re.sub(r"(?m)^\.end\s*$", "", body).rstrip("\n")
-    return f"{body}\n{extra}{control}\n.end\n"
+    return f"{without_end(body)}\n{extra}{control}\n.end\n"
 
 
 def search_deck(deck_text):
@@ -115,9 +119,8 @@ def shares_deck(deck_text):
 
 def with_params(deck_text, params, why):
     """A point's deck with parameters set after everything else, so that they override the fixture's."""
-    body = re.sub(r"(?m)^\.end\s*$", "", deck_text).rstrip("\n")
     lines = " ".join(f"{name}={value:.9g}" for name, value in params.items())
-    return f"{body}\n* {why}\n.param {lines}\n.end\n"
+    return f"{without_end(deck_text)}\n* {why}\n.param {lines}\n.end\n"
 
 
 def with_shift(deck_text, shift):
@@ -125,10 +128,13 @@ def with_shift(deck_text, shift):
     return with_params(deck_text, {"threshold_shift": shift}, "This sample's threshold, from its search")
 
 
-def run_side(deck_text, name, label, folder):
-    """Run a side deck of a point in ngspice and return (its log text, CPU-seconds)."""
-    path = folder / f"{name}_{label}.sp"
-    log = folder / f"{name}_{label}.log"
+def run_ngspice(deck_text, stem, folder, what):
+    """Write STEM.sp, run it in ngspice into STEM.log, and return (the log's text, CPU-seconds).
+
+    A non-zero exit or a fatal line in the log raises RunError, named by what.
+    """
+    path = folder / f"{stem}.sp"
+    log = folder / f"{stem}.log"
     path.write_text(deck_text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as output:
@@ -137,7 +143,7 @@ def run_side(deck_text, name, label, folder):
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if FATAL.search(line)]
     if status != 0 or bad:
-        raise RunError(f"{name} {label}: ngspice exit {status}; {bad[:3]}; see {log}")
+        raise RunError(f"{what}: ngspice exit {status}; {bad[:3]}; see {log}")
     return text, cpu
 
 
@@ -157,7 +163,7 @@ def read_one(text, name, where):
 
 def run_shares(deck_text, label, folder):
     """Read a point's tap shares from its operating point: ({name: share}, CPU-seconds)."""
-    text, cpu = run_side(shares_deck(deck_text), "shares", label, folder)
+    text, cpu = run_ngspice(shares_deck(deck_text), f"shares_{label}", folder, f"shares {label}")
     shares = {name: read_one(text, name, f"shares {label}") for name in SHARE_NAMES}
     for name, share in shares.items():
         if abs(share - 1 / 3) > SHARE_REACH:
@@ -169,7 +175,7 @@ def run_shares(deck_text, label, folder):
 
 def run_search(deck_text, label, folder):
     """Run a point's threshold search and return (shift in volts, CPU-seconds)."""
-    text, cpu = run_side(search_deck(deck_text), "search", label, folder)
+    text, cpu = run_ngspice(search_deck(deck_text), f"search_{label}", folder, f"threshold search {label}")
     shift = read_one(text, "shift", f"threshold search {label}")
     if abs(shift) > SEARCH_REACH:
         raise RunError(f"threshold search {label}: shift {shift * 1e3:.2f} mV is at or past the search's "
@@ -211,17 +217,9 @@ def bench_windows(pairs, corner, vdd=None, tone=None):
 
 
 def run_point(deck_text, label, folder):
-    path = folder / f"run_{label}.sp"
-    log = folder / f"run_{label}.log"
-    path.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     start = time.time()
-    with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT).returncode
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    bad = [line for line in log.read_text(errors="replace").splitlines() if FATAL.search(line)]
-    if status != 0 or bad:
-        raise RunError(f"point {label}: ngspice exit {status}; {bad[:3]}; see {log}")
+    _, cpu = run_ngspice(deck_text, f"run_{label}", folder, f"point {label}")
+    log = folder / f"run_{label}.log"
     for suffix in ("txt", "ext"):
         if not (folder / f"{label}.{suffix}").is_file():
             raise RunError(f"point {label}: ngspice wrote no {label}.{suffix}; see {log}")
