@@ -9,9 +9,9 @@
 * 2.6 V at tt, within 0.25 mV of the fit at ss and ff), the taps' level before each sample moves by
 * 0.24 mV over 40 us instead (benches/blocks/tap_kick.sp). The kick's part that depends on the decision
 * moves the two taps apart by only 0.12 mV at the output. scripts/run_points.py sets kick_on to 1 in
-* the tracking bench's mismatch samples, which also start from the sample's own shares and threshold;
-* every other run still starts the taps at their DC share, and the windows were sized with the drift
-* that this leaves.
+* every run whose window it sizes from the analysis (the tracking bench's mismatch samples also start
+* from the sample's own shares and threshold). noload, settle, pol_change and power_up start the taps
+* at their DC share.
 .param kick_on=0
 * A bench that reads the taps' DC shares of a mismatch sample first (benches/shares.ctl) sets them here.
 .param tap_ratio_out={1/3} tap_ratio_ref={1/3}

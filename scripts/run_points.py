@@ -33,18 +33,25 @@ PRECONDITION_DELAY = 1.0e-6
 SERIES_CODES = (1, 2, 4, 5)
 FIRE_DELAY = 0.5e-6
 
-# Window length in predicted fire periods
+# Longest run in predicted fire periods
 # The figures need two whole periods. The first fires after the start come in one burst with the
 # precondition fire, the comparator's threshold still moves by about 1 mV over the first 10 us, and at
 # 1.5 times its load a ratio can fire twice in a row, so the measured periods run up to 1.4 times the
-# analysis's. The run holds three and a half predicted periods, and the tail lets the last fire finish.
+# analysis's. A sign-off run stops as soon as its window holds two whole periods (benches/fires.ctl),
+# and runs to three and a half predicted periods only when it never does. make tran and make psr run
+# to that length. The tail lets the last fire finish.
 PERIODS_HELD = 3.5
 
-# Shortest window after the first fire
-# The threshold's drift over the first 10 us can hold back a fire for several predicted periods of a
-# short one (1.3 us at +2.0 V and -50 uA at ff).
+# Floor of the longest run after the first fire
+# A run that starts with its taps at their DC share sees the threshold drift over the first 10 us, which
+# can hold back a fire for several predicted periods of a short one (1.3 us at +2.0 V and -50 uA at ff).
 SHORTEST_HELD = 8e-6
 TAIL = 0.75e-6
+
+# Early stop of a sign-off run
+FIRES_CONTROL = ROOT / "benches" / "fires.ctl"
+END_CODES = (0, 6)
+TABLE_STEP = 2e-9
 
 # ngspice lines that void a run, on top of a non-zero exit
 # ngspice only warns of an initial condition on a node that it cannot find, and then drops it.
@@ -69,11 +76,12 @@ class RunError(Exception):
     pass
 
 
-def point_deck(deck, index, label, header, netlist, window=None):
+def point_deck(deck, index, label, header, netlist, window=None, early_stop=None):
     """The bench deck for one point: its point parameter and label set, local includes read in.
 
     window, when given as (start, stop), sets the load's start time tload and the stop time of the
-    deck's one transient line.
+    deck's one transient line. early_stop, when given as the point's stop rule (see stop_rule), runs that
+    transient through benches/fires.ctl, which ends it once the window holds two whole fire periods.
     """
     wanted = {"tload": f"{window[0]:.6g}"} if window else {}
     body = "\n".join(wrap_deck.deck_body(deck, wanted))
@@ -86,7 +94,12 @@ def point_deck(deck, index, label, header, netlist, window=None):
     if labels != 1 or (index > 1 and found != 1):
         raise RunError(f"{deck}: needs one 'set label' line and, for several points, one '.param point=1' line")
     if stop is not None:
-        body, runs = TRAN.subn(f"tran 2n {stop * 1e6:.3f}u 0 5n uic", body)
+        run = f"tran 2n {stop * 1e6:.3f}u 0 5n uic"
+        if early_stop:
+            run = "\n".join([f"let {name} = {value:.9g}" for name, value in early_stop.items()] +
+                            [f"let window_start = {window[0]:.9g}", f"let run_stop = {stop:.9g}",
+                             f"source {FIRES_CONTROL}"])
+        body, runs = TRAN.subn(lambda _: run, body)
         if runs != 1:
             raise RunError(f"{deck}: needs one 'tran 2n STOP 0 5n uic' line to set the stop time")
     return f"* {Path(deck).stem} point {label}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
@@ -205,33 +218,76 @@ def point_window(point, corner, vdd=None, periods=PERIODS_HELD, tone=None):
     return start, math.ceil(stop * 1e9 - 1e-6) * 1e-9
 
 
+def stop_rule(point, corner, vdd=None, tone=None):
+    """What benches/fires.ctl needs to stop a point's run early, for a points.csv point at a corner.
+
+    fire_level is the level at which ph1 counts as a fire, end_ratio marks ratios 0 and 1, whose fires
+    come in bursts, and hold_until is the earliest stop, one period of a supply tone after the window
+    opens (0 without a tone).
+    """
+    try:
+        vout, iout, vdd = points.resolve(point, corner, vdd)
+        code = model.gear(vout, iout, vdd, corner).code
+    except model.AnalysisError as error:
+        raise RunError(f"point {point['label']}: {error}") from None
+    start, _ = point_window(point, corner, vdd)
+    return {"fire_level": vdd / 2, "end_ratio": int(code in END_CODES),
+            "hold_until": start + 1.05 / tone if tone else 0.0}
+
+
 def bench_windows(pairs, corner, vdd=None, tone=None):
-    """Windows of a bench's points, given as (label, points.csv label) pairs."""
+    """Windows (start, longest stop) and stop rules of a bench's points, given as (label, points.csv label) pairs."""
     known = {point["label"]: point for point in points.read_points(POINTS)}
-    windows = {}
+    windows, rules = {}, {}
     for label, name in pairs:
         if name not in known:
             raise RunError(f"point {label}: no point {name} in {POINTS}")
-        windows[label] = point_window(known[name], corner, vdd, tone=tone if label.endswith("_ripple") else None)
-    return windows
+        point_tone = tone if label.endswith("_ripple") else None
+        windows[label] = point_window(known[name], corner, vdd, tone=point_tone)
+        rules[label] = stop_rule(known[name], corner, vdd, tone=point_tone)
+    return windows, rules
 
 
-def run_point(deck_text, label, folder):
+def cut_table(path, end):
+    """Drop the rows after a run's end from its table.
+
+    ngspice's linearize fills the table to the transient line's stop time, with zeros after a run that
+    stopped early.
+    """
+    lines = Path(path).read_text().splitlines(keepends=True)
+    kept = lines[:1]
+    for line in lines[1:]:
+        words = line.split()
+        if words and float(words[0]) > end + TABLE_STEP / 100:
+            break
+        kept.append(line)
+    Path(path).write_text("".join(kept))
+
+
+def run_point(deck_text, label, folder, early_stop=False):
+    """Run one point and return (CPU-seconds, the run's end on the table's 2 ns grid, or None)."""
     start = time.time()
-    _, cpu = run_ngspice(deck_text, f"run_{label}", folder, f"point {label}")
+    text, cpu = run_ngspice(deck_text, f"run_{label}", folder, f"point {label}")
     log = folder / f"run_{label}.log"
     for suffix in ("txt", "ext"):
         if not (folder / f"{label}.{suffix}").is_file():
             raise RunError(f"point {label}: ngspice wrote no {label}.{suffix}; see {log}")
+    end = None
+    if early_stop:
+        end = math.floor(read_one(text, "window_stop", f"point {label}") / TABLE_STEP + 1e-6) * TABLE_STEP
+        cut_table(folder / f"{label}.txt", end)
+        print(f"point {label}: stopped at {end * 1e6:.3f} us", file=sys.stderr)
     print(f"point {label}: {cpu:.0f} CPU-s, {time.time() - start:.0f} s", file=sys.stderr)
-    return cpu
+    return cpu, end
 
 
-def run_bench(bench, labels, folder, header, netlist, written=None, windows=None, search=False):
-    """Run every point of benches/BENCH.sp in its own ngspice process and return the CPU-seconds.
+def run_bench(bench, labels, folder, header, netlist, written=None, windows=None, search=False, rules=None):
+    """Run every point of benches/BENCH.sp in its own ngspice process.
 
+    Returns (CPU-seconds, {label: window (start, stop)} as run, or None without windows).
     written, when given, is a suffix that every point must leave in the folder, for example ".trn".
-    windows, when given, maps each label to its window (start, stop).
+    windows, when given, maps each label to its window (start, longest stop). rules, when given, maps
+    each label to its stop rule, and each point then stops once its window holds two whole periods.
     search, when true, first reads each point's tap shares from an operating point of the same sample,
     then finds its own threshold in a short search with the taps at those shares, and starts the
     point's run from both.
@@ -240,24 +296,31 @@ def run_bench(bench, labels, folder, header, netlist, written=None, windows=None
     if not deck.is_file():
         raise RunError(f"{deck}: no such deck")
     total = 0.0
+    ran = {} if windows else None
     for index, label in enumerate(labels, 1):
         window = windows[label] if windows else None
-        text = point_deck(deck, index, label, header, netlist, window)
+        rule = rules[label] if rules and window else None
+        text = point_deck(deck, index, label, header, netlist, window, rule)
+        if rule or search:
+            # Start the taps at the level at which the comparator's kick holds them (benches/strings.inc)
+            text = with_params(text, {"kick_on": 1}, "The taps at the kick's level")
         if search:
             shares, cpu = run_shares(text, label, folder)
             total += cpu
-            # The taps start at the sample's shares, less the level at which the comparator's kick
-            # holds them (benches/strings.inc), and the search and the run both start so
-            text = with_params(text, shares | {"kick_on": 1},
-                               "This sample's tap shares, from its operating point, and the kick's level")
+            # The search and the run both start the taps from the sample's own shares
+            text = with_params(text, shares, "This sample's tap shares, from its operating point")
             shift, cpu = run_search(text, label, folder)
             total += cpu
             text = with_shift(text, shift)
-        print(f"running {bench} point {label}" + (f" to {window[1] * 1e6:.2f} us" if window else ""), file=sys.stderr)
-        total += run_point(text, label, folder)
+        limit = " at most" if rule else ""
+        print(f"running {bench} point {label}" + (f" to{limit} {window[1] * 1e6:.2f} us" if window else ""), file=sys.stderr)
+        cpu, end = run_point(text, label, folder, early_stop=bool(rule))
+        total += cpu
+        if window:
+            ran[label] = (window[0], end if end is not None else window[1])
         if written and not (Path(folder) / f"{label}{written}").is_file():
             raise RunError(f"point {label}: ngspice wrote no {label}{written}")
-    return total
+    return total, ran
 
 
 def bench_main(program, bench, labels, figures_only, read, written=None):
@@ -271,7 +334,7 @@ def bench_main(program, bench, labels, figures_only, read, written=None):
     total = 0.0
     try:
         if not figures_only:
-            total = run_bench(bench, labels, folder, header, netlist, written)
+            total, _ = run_bench(bench, labels, folder, header, netlist, written)
         figures = read(folder)
     except (RunError, channel_figures.FigureError, OSError) as error:
         print(f"{program}: error: {error}", file=sys.stderr)
@@ -331,22 +394,24 @@ def main(argv=None):
         print(f"run_points: error: {missing} is not set; run this under signoff", file=sys.stderr)
         return 1
     try:
-        windows = None
+        windows = rules = None
         if args.periods:
             corner = os.environ.get("SIGNOFF_CORNER")
             if corner not in model.CORNERS:
                 raise RunError(f"SIGNOFF_CORNER is {corner!r}, not one of {', '.join(model.CORNERS)}")
             vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None
             tone = channel_figures.spice_number(args.ripple_frequency)
-            windows = bench_windows(pairs, corner, vdd, tone)
+            windows, rules = bench_windows(pairs, corner, vdd, tone)
             for label, (start, stop) in windows.items():
-                print(f"point {label}: window {start * 1e6:.2f} to {stop * 1e6:.2f} us", file=sys.stderr)
+                print(f"point {label}: window from {start * 1e6:.2f} us, run to at most {stop * 1e6:.2f} us",
+                      file=sys.stderr)
         # A run without mismatch has its tap shares at one third and its threshold at REF, as every
         # other bench's run assumes
         search = args.own_threshold and bool(os.environ.get("SIGNOFF_SEED"))
         if args.own_threshold and not search:
             print("no mismatch sample (SIGNOFF_SEED is empty): the points start about REF", file=sys.stderr)
-        total = run_bench(args.bench, labels, folder, header, netlist, windows=windows, search=search)
+        total, windows = run_bench(args.bench, labels, folder, header, netlist, windows=windows, search=search,
+                                   rules=rules)
     except (RunError, OSError, ValueError) as error:
         print(f"run_points: error: {error}", file=sys.stderr)
         return 1

@@ -92,6 +92,8 @@ def bench_figures(points):
     figures["wrong_way_fires"] = sum(point["wrong_way_fires"] for point in points.values())
     figures["direction_flips"] = sum(point["direction_flips"] for point in points.values())
     figures["plate_margin_mv"] = min(point["plate_margin_mv"] for point in points.values())
+    if "wrong_side" in points:
+        figures["wrong_side_peak_mv"] = abs(points["wrong_side"]["excursion_mv"])
     return figures
 
 

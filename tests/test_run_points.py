@@ -183,3 +183,45 @@ def test_shares_are_read_near_one_third(tmp_path, monkeypatch, printed, good):
     else:
         with pytest.raises(run_points.RunError):
             run_points.run_shares(text, "first", tmp_path)
+
+
+def test_early_stop_runs_through_the_fire_counter(tmp_path):
+    print("checking the deck of a run that stops once its window holds two periods")
+    deck = tmp_path / "sized.sp"
+    deck.write_text("* sized\n.param tload=3u\n.control\ntran 2n 11u 0 5n uic\nset label = only\n.endc\n.end\n")
+    rule = {"fire_level": 1.65, "end_ratio": 1, "hold_until": 0.0}
+    text = run_points.point_deck(deck, 1, "only", "/h", "/n", (4.5e-6, 19.25e-6), rule)
+    assert "tran 2n" not in text
+    assert "let window_start = 4.5e-06" in text and "let run_stop = 1.925e-05" in text
+    assert "let fire_level = 1.65" in text and "let end_ratio = 1" in text
+    assert text.index("let run_stop") < text.index(f"source {run_points.FIRES_CONTROL}") < text.index("set label = only")
+    control = run_points.FIRES_CONTROL.read_text()
+    for name in ("fire_level", "window_start", "run_stop", "hold_until", "end_ratio"):
+        assert name in control
+    assert "print window_stop" in control
+
+
+def test_stop_rule_marks_end_ratios_and_the_tone():
+    from analysis import model
+    points = {"q1": {"label": "q1", "vout": "2.0", "iout": "50u", "vdd": ""},
+              "zero": {"label": "zero", "vout": "0.24*vdd", "iout": "-50u", "vdd": ""}}
+    for corner in ("tt", "ss", "ff"):
+        vdd = model.CORNERS[corner]["vdd"]
+        rule = run_points.stop_rule(points["q1"], corner)
+        assert rule["fire_level"] == pytest.approx(vdd / 2) and rule["hold_until"] == 0
+        assert rule["end_ratio"] == int(model.gear(2.0, 50e-6, None, corner).code in (0, 6))
+        assert run_points.stop_rule(points["zero"], corner)["end_ratio"] == 1
+    start, _ = run_points.point_window(points["q1"], "tt")
+    toned = run_points.stop_rule(points["q1"], "tt", tone=100e3)
+    assert toned["hold_until"] == pytest.approx(start + 10.5e-6)
+    assert run_points.stop_rule(points["q1"], "tt", vdd=3.0)["fire_level"] == pytest.approx(1.5)
+
+
+def test_cut_table_drops_the_padding(tmp_path):
+    print("checking that a stopped run's table ends at the run's end")
+    table = tmp_path / "p.txt"
+    rows = ["time a"] + [f"{index * 2e-9:.6e} {0 if index > 5 else 1}" for index in range(10)]
+    table.write_text("\n".join(rows) + "\n")
+    run_points.cut_table(table, 10e-9)
+    kept = table.read_text().splitlines()
+    assert kept[0] == "time a" and len(kept) == 7 and kept[-1].startswith("1.000000e-08")

@@ -125,6 +125,18 @@ def test_bench_takes_the_worst_point(tmp_path):
     assert figures["error_mv"] == pytest.approx(4.0, abs=0.01)
     assert figures["plate_margin_mv"] == pytest.approx(50.0)
     assert figures["down_host_ratio"] == 1
+    assert "wrong_side_peak_mv" not in figures
+
+
+def test_wrong_side_peak_is_its_largest_error(tmp_path):
+    print("checking the wrong-side point's peak error, both signs")
+    for sign in (1, -1):
+        def away(time, sign=sign):
+            return sign * (0.012 - 0.003 * np.clip((time - 3e-6) / 10e-6, 0, 1)) + sign * 0.001 * (np.abs(time - 5e-6) < 0.1e-6)
+        write_point(tmp_path, "wrong_side", make_table(20e-6, away, [(0.0, 6)], host=6, fired_cycles=[30]))
+        write_point(tmp_path, "up", make_table(20e-6, lambda t: 0.001 + 0 * t, [(0.0, 2)], fired_cycles=[31]))
+        figures = bench.read_points(["up", "wrong_side"], tmp_path)
+        assert figures["wrong_side_peak_mv"] == pytest.approx(12.43, abs=0.01)
 
 
 def test_host_ratio_never_shown(tmp_path):

@@ -222,10 +222,16 @@ the level where the decision changes. The point's run then starts its taps at th
 and places its seek start, its pull and the cell's EMF about that level instead of about REF
 (`threshold_shift`). A share more than 1 % from one third, or a search that ends at its 23.8 mV reach,
 fails the point.
-`scripts/run_points.py`
-sizes each point's run from the fire period that the analysis predicts at the corner
-(`python3 -m analysis period`): the window holds three and a half predicted periods after the first fire, and at
-least 8 us and one period of the supply tone on the psr points. A point whose window holds fewer than
+`scripts/run_points.py` opens each point's window at the first regulation sample and ends the run as
+soon as the window holds two whole fire periods (`benches/fires.ctl`): ngspice breaks at every rising PH1,
+counts each fire at a middle ratio and each fire four or more cycles after the one before at ratios 0 and 1
+as the start of a period, and once three have come, with a gap of three cycles or more between two of
+them, runs on 0.75 us for the last fire to finish (and to one period of the supply tone on the psr points).
+These rules never count more periods than the figures do. A run that never gets there stops at three and a
+half periods that the analysis predicts at the corner (`python3 -m analysis period`), or at least 8 us, after
+the first fire, the length to which `make tran` and `make psr` always run. The taps of these runs start at the
+level at which the comparator's kick holds them, so the threshold moves by less than 0.3 mV over a run.
+A point whose window holds fewer than
 two whole fire periods (or burst periods at ratios 0 and 1) fails and says so, and `make tran` prints that message
 instead of figures. noload keeps one fixed window from 4 to 10 us, which holds its whole fires and
 the idle stretch after it. The bench runs each point in its own ngspice process, because an Icarus image
@@ -236,8 +242,8 @@ with RST_N low, and with VDDL first and RST_N high from every register at 0 and 
 lines that `make synth` writes to `build/synth/register_presets.inc`), with a charged cell on OUT and the
 controller as kit transistor cells. `pol_change` moves POL and GEAR while the channel tracks +0.05 V and
 then takes the reference through zero. `settle` starts the host's GEAR two codes away from the analysis's,
-weak in UP and strong in DOWN, and a third point on ratio 1 with OUT 2 mV on the side away from the load,
-and times the return to within 30 mV. The power-on clamp that holds both RET drivers off until VDD passes about 2.3 V has its own block
+weak in UP and strong in DOWN, and a third point on ratio 1 with OUT 12 mV on the side away from the load
+(about the comparator's 3 sigma offset at the output), at every corner, and times the return to within 30 mV. The power-on clamp that holds both RET drivers off until VDD passes about 2.3 V has its own block
 bench (`benches/blocks/power_on_clamp.sp`).
 
 | Figure | Definition |
