@@ -31,7 +31,7 @@ CORES := $(shell nproc)
 MEMORY_JOBS := $(shell awk '/MemTotal/ {print int($$2 / 4000000)}' /proc/meminfo)
 JOBS ?= $(shell echo $$(( $(CORES) < $(MEMORY_JOBS) ? $(CORES) : $(MEMORY_JOBS) )))
 
-.PHONY: all synth cosim gears controller-test block tran psr long-run test pytest signoff clean
+.PHONY: all synth cosim gears controller-test flow block tran psr long-run test pytest signoff clean
 
 all: synth cosim gears
 
@@ -90,6 +90,10 @@ controller-test: build/synth/controller_synth.v
 	cd build/synth && vvp -n rtl.vvp | tee rtl.log | tail -1 && tail -1 rtl.log | grep -q ' 0 failed'
 	iverilog -g2012 -o build/synth/netlist.vvp tests/controller/tb_controller.sv build/synth/controller_synth.v $(HD_MODELS)
 	cd build/synth && vvp -n netlist.vvp | tee netlist.log | tail -1 && tail -1 netlist.log | grep -q ' 0 failed'
+
+# Controller place and route in ORFS, through routing, final reports and DRC
+flow:
+	$(PYTHON) scripts/controller_flow.py
 
 # One block bench at one corner, outside sign-off: make block BENCH=comparator CORNER=tt
 block: $(EXTRACTED_STAGE)

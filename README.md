@@ -27,13 +27,8 @@ whether to fire a charge-transfer cycle and at which ratio.
 
 ## Results
 
-The figures below come from `bash .ci/run` on clean clones on 2026-12-23 (their `signoff run
-signoff/himquadcycler.toml`, six jobs on 8 cores): every row from the run of commit 387d947, except the
-tracking rows over the mismatch samples and the no-load rows, which come from the run of commit 58863e0.
-Between the two commits only the mismatch samples' start (their own tap shares, the kick's level and
-their own threshold) and the no-load start and window changed, and the runs are deterministic. The run of
-387d947 failed on those two sets of rows (3 of 10 mismatch samples held fewer than two whole fire periods
-at -1.5 V, and the no-load run held no idle stretch after its last fire; see the design notes).
+The figures below come from `bash .ci/run` on a clean clone of commit 6851782 on 2026-12-24 (its
+`signoff run signoff/himquadcycler.toml`, six jobs on 8 cores), unless a row names another run.
 Every channel bench simulates the drawn power stage as extracted by Magic (capacitance only) and every other
 analog block as its schematic. q1, q2, noload and power_up run the controller as kit transistor cells, the
 others co-simulate its gate-level netlist. Rows that are not met stand in `signoff/pending` with their
@@ -41,21 +36,21 @@ reasons, which CI prints.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Quadrant I efficiency, +2.0 V, +50 uA (control included) | at least 55 % | 69.7 % | 74.0 % | 69.7 % | met (stretch 70 % missed at tt and ff) |
-| Quadrant II efficiency, +2.0 V, -50 uA (control included) | at least 35 % | 63.9 % | 61.1 % | 46.3 % | met |
-| Tracking error, +1.5 V and -1.5 V, 20 uA | at most 30 mV | 0.29 mV | 0.95 mV | 0.94 mV | met |
-| Tracking error with mismatch, 10 samples at tt | at most 30 mV | 8.40 mV (worst of 10 samples, sample 7) | | | met |
-| Skipped cycles of each mismatch sample, fewer of its two points (own row) | at least 5 % | 45.5 % (fewest, sample 4) | | | met |
-| Compliance error, +2.2 V and -2.2 V, 20 uA, VDD 3.0 V | at most 30 mV | 0.91 mV | 0.96 mV | 1.40 mV | met |
-| Skipped free cycles at compliance | at least 5 % | 91.4 % | 92.8 % | 90.6 % | met |
-| Ripple, +2.0 V, +50 uA | at most 5 mV | 1.29 mV | 1.27 mV | 2.41 mV | met |
-| Ripple, +2.0 V, -50 uA | at most 5 mV | 1.51 mV | 2.11 mV | 1.25 mV | met |
-| Ripple, -2.0 V, -50 uA | at most 5 mV | 1.36 mV | 1.22 mV | 2.56 mV | met |
-| Ripple at the largest headroom of 1/2 and 1/4, 50 uA | at most 5 mV | 3.22 mV | 2.95 mV | 4.09 mV | met |
-| Ripple at 50 uA on ratio 0 and 1 at their headroom and near 1 V in quadrants II and IV (own row) | at most 5 mV | 2.93 mV | 2.44 mV | 4.26 mV | met |
-| Added deviation, 100 mV at 100 kHz on VDD | at most 4 mV | 0.18 mV | 0.69 mV | 0.19 mV | met |
+| Quadrant I efficiency, +2.0 V, +50 uA (control included) | at least 55 % | 70.4 % | 76.7 % | 65.4 % | met (stretch 70 % missed at ff) |
+| Quadrant II efficiency, +2.0 V, -50 uA (control included) | at least 35 % | 60.8 % | 63.5 % | 43.1 % | met |
+| Tracking error, +1.5 V and -1.5 V, 20 uA | at most 30 mV | 0.32 mV | 0.73 mV | 0.70 mV | met |
+| Tracking error with mismatch, 10 samples at tt | at most 30 mV | 8.38 mV (worst of 10 samples, sample 7) | | | met |
+| Skipped cycles of each mismatch sample, fewer of its two points (own row) | at least 5 % | 25.0 % (fewest, sample 1) | | | met |
+| Compliance error, +2.2 V and -2.2 V, 20 uA, VDD 3.0 V | at most 30 mV | 0.76 mV | 0.85 mV | 1.19 mV | met |
+| Skipped free cycles at compliance | at least 5 % | 90.0 % | 89.3 % | 83.3 % | met |
+| Ripple, +2.0 V, +50 uA | at most 5 mV | 1.31 mV | 1.16 mV | 1.94 mV | met |
+| Ripple, +2.0 V, -50 uA | at most 5 mV | 1.26 mV | 1.78 mV | 0.97 mV | met |
+| Ripple, -2.0 V, -50 uA | at most 5 mV | 1.06 mV | 1.02 mV | 2.56 mV | met |
+| Ripple at the largest headroom of 1/2 and 1/4, 50 uA | at most 5 mV | 2.84 mV | 2.81 mV | 3.34 mV | met |
+| Ripple at 50 uA on ratio 0 and 1 at their headroom and near 1 V in quadrants II and IV (own row) | at most 5 mV | 2.89 mV | 2.68 mV | 3.96 mV | met |
+| Added deviation, 100 mV at 100 kHz on VDD | at most 4 mV | 0.23 mV | 0.72 mV | 0.54 mV | met |
 | No-load control power | at most 30 uW | 11.9 uW | | | met |
-| Error, -2.0 V, -50 uA (quadrant III) | at most 30 mV | 0.34 mV | 0.23 mV | 0.26 mV | met |
+| Error, -2.0 V, -50 uA (quadrant III) | at most 30 mV | 0.21 mV | 0.30 mV | 0.16 mV | met |
 | Quadrants regulating within 30 mV while skipping | 4 | 4 | | | met |
 | Comparator offset, mean -/+ 3 sigma at the taps, 25 seeds (own row) | within 4 mV | -3.83 / +3.38 mV | | | met |
 | Tap step within the comparator's integration (own row) | at least 95 % | 99.87 % | 99.97 % | 99.73 % | met |
@@ -67,17 +62,23 @@ reasons, which CI prints.
 | Right-way fires after power-up, four points (own row) | at least 1 | 1 | | | met |
 | Plate margin during power-up (own row) | at least 0 mV | -302 mV | | | pending |
 | RET moved after a POL change, then OUT through zero (own row) | 1 | 1 | | | met |
-| Settled from a host ratio two codes off or a start on the wrong side (own row, tt) | within 36 us | 29.0 us | | | met |
-| Plate margin while settling (own row, tt) | at least 0 mV | -66.6 mV | | | pending |
+| Settled from a host ratio two codes off or a start 12 mV on the wrong side (own row) | within 36 us | 29.0 us | 20.4 us | 25.8 us | met |
+| Largest error of the start 12 mV on the wrong side (own row) | at most 15 mV | 12.5 mV | 12.4 mV | 12.6 mV | met |
+| Plate margin while settling (own row) | at least 0 mV | -66.6 mV | -37.7 mV | -77.1 mV | pending |
+| Failed checks of the controller testbench and unknown outputs after reset (`signoff sim ... logic`, 2026-12-24) | 0 | 0 | | | met |
+| Worst setup and hold slack of the routed controller, slow and fast Liberty, 5 % derate (`signoff sim ... flow`, 2026-12-24) | at least 0 ns | 43.52 and 0.10 ns | | | met |
+| Routing, antenna and DRC violations of the routed controller (same run) | 0 | 0 | | | met |
 
 Every channel bench also met its own rows at every corner it ran: right-way fires in the window, no
 wrong-way, back-to-back or off-ratio fire, no direction flip, and plates at least 105 mV inside -0.3 V to
-VDD + 0.3 V. The model, its agreement with the transistors, the controller's sign-off bench and OpenROAD
-flow, and the circuit and logic faults are not built yet.
+VDD + 0.3 V. The real-number model and its agreement with the transistors, and the circuit fault that
+must move one of its figures, are not built yet. The controller's logic bench closes its loop through its testbench's own real-valued
+plant of the cell voltage, not through that model.
 
 Every channel window holds at least two whole fire periods in steady state: the runs start with the
 flying capacitors at their steady charges and OUT near its threshold (see Channel testbenches), and a
-point whose window holds fewer fails with that message instead of figures. The mismatch samples each
+point whose window holds fewer fails with that message instead of figures. Each run stops as soon as its
+window holds two whole periods. The mismatch samples each
 start from their own tap shares and their own comparator threshold, found in the same sample, so their
 tracking error is read on a channel that regulates, which the skipped-cycles row shows.
 
@@ -105,7 +106,7 @@ the power-on clamp, and nominal passives at every corner.
 | Gate drivers, power-on clamp and power-stage leakage | 0.00 uW | 0.00 uW | 0.04 uW |
 | Sum | 11.0 uW | 9.6 uW | 14.0 uW |
 
-The channel's no-load figure (11.9 uW at tt in the CI run of commit 58863e0) is the idle power of the whole channel,
+The channel's no-load figure (11.9 uW at tt in the CI runs of commits 58863e0 and 6851782) is the idle power of the whole channel,
 less the power that the cell takes, plus the energy of one whole fire times the fire rate that the OUT
 string's load needs. The OUT string is thus paid through fires, at the fire's efficiency, rather than
 directly.
@@ -117,7 +118,7 @@ The drawn power stage passes `signoff run signoff/power_stage.toml` (SIGNOFF PAS
 
 You need the sky130A kit under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library
 (`ivlng`), Yosys (with `read_slang`), Icarus Verilog, Magic, Netgen, KLayout's Python module under
-`$PYTHON_EXE`, Python 3 with NumPy, SciPy and pytest, and `signoff`, the project's sign-off command (see
+`$PYTHON_EXE`, the OpenROAD flow scripts under `$FLOW_HOME` for the controller's place and route, Python 3 with NumPy, SciPy and pytest, and `signoff`, the project's sign-off command (see
 below). `.ci/run` installs the Python packages and checks the rest.
 
 | Command | What it does |
@@ -129,6 +130,7 @@ below). `.ci/run` installs the Python packages and checks the rest.
 | `make synth`, `make cosim` | Synthesise `rtl/controller.sv` into kit cells, and compile that netlist into the Icarus image that the co-simulated benches load. |
 | `make gears` | Writes the start ratio of every bench point (`benches/points.csv`) from the analysis. |
 | `make block BENCH=name` | Runs one block testbench of `benches/blocks/` at one corner. Set `CORNER VDD VDDL TEMP` and `PASSIVES` (`nominal`, `high` or `low` resistors and capacitors), for example `make block BENCH=comparator CORNER=ss VDD=3.0 VDDL=1.6 TEMP=-40 PASSIVES=low`. |
+| `make flow` | Places and routes the controller with the stock OpenROAD flow (`flow/controller/`, sky130hd, outputs in `build/flow/`), times it at the slow and fast Liberty corners with a 5 % derate, runs its DRC, and prints the worst setup and hold slack and the count of routing, antenna and DRC violations. It takes about 2.5 CPU-minutes. |
 | `make long-run` | Runs +2.0 V at +50 uA and -2.0 V at -50 uA at ff for 200 us each with the co-simulated controller, and writes every RATIO and DIR change and the fires, wrong-way fires, flips, ripple and error of each 20 us slice to `build/long_run/`. |
 
 `make effmap` is not built yet (see `signoff/pending`).
@@ -259,48 +261,64 @@ bench (`benches/blocks/power_on_clamp.sp`).
 | `deviation_mv` | amplitude of the component of V(OUT) - V(RET) at the ripple frequency when 100 mV peak to peak at 100 kHz is added on VDD, from a least-squares fit of offset, slope, sine and cosine over the window; the worse of +1.5 V and -1.5 V |
 | `power_uw` | steady-state no-load power: the power drawn from VDD, VDDL and REF after the last fire, plus the energy of that fire times the rate at which the divider load needs fires (its droop over the fire's step into 100 nF) |
 
+## Controller sign-off and planted faults
+
+The logic bench (`scripts/logic_bench.py`) runs the controller testbench (`tests/controller/tb_controller.sv`,
+66 checks with a real-valued plant of the cell voltage) on the RTL and on the synthesised netlist, and a
+reset test (`tests/controller/tb_reset.sv`) that counts every unknown output bit of the netlist while reset
+is held and for 96 cycles after its release, over 17 reset sequences. It prints the failed checks plus the
+unknown bits as `failures`. `make flow` places and routes the controller as described above, and sign-off
+reads its slack and violations.
+
+Each planted fault is a patch that sign-off applies to a copy of the project, and the named row must then
+fail.
+
+| Patch in `tests/faults/` | Slip | Row that fails |
+|---|---|---|
+| `layout_open_switch.patch` | the via2 cuts that join the bottom plate of C3 to its metal-2 track left out of the drawing | LVS of the power stage |
+| `logic_stale_sample.patch` | the stale-sample rule left out of the controller, so a sample taken while a fire is in flight can fire again | logic_bench |
+| `divider_upper_caps_to_vss.patch` | the compensation capacitors above the OUT tap wired to VSS instead of OUT | divider_settling |
+
 ## Simulation budget
 
-A channel microsecond costs about 50 CPU-seconds with the controller as kit transistor cells and 13 to 17
-with it co-simulated, with six runs in parallel. `scripts/cpu_budget.py` prints the CPU time of every
-channel run at the end of `make signoff`. In the clean-clone CI run of commit 387d947 on 2026-12-23 (six
-jobs on 8 cores, with two or three trial runs beside it for most of its time), the 36 channel bench runs
-took 478.6 CPU-minutes in 78 ngspice runs, and the channel's `signoff run` took 104 minutes. By bench, in
-CPU-minutes, with the simulated microseconds of all its ngspice runs (the search runs of tracking
-included):
+A channel microsecond costs about 50 to 65 CPU-seconds with the controller as kit transistor cells and 13 to 20
+with it co-simulated, with six runs in parallel, and the cost of the same deck moves by up to half with
+what runs beside it. `scripts/cpu_budget.py` prints the CPU time of every channel run at the end of
+`make signoff`. In the clean-clone CI run of commit 6851782 on 2026-12-24 (six jobs on 8 cores, with
+nothing else running but two short Icarus and OpenROAD jobs of one core each), the 38 channel bench runs
+took 419.8 CPU-minutes in 84 ngspice runs, the channel's sign-off took 95 minutes, and the whole
+`.ci/run` 96 minutes. By bench, in CPU-minutes, with the simulated microseconds of the runs that stop on
+their fire count:
 
 | Bench | ngspice runs a corner | tt | ss | ff | Simulated us (tt, ss, ff) |
 |---|---|---|---|---|---|
-| q1 (kit-cell controller) | 1 | 11.7 | 11.2 | 12.2 | 13.2, 13.2, 15.3 |
-| q2 (kit-cell controller) | 1 | 9.6 | 13.1 | 10.2 | 12.2, 15.8, 12.2 |
-| noload (kit-cell controller, tt) | 1 | 7.6 | | | 9.0 |
-| tran | 1 | 3.5 | 3.8 | 4.3 | 13.8, 13.8, 15.9 |
-| tracking, nominal | 2 runs and 2 searches | 9.1 | 20.0 | 12.9 | 34.7, 85.8, 50.8 |
-| tracking, 10 mismatch samples at tt | 2 runs and 2 searches a sample | 82.9 | | | 347.3 |
-| compliance (VDD 3.0 V) | 2 | 20.5 | 24.3 | 19.1 | 91.7, 105.7, 84.4 |
-| psr | 2 | 8.2 | 20.3 | 12.0 | 27.5, 77.9, 42.9 |
-| quadrants (tt) | 4 | 15.5 | | | 52.4 |
-| ripple | 6 | 31.4 | 31.1 | 38.1 | 113.4, 111.8, 141.9 |
-| power_up (kit-cell controller, tt) | 4 | 18.4 | | | four ramps |
-| settle (tt) | 3 | 20.4 | | | 78 |
-| pol_change (tt) | 1 | 7.1 | | | 25 |
+| q1 (kit-cell controller) | 1 | 12.1 | 9.6 | 10.3 | 11.3, 9.3, 10.8 |
+| q2 (kit-cell controller) | 1 | 9.8 | 10.8 | 8.1 | 10.3, 11.3, 8.8 |
+| noload (kit-cell controller, tt) | 1 | 8.6 | | | 10 (fixed) |
+| tran | 1 | 2.6 | 3.7 | 3.9 | 9.3, 11.3, 12.8 |
+| tracking, nominal | 2 | 6.3 | 14.0 | 6.9 | 19.0, 51.0, 23.0 |
+| tracking, 10 mismatch samples at tt | 2 runs, 2 operating points and 2 searches a sample | 69.3 | | | 187.5 |
+| compliance (VDD 3.0 V) | 2 | 12.1 | 12.5 | 9.0 | 50.0, 50.0, 37.5 |
+| psr | 2 | 8.1 | 13.1 | 7.2 | 27.5, 51.5, 27.5 |
+| quadrants (tt) | 4 | 12.8 | | | 40.0 |
+| ripple | 6 | 22.5 | 21.3 | 22.5 | 76.5, 73.5, 82.0 |
+| power_up (kit-cell controller, tt) | 4 | 20.0 | | | four ramps |
+| settle | 3 | 25.1 | 24.7 | 23.9 | 78 a corner (fixed) |
+| pol_change (tt) | 1 | 9.3 | | | 25 (fixed) |
 
-The longest single ngspice run in that run is settle's UP point at tt (13.8 CPU-minutes for 44 us);
-q1 and q2 with the kit-cell controller take 9.6 to 13.1. In commit 58863e0 the nominal tracking runs no
-longer search (6 runs fewer), each mismatch point adds an operating point of about 33 CPU-seconds, and
-the noload run grows from 9 to 10 us. Its clean-clone CI run on 2026-12-23, with nothing else on the
-machine, took 444.1 CPU-minutes for the 36 channel bench runs (78 ngspice runs, the longest q2 at ss with
-12.4 CPU-minutes, the ten mismatch samples 81.6 and noload 8.0), and the whole `.ci/run`, the power
-stage's sign-off included, took 95 minutes on 8 cores. That is well over the budget of about
-170 CPU-minutes for the channel and power stage and about 200 for the whole sign-off, and runs over
-10 CPU-minutes remain (listed in `signoff/pending`). On a machine with 2 cores
-the channel's sign-off would take about 444 / 2 = 222 minutes, past CI's limit of 120. The same deck
-costs less CPU time on a less loaded machine (118 against 170 CPU-seconds for one ripple point, see the
-design notes). `make signoff` gives signoff one job for each 4 GB of memory, at most one a core, because
-a kit-cell channel run holds about 2.8 GB and eight of them at once ran out of memory here. The cuts that
-remain are a start with every bench's taps at the kick's level, so that windows need not hold 8 us for
-the threshold's drift, and shorter runs for the compliance, psr and ripple points, whose windows hold
-three and a half predicted periods at low fire rates.
+The runs that stop on their fire count simulated 891 us in all, against 1,391 us with the windows of three
+and a half predicted periods and at least 8 us in the CI run of commit 58863e0, which took 444.1
+CPU-minutes with settle at tt only. The same decks cost more CPU time per microsecond in this run (the
+unchanged pol_change run took 9.3 CPU-minutes against 6.0), so the saving in CPU time, about 77 minutes
+before settle's two new corners, is smaller than the 36 % in simulated time. The longest single ngspice run
+is settle's UP point, 15.8 to 17.4 CPU-minutes for 44 us at the three corners, and q1 at tt (12.1) and q2
+at ss (10.8) also run over 10. This is well over the budget of about 170 CPU-minutes for the channel and
+power stage and about 200 for the whole sign-off (listed in `signoff/pending`). On a machine with 2 cores
+the channel's sign-off would take about 420 / 2 = 210 minutes, past CI's limit of 120. `make signoff`
+gives signoff one job for each 4 GB of memory, at most one a core, because a kit-cell channel run holds
+about 2.8 GB and eight of them at once ran out of memory here. What remains is the cost of a co-simulated
+time step itself (trtol changes nothing in a co-simulated run, see the design notes), the controller's
+own start of about 3 us in every run, and two whole fire periods of 5 to 12 us at 20 uA.
 
 ## Changes from the 0.35 um original
 
@@ -325,6 +343,7 @@ in Lab-Grade Potentiostats" (M. Swiggers), which was designed for 1 mA in a 0.35
 | `cells/` | one block a file, hand-written SPICE on g5v0d10v5 devices, and the top `himquadcycler` |
 | `rtl/controller.sv` | the controller |
 | `synth/`, `cosim/` | the Yosys script, the JSON-to-SPICE netlister, the co-simulation shell and its SPICE wrapper |
+| `flow/controller/` | the OpenROAD flow configuration, constraints and hooks of the controller |
 | `analysis/` | the charge-flow analysis: output resistance per ratio, capacitor sizing, start ratio of any point |
 | `layout/` | the power stage's drawing script, its make targets and its picture |
 | `benches/` | channel testbenches, `benches/blocks/` block testbenches |

@@ -50,6 +50,8 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **A start on the wrong side of REF ran away on ratio 1.** With OUT started 0.5 mV below REF at -0.24 VDD and +50 uA at ff (the ripple point on ratio 1), the seek read OUT as above REF and set DOWN on the host's ratio 1. Every ratio-1 fire raised OUT, which kept DEC on the firing side of DOWN, and no flip came, because a flip in DOWN needs OUT below the band. OUT climbed 22 mV in 17 us with ten wrong-way fires (`signoff sim ... ripple --corner ff`, extracted power stage, a trial start preset). A real channel meets the same case when the host starts at the cell's own voltage. Ratio 1 can only raise OUT and ratio 0 can only lower it, so the seek now takes the direction from those two end ratios and from the sample only for the others. Two cases in the controller testbench fail without the change, and the settle bench starts a third point on ratio 1 with OUT 2 mV above REF while the load pulls it down. A middle ratio on the wrong side of OUT, after a wrong first sample, still fires the wrong way until fifteen judged fires step it to the end ratio, as the settle bench's UP point shows.
 - **The precondition mask moves on CLK falling.** The enables of a precondition fire are masked by falling-edge registers, set in the idle cycle of the change and cleared in the idle cycle after the fire, 250 ns from any phase. The controller testbench's timing check now flags an enable change inside a fired cycle instead of any change away from CLK rising.
 
+- **The stock flow deleted the controller's clock buffer.** Global placement took the RTL's hand-placed `sky130_fd_sc_hd__clkbuf_4` for a synthesis buffer, removed it, and built the clock tree from the CLK pin, which the buffer is there to keep away from the registers. The flow now marks it do-not-touch before the floorplan (`flow/controller/keep_clock_buffer.tcl`). A cell so marked is skipped when the power grid connects supplies, so the hook releases it around `global_connect` after the grid; the final database holds the buffer with its supply pins on VDD and VSS, in the clock path.
+
 ## Comparator, sense divider and level shifter
 
 - **Wrong decisions at 1 mV.** The latch regenerated before DI_P and DI_N rose, because its tail was stronger than the hold PMOS (2/0.5 each). The hold PMOS went to 4/0.5 and the latch tail to 1/1.
@@ -129,6 +131,6 @@ Each entry is a design failure met while building the channel: what failed, its 
 - **The q1 run at ff ended 1 ns short of its window.** Its stop, rounded up to the nanosecond, was 15.325 us, which is not a whole number of the 2 ns steps that the stored table is resampled at, so the table ended at 15.324 us and the figures refused the window (clean-clone sign-off of 2026-12-23 at commit 2a3647c). The figures now accept a window that ends up to one resampling step after the run's last stored time and read it to that time; the same run then reads 69.7 % and 2.41 mV.
 - **A mismatch sample's threshold kept moving after its search.** With its start about the searched level, the -1.5 V point of tracking sample 4 at tt fired at 4.0 and 8.5 us and then not again by 13.6 us, one whole period in its window: the level at which it fired rose by 0.6 mV over the window. Two causes, both in the start. The kit's resistor mismatch puts that sample's tap shares at 0.333423 and 0.333696 of their pins, not one third, so taps started at one third relax over some 20 us and move the threshold by about 1.1 mV at the output (the search with the real shares found +4.66 mV against +3.54 mV). And the comparator's kick moves both taps' common mode by about 3.4 mV over the first 20 us from a start at their DC share (`benches/blocks/tap_kick.sp`: +2.5 mV within the first samples, then about 0.6 mV below the share), which a mismatched comparator turns partly into threshold. In a mismatch sample each tracking point now reads its tap shares from an operating point of its own deck before the search, and starts its taps 3.15 mV plus 0.18 mV a volt below their share, which leaves a common-mode drift of 0.06 to 0.30 mV over 40 us at 1.8 V at the three corners (block bench; the other channel benches keep the start at the DC share, whose windows were sized with its drift, and were not rerun with this one). With both, sample 4's -1.5 V point read 4.62 mV of error with three whole fire periods, and samples 6 and 7 regulated at both points with three whole periods each (trial runs in plain ngspice on the CI build's netlist, extracted power stage). A plain ngspice run of a sample's header draws other mismatch than sign-off's run of the same seed (sample 4 searched +3.54 mV in the plain run and -3.21 mV under sign-off), so these trials are other samples than sign-off's; within either, a sample's operating point, search and run draw alike, as sign-off's own sample 4 shows, whose first fires came at its searched level and then moved by 1.3 mV as its taps relaxed (clean-clone sign-off at commit 387d947, before the shares were read). An operating point and the search in one ngspice process are not possible: the Icarus image cannot run a second analysis.
 - **The no-load run held no idle stretch after its last whole fire.** With the pull to 0.3 mV from REF, the cell's own pull, which is all the load there is at no load, brought OUT to the threshold only at 7.5 us, and the window to 9 us held 1.5 us after that fire against the 2.5 us of idle that the power figure reads (clean-clone sign-off at commit 387d947; every noload row gave no value). Pulled to 1.5 mV below REF, the run fired at 4.5, 5.5 and 6.5 us, each fire moving only about 0.4 mV with no load; to 1.0 mV, at 4.5 and 5.5 us (trial runs of the sign-off deck on the CI build's netlist, to 9 us). The noload start is now 1.0 mV below REF and its run and window end at 10 us. A trial with the taps started at the kick's level and the 0.3 mV pull fired the wrong way three times from 6.5 us on, with OUT falling 4.5 mV a fire; its cause was not looked into, and the noload bench keeps the taps at their DC share.
-- **Windows sized from the predicted period ran up to twice as long as they needed.** The runs held three and a half predicted periods after the first fire, and at least 8 us, because the measured periods ran up to 1.4 times the analysis's and the threshold drifted over the first 10 us. Read back from the tables of the clean-clone sign-off of commit 58863e0, the third period start of every point came after 6.8 to 26.8 us, against stops of 12.3 to 53.8 us, so about 140 of the 378 CPU-minutes of the sized runs were spent after the figures had what they need. Each sized run now breaks at every rising PH1 (`benches/fires.ctl`, ngspice's `stop when` and `resume`) and ends 0.75 us after its window holds three period starts by rules that count no more than the figures do, with the taps started at the kick's level so that no drift has to be waited out. The first version took the loop as idle from any gap of three cycles, the gap back to the last fire before the window included, and stopped q1 at ff at 7.25 us on fires every other cycle with no skipped sample in the window, which the figures refused (`signoff sim ... q1 --corner ff`). The idle gap must now lie between two fires of the window and span four cycles, since three can hold a band sample and no skipped one. Replayed on the stored tables of the clean-clone sign-offs of commits 387d947 and 58863e0, the rules stopped 134 points before their old stop, and the figures found two or more whole periods in every one. The cap stays at the old length. ngspice's `linearize` pads the stored table to the transient line's stop time with zeros, so the runner cuts the table at the run's end. A resumed run is not bit for bit the uninterrupted one: the tracking point at +1.5 V at tt, run both ways in plain ngspice on the CI build's netlist, agreed to 0.3 uV at 4 us and then fired its third fire one cycle later (6.5 against 6.0 us), which is the comparator deciding on a sub-microvolt difference at its threshold, as between any two simulator settings. `signoff sim` at one corner each: compliance at tt 714 CPU-seconds (was 1,221), psr at ss 811 (1,071), q2 at ss 598 (746), tracking at ff 406 (616), every point with exactly two whole periods and its rows met.
+- **Windows sized from the predicted period ran up to twice as long as they needed.** The runs held three and a half predicted periods after the first fire, and at least 8 us, because the measured periods ran up to 1.4 times the analysis's and the threshold drifted over the first 10 us. Read back from the tables of the clean-clone sign-off of commit 58863e0, the third period start of every point came after 6.8 to 26.8 us, against stops of 12.3 to 53.8 us, so about 140 of the 378 CPU-minutes of the sized runs were spent after the figures had what they need. Each sized run now breaks at every rising PH1 (`benches/fires.ctl`, ngspice's `stop when` and `resume`) and ends 0.75 us after its window holds three period starts by rules that count no more than the figures do, with the taps started at the kick's level so that no drift has to be waited out. The first version took the loop as idle from any gap of three cycles, the gap back to the last fire before the window included, and stopped q1 at ff at 7.25 us on fires every other cycle with no skipped sample in the window, which the figures refused (`signoff sim ... q1 --corner ff`). The idle gap must now lie between two fires of the window and span four cycles, since three can hold a band sample and no skipped one. Replayed on the stored tables of the clean-clone sign-offs of commits 387d947 and 58863e0, the rules stopped 134 points before their old stop, and the figures found two or more whole periods in every one. The cap stays at the old length. ngspice's `linearize` pads the stored table to the transient line's stop time with zeros, so the runner cuts the table at the run's end. A resumed run is not bit for bit the uninterrupted one: the tracking point at +1.5 V at tt, run both ways in plain ngspice on the CI build's netlist, agreed to 0.3 uV at 4 us and then fired its third fire one cycle later (6.5 against 6.0 us), which is the comparator deciding on a sub-microvolt difference at its threshold, as between any two simulator settings. `signoff sim` at one corner each: compliance at tt 714 CPU-seconds (was 1,221), psr at ss 811 (1,071), q2 at ss 598 (746), tracking at ff 406 (616), every point with exactly two whole periods and its rows met. In the clean-clone sign-off of commit 6851782 these runs simulated 891 us against 1,391 us, every point held two to four whole periods, and every row that was met before stayed met; the CPU time fell only from 444.1 to 419.8 minutes with settle's two new corners (73.7 minutes for settle in all), because the same decks cost more per microsecond in that run (pol_change, unchanged, 9.3 CPU-minutes against 6.0).
 - **trtol does nothing in a co-simulated run.** The tracking point at +1.5 V at tt ran to 9 us with trtol 1, 3 and 7 and gave the same time points, the same fires and 124 to 127 CPU-seconds, because ngspice with XSPICE code models in the circuit (the controller's bridges and d_cosim) overrides it. The benches keep trtol=1 for the runs with the controller as kit cells.
 - **A start 12 mV on the wrong side needs more than the settle run's 14 us to come back.** With OUT 12 mV above REF at -0.24 VDD and +50 uA on ratio 1 at ss, the channel took DOWN at 5 us, changed to 3/4, and brought OUT back at about 0.8 mV/us, so the last 6 us of the run read a mean error of 8.1 mV, inside the 30 mV band of the settle rows but not yet at REF (`signoff sim ... settle --corner ss`, trial copy of the tree). Its largest error, 12.4 mV, came from the start itself plus one fire at the new ratio, so the new row holds that point to 15 mV. At ss the UP point's error reached -31.4 mV before the search left the host's weak ratio, and the DOWN point's 1/4 lifted a plate 37.7 mV past VDD + 0.3 V (row settle_plates, pending as at tt).
