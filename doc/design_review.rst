@@ -248,18 +248,21 @@ it is named in ``signoff/pending``.
      - serious
      - Every string node, tap and plate starts at its steady value, the controller keeps its own
        start, and the load starts with the first whole fire.
-     - Every channel row. The settle bench's wrong-side starts at ss and ff are not built (pending).
+     - Every channel row, and the settle bench at every corner with its third point started 12 mV on
+       the wrong side (rows ``settle_*``, ``settle_wrong_side_peak``).
    * - T4
      - Windows aligned on fire ends do not cancel the output capacitor's energy; ratios 0 and 1 came
        in bursts 8 to 10 us apart.
      - serious
-     - Efficiency keeps counting the capacitor's energy change; every window is sized from the
-       analysis's fire period and fails with fewer than two whole periods; noload keeps its own
-       definition.
+     - Efficiency keeps counting the capacitor's energy change; every window opens at the first
+       regulation sample, the run stops once it holds two whole periods (``benches/fires.ctl``), and
+       it fails with fewer; noload keeps its own definition.
      - The figures script's tests and the ``periods`` figure of every channel bench.
    * - T5
      - At CI's rates the bench list cost 312 CPU-minutes, and q2 at ff 14.1 in one run.
      - serious
-     - Steady starts remove the pull-in from every window, but windows of three predicted periods
-       at 20 uA on ratios 0 and 1 are long.
-     - The CPU-minutes that CI prints and the README's table; over budget, pending.
+     - Steady starts remove the pull-in from every window, and each run stops once its window
+       holds two whole fire periods, but two periods at 20 uA take 5 to 12 us each and settle's UP
+       point runs 44 us.
+     - The CPU-minutes that CI prints and the README's table (419.8 CPU-minutes in the CI run of
+       commit 6851782); over budget, pending.

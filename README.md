@@ -65,8 +65,8 @@ reasons, which CI prints.
 | Settled from a host ratio two codes off or a start 12 mV on the wrong side (own row) | within 36 us | 29.0 us | 20.4 us | 25.8 us | met |
 | Largest error of the start 12 mV on the wrong side (own row) | at most 15 mV | 12.5 mV | 12.4 mV | 12.6 mV | met |
 | Plate margin while settling (own row) | at least 0 mV | -66.6 mV | -37.7 mV | -77.1 mV | pending |
-| Failed checks of the controller testbench and unknown outputs after reset (`signoff sim ... logic`, 2026-12-24) | 0 | 0 | | | met |
-| Worst setup and hold slack of the routed controller, slow and fast Liberty, 5 % derate (`signoff sim ... flow`, 2026-12-24) | at least 0 ns | 43.52 and 0.10 ns | | | met |
+| Failed checks of the controller testbench and unknown outputs after reset (CI run of commit 844d3c1) | 0 | 0 | | | met |
+| Worst setup and hold slack of the routed controller, slow and fast Liberty, 5 % derate (CI run of commit 844d3c1) | at least 0 ns | 43.52 and 0.10 ns | | | met |
 | Routing, antenna and DRC violations of the routed controller (same run) | 0 | 0 | | | met |
 
 Every channel bench also met its own rows at every corner it ran: right-way fires in the window, no
@@ -316,7 +316,11 @@ at ss (10.8) also run over 10. This is well over the budget of about 170 CPU-min
 power stage and about 200 for the whole sign-off (listed in `signoff/pending`). On a machine with 2 cores
 the channel's sign-off would take about 420 / 2 = 210 minutes, past CI's limit of 120. `make signoff`
 gives signoff one job for each 4 GB of memory, at most one a core, because a kit-cell channel run holds
-about 2.8 GB and eight of them at once ran out of memory here. What remains is the cost of a co-simulated
+about 2.8 GB and eight of them at once ran out of memory here. The clean-clone CI run of commit 844d3c1
+on 2026-12-24, with nothing else on the machine and the same channel runs, took 383.0 CPU-minutes for them
+(84 ngspice runs), with settle's UP point at 12.6 to 12.9 CPU-minutes and q1 at tt at 10.9 the only runs over
+10, and 82 minutes for the whole `.ci/run`, the controller's flow, logic bench and the three planted faults
+included. What remains is the cost of a co-simulated
 time step itself (trtol changes nothing in a co-simulated run, see the design notes), the controller's
 own start of about 3 us in every run, and two whole fire periods of 5 to 12 us at 20 uA.
 
