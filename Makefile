@@ -84,12 +84,9 @@ $(STARTS): $(wildcard analysis/*.py) rtl/controller.sv cells/power_stage.spice
 # Controller testbench on the RTL and on the synthesised cells
 HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 HD_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+# The logic bench runs it with the reset test; sign-off runs the same script as its logic bench.
 controller-test: build/synth/controller_synth.v
-	mkdir -p build/synth
-	iverilog -g2012 -o build/synth/rtl.vvp tests/controller/tb_controller.sv rtl/controller.sv $(HD_MODELS)
-	cd build/synth && vvp -n rtl.vvp | tee rtl.log | tail -1 && tail -1 rtl.log | grep -q ' 0 failed'
-	iverilog -g2012 -o build/synth/netlist.vvp tests/controller/tb_controller.sv build/synth/controller_synth.v $(HD_MODELS)
-	cd build/synth && vvp -n netlist.vvp | tee netlist.log | tail -1 && tail -1 netlist.log | grep -q ' 0 failed'
+	$(PYTHON) scripts/logic_bench.py --out build/logic
 
 # Controller place and route in ORFS, through routing, final reports and DRC
 flow:
@@ -189,7 +186,7 @@ signoff: synth cosim gears layout-gds
 	done
 	$(PYTHON) scripts/cpu_budget.py build/signoff/himquadcycler/spec
 
-test: synth cosim gears pytest controller-test signoff
+test: synth cosim gears pytest signoff
 
 clean:
 	rm -rf build

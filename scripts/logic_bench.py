@@ -39,60 +39,56 @@ def progress(message):
     print(f"logic_bench: {message}", file=sys.stderr, flush=True)
 
 
-def read_checks(text):
-    """Return (passed, failed) from the output of tb_controller."""
+def tally(text, summary_line, count_line, names, kind):
+    """Add up the counts of a testbench's result lines and check them against its summary line.
+
+    count_line(line) gives the line's two counts, or None for a line that is not a result. Returns the
+    summary's two counts.
+    """
     summary = None
-    passed = failed = 0
+    totals = [0, 0]
     for number, line in enumerate(text.splitlines(), 1):
         if summary is not None:
             raise BenchError(f"line {number} follows the summary: {line!r}")
-        match = SUMMARY.fullmatch(line)
-        result = RESULT.fullmatch(line)
+        match = summary_line.fullmatch(line)
+        counts = None if match else count_line(line)
         if match:
             summary = int(match[1]), int(match[2])
-        elif result:
-            if result[1] == "pass":
-                passed += 1
-            else:
-                failed += 1
+        elif counts:
+            totals = [total + count for total, count in zip(totals, counts)]
         elif not (HEADING.fullmatch(line) or NOTE.fullmatch(line)):
             raise BenchError(f"unparsed line {number}: {line!r}")
 
     if summary is None:
-        raise BenchError("no 'N passed, M failed' line")
-    if summary != (passed, failed):
-        raise BenchError(f"the summary says {summary[0]} passed and {summary[1]} failed, "
-                         f"the check lines {passed} and {failed}")
+        raise BenchError(f"no 'N {names[0]}, M {names[1]}' line")
+    if summary != tuple(totals):
+        raise BenchError(f"the summary says {summary[0]} {names[0]} and {summary[1]} {names[1]}, "
+                         f"the {kind} lines {totals[0]} and {totals[1]}")
+    return summary
+
+
+def read_checks(text):
+    """Return (passed, failed) from the output of tb_controller."""
+    def count_line(line):
+        result = RESULT.fullmatch(line)
+        return ((1, 0) if result[1] == "pass" else (0, 1)) if result else None
+
+    passed, failed = tally(text, SUMMARY, count_line, ("passed", "failed"), "check")
     if passed + failed == 0:
         raise BenchError("no check ran")
-    return summary
+    return passed, failed
 
 
 def read_unknown(text):
     """Return (samples, unknown output bits) from the output of tb_reset."""
-    summary = None
-    samples = unknown = 0
-    for number, line in enumerate(text.splitlines(), 1):
-        if summary is not None:
-            raise BenchError(f"line {number} follows the summary: {line!r}")
-        match = RESET_SUMMARY.fullmatch(line)
+    def count_line(line):
         scenario = RESET_SCENARIO.fullmatch(line)
-        if match:
-            summary = int(match[1]), int(match[2])
-        elif scenario:
-            samples += int(scenario[2])
-            unknown += int(scenario[3])
-        elif not (HEADING.fullmatch(line) or NOTE.fullmatch(line)):
-            raise BenchError(f"unparsed line {number}: {line!r}")
+        return (int(scenario[2]), int(scenario[3])) if scenario else None
 
-    if summary is None:
-        raise BenchError("no 'N samples, M unknown' line")
-    if summary != (samples, unknown):
-        raise BenchError(f"the summary says {summary[0]} samples and {summary[1]} unknown, "
-                         f"the scenario lines {samples} and {unknown}")
+    samples, unknown = tally(text, RESET_SUMMARY, count_line, ("samples", "unknown"), "scenario")
     if samples == 0:
         raise BenchError("no sample was taken")
-    return summary
+    return samples, unknown
 
 
 def figures(check_runs, reset_runs):

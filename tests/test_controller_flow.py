@@ -12,11 +12,45 @@ import controller_flow  # noqa: E402
 CASE = Path(__file__).resolve().parent / "cases" / "controller_flow"
 REPORTS = ["6_corner_slack.rpt", "6_report.json", "5_2_route.json", "5_route_drc.rpt", "6_drc.lyrdb"]
 
+# KLayout DRC database with one violation
+# It is written at test time, because a layout report is never committed.
+LAYOUT_DATABASE = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>SKY130 DRC runset</description>
+ <top-cell>controller</top-cell>
+ <categories>
+  <category>
+   <name>m1.2</name>
+   <description>m1.2 : min. m1 spacing : 0.14um</description>
+  </category>
+ </categories>
+ <cells>
+  <cell>
+   <name>controller</name>
+  </cell>
+ </cells>
+ <items>
+  <item>
+   <category>'m1.2'</category>
+   <cell>controller</cell>
+   <visited>false</visited>
+   <multiplicity>1</multiplicity>
+   <values>
+    <value>edge-pair: (41.28,30.81;41.28,30.95)|(41.37,30.95;41.37,30.81)</value>
+   </values>
+  </item>
+ </items>
+</report-database>
+"""
+
 
 def copy_case(folder):
     folder.mkdir(parents=True, exist_ok=True)
     for name in REPORTS:
-        shutil.copy(CASE / name, folder / name)
+        if name.endswith(".lyrdb"):
+            (folder / name).write_text(LAYOUT_DATABASE)
+        else:
+            shutil.copy(CASE / name, folder / name)
     return folder
 
 
@@ -30,9 +64,10 @@ def slack_lines(values):
     return "\n".join(f"{corner} {check} {value}" for (corner, check), value in values) + "\n"
 
 
-def test_known_reports():
+def test_known_reports(tmp_path):
     print("reading the sample reports")
-    figures = controller_flow.read_figures(CASE, CASE)
+    folder = copy_case(tmp_path)
+    figures = controller_flow.read_figures(folder, folder)
     assert figures["setup_slack_ns"] == pytest.approx(12.3456, abs=1e-6)
     assert figures["hold_slack_ns"] == pytest.approx(-0.042, abs=1e-6)
     assert figures["slacks"]["slow", "hold"] == pytest.approx(0.8123, abs=1e-6)

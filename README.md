@@ -126,7 +126,8 @@ below). `.ci/run` installs the Python packages and checks the rest.
 | `make tran` | Runs the whole channel on transistors at one point and prints efficiency, ripple and tracking error. The defaults are quadrant III at -2.0 V and -50 uA, typical corner. Set `CORNER VDD TEMP VOUT IOUT`, for example `make tran CORNER=ss VDD=3.0 TEMP=-40 VOUT=-2.2 IOUT=20u`. The start ratio comes from the charge-flow analysis for that point. |
 | `make psr RIPPLE=100m FREQ=100k` | Prints the added output deviation for that ripple on VDD, at +1.5 V and -1.5 V. |
 | `make layout` | Draws the power stage with `layout/power_stage.py`, then runs DRC, LVS, extraction and the extracted bench through `signoff run signoff/power_stage.toml`. |
-| `make test` | Builds everything from source, runs the project's own tests and the controller testbench, and runs `signoff run` whole on every configuration in `signoff/`. |
+| `make test` | Builds everything from source, runs the project's own tests, and runs `signoff run` whole on every configuration in `signoff/`, whose logic bench runs the controller testbench and the reset test. |
+| `make controller-test` | Runs the logic bench alone (`scripts/logic_bench.py`): the controller testbench on the RTL and on the netlist, and the reset test. |
 | `make synth`, `make cosim` | Synthesise `rtl/controller.sv` into kit cells, and compile that netlist into the Icarus image that the co-simulated benches load. |
 | `make gears` | Writes the start ratio of every bench point (`benches/points.csv`) from the analysis. |
 | `make block BENCH=name` | Runs one block testbench of `benches/blocks/` at one corner. Set `CORNER VDD VDDL TEMP` and `PASSIVES` (`nominal`, `high` or `low` resistors and capacitors), for example `make block BENCH=comparator CORNER=ss VDD=3.0 VDDL=1.6 TEMP=-40 PASSIVES=low`. |
